@@ -1,0 +1,63 @@
+source paint.tcl
+source pitch.tcl
+
+# Pin shapes of each leaf cell, in its own coordinates
+set pins {
+    hvn_finger {D {m1 1.155 0.75 1.315 2.71} G {m1 0.515 2.82 0.975 3.08} S {m1 0.175 0.75 0.335 2.71} B {m1 0 0 1.49 0.30}}
+    hvp_finger {D {m1 1.055 0.75 1.215 2.71} G {m1 0.515 2.82 0.875 3.08} S {m1 0.175 0.75 0.335 2.71} B {m1 0 0 1.39 0.30}}
+    hvn_dummy  {B {m1 0 0 1.49 0.30}}
+    hvp_dummy  {B {m1 0 0 1.39 0.30}}
+    cmim_unit  {TOP {m6 0.9 0.9 10.9 10.9} BOT {m5 0.3 0.3 0.9 11.5}}
+    ptap_ring  {B {m1 0 0 0.68 0.68}}
+    ntap_ring  {B {m1 0 0 0.68 0.68}}
+}
+
+proc place {leaf x y} {
+    box values $x $y $x $y
+    getcell $leaf child 0 0 parent $x $y
+}
+
+proc pin_at {name shape x y} {
+    lassign $shape type x0 y0 x1 y1
+    rect $type [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
+    pin $name $type [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]
+}
+
+# TWO BY TWO ARRAYS
+foreach leaf {hvn_finger hvp_finger hvn_dummy hvp_dummy cmim_unit} {
+    lassign [dict get $pitch $leaf] dx dy
+    start ${leaf}_2x2
+    set index 0
+    foreach row {0 1} {
+        foreach column {0 1} {
+            incr index
+            set x [expr {$column * $dx}]
+            set y [expr {$row * $dy}]
+            place $leaf $x $y
+            dict for {name shape} [dict get $pins $leaf] {
+                if {$name ne "B"} {
+                    pin_at $name$index $shape $x $y
+                }
+            }
+        }
+        if {[dict exists $pins $leaf B]} {
+            pin_at B [dict get $pins $leaf B] 0 [expr {$row * $dy}]
+        }
+    }
+    finish ${leaf}_2x2 cells/arrays.tcl
+}
+
+# CLOSED RINGS OF SEGMENTS
+foreach leaf {ptap_ring ntap_ring} {
+    lassign [dict get $pitch $leaf] dx dy
+    start ${leaf}_loop
+    foreach row {0 1 2} {
+        foreach column {0 1 2} {
+            if {$row == 1 && $column == 1} continue
+            place $leaf [expr {$column * $dx}] [expr {$row * $dy}]
+        }
+    }
+    pin_at B [dict get $pins $leaf B] 0 0
+    finish ${leaf}_loop cells/arrays.tcl
+}
+quit -noprompt

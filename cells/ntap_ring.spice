@@ -1,0 +1,2 @@
+.subckt ntap_ring B
+.ends ntap_ring

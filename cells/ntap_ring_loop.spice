@@ -1,0 +1,2 @@
+.subckt ntap_ring_loop B
+.ends ntap_ring_loop

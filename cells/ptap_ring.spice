@@ -1,0 +1,2 @@
+.subckt ptap_ring B
+.ends ptap_ring

@@ -1,0 +1,2 @@
+.subckt ptap_ring_loop B
+.ends ptap_ring_loop

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The germid plan sizes the CMUT amplifier cmut_amp and the bootstrapped sample-and-hold bootstrap_sh that follows it, on the 3.3 V devices of IHP SG13G2.
+This table holds one row for each finding of the Design review of the germid plan, and no row is covered yet because only the leaf cells and the project skeleton are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 26 26 16 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - O1. The paper's bias ladder has no DC point
+     - high
+     - At 3.0 V, ss, −40 °C the stack from VDD through the load gate, the output and the input gate down to the tail needs about 3.9 V, because the hv thresholds are near 0.7 V and the NMOS diodes carry body effect.
+       With diodes alone the input gates fall to about 0.7 V and M5 leaves saturation, and where a point does exist fL lands near 3.5 MHz.
+     - Both gates hang from the output through PMOS diodes in their own n-wells (MF3/MF4 to the input gates, MF5/MF6 to the load gates).
+       The discharge devices are nanoamp NMOS sinks mirrored from IBIAS, and germid solves the DC point at each condition with headroom constraints on M1, M3 and M5.
+     - A germid test of the operating point at 3.0 V, ss, −40 °C and at 3.6 V, ff, 125 °C, the op bench at all 45 conditions, and ``make predict``.
+     - not yet covered.
+       The size step (``germid size cmut_amp``) and ``make predict`` will cover it, followed by the idd row of the cmut_amp signoff run.
+   * - O2. The load-gate loop and CC are missing from the equations
+     - high
+     - With gmf5 near 2 µS, gm3·Rout near 7.5 and CC of four units (0.6 pF), the load loop alone has its corner at 1.8 MHz.
+       Both sections together put the lower corner at about 2.1 MHz where the first equations gave 0.8 MHz, and a small CC lets the feedback devices add about 27 µV of noise at the load gates.
+     - The model includes the load-loop corner fload and takes fL from the product of both high-pass sections.
+       CC is solved in closed form (about 3 pF), and the noise of both gate nodes enters the noise sum.
+     - ``make predict`` on fL and noise at every condition, and the f_lower and noise rows.
+     - not yet covered.
+       The predict step (``make predict``) will cover it after ``germid size cmut_amp``, followed by the f_lower and noise rows of the cmut_amp signoff run.
+   * - O3. The device tables miss the points that sizing looks up
+     - medium
+     - The switch of bootstrap_sh works at VSB of 1.25 to 2.05 V with VDS near zero and MF3 reaches VSB of 1.75 V, while the grid ended at VSB 1.2 V and VDS 0.2 V.
+       Ron read at VDS 0.2 V is about 15 % off, and a stack of series fingers has no single PSP operating point.
+     - The sweep takes VSB up to 2.4 V and VDS from 0.05 V, with coarser VGS steps above 1.2 V.
+       A lookup off the grid stops with an error that names the device, the condition and the value, and the composites with n_ser of 2, 4, 8 and 16 are characterised as black boxes.
+     - A test that an off-grid lookup fails, and a test that compares one composite table point with a direct ngspice run of the same stack.
+     - not yet covered.
+       The characterise step (``germid characterise``, device tables) will cover it.
+   * - O4. gate_stress fails at 3.6 V for any CB
+     - high
+     - In hold the top plate of CB sits at 3.6 V while the switch gate is at VSS, so the PMOS between them and the pull-down cascode both see 3.6 V.
+       The row counts every device on a boosted node, so it fails at all 15 conditions with VDD at 3.6 V, and the 0.19 V input step during a hold and MIM at +10 % add to it.
+     - In hold the switch gate and the clocked nodes that drive devices on CB or the gate go down to one hv NMOS diode above VSS.
+       The boost ratio is the largest that keeps the boosted Vgs plus the 0.19 V step at or under 3.2 V at 3.6 V, the fast corner and MIM at +10 %, and the row still counts every device on a boosted node.
+     - The gate_stress row at 45 conditions, a germid test that refuses a sizing just past 3.3 V, and the crossing run with cap wcs at 3.6 V.
+     - not yet covered.
+       The size step (``germid size bootstrap_sh``) will cover the refusal, and the gate_stress row of the bootstrap_sh signoff run will cover the rest.
+   * - L2. A ladder set by leakage leaves f_lower unmeasurable and start-up slow
+     - high
+     - With diodes alone the ladder runs on about 0.5 pA of leakage at 27 °C, so fL drops to hertz and to millihertz at −40 °C.
+       A sweep from 1 kHz then finds no crossing and voids the whole AC run with gain and f_upper, the outputs_shorted fault crashes instead of failing, and start-up takes about 80 s at −40 °C.
+     - The nanoamp sinks of O1 are the only variant.
+       The gain bench has no crossing measure and floors the gain at 1e-12 V/V, and the band bench sweeps from 100 Hz.
+     - The f_lower row at 45 conditions, the outputs_shorted fault failing the gain row with a finite figure, and the start-up bench at −40 °C.
+     - not yet covered.
+       The f_lower row of the cmut_amp signoff run, the outputs_shorted fault and the start-up bench will cover it.
+   * - L5. Quartering the input pair costs only about 2 dB
+     - medium
+     - Cutting W1 from 180 µm to 45 µm at 75 µA with CIN of 6 pF only moves the gain from 23.8 dB to 22.0 dB, because the Miller load on CIN shrinks with the pair.
+       Any clean margin above about 1.8 dB lets the input_pair fault pass.
+     - For every sizing germid prints the gain with the fault applied at the worst condition.
+       Where the fault would pass, it stands on the pending list as a miss with that analysis, and the design is not weakened to catch it.
+     - The input_pair fault in signoff and the printed prediction beside it.
+     - not yet covered.
+       The size step (``germid size cmut_amp``) will print the prediction, and the input_pair fault of the cmut_amp signoff run will cover the rest.
+   * - B1. The output resistance of the hv devices keeps fH under 25 MHz
+     - high
+     - The kit's DIBL gives gds1 near 0.012·gm1 at L = 0.6 µm, so at 1 mS Rout is about 56 kΩ and A0 about 56.
+       With about 150 fF on each output fH is 19 MHz at 27 °C and 15 MHz at 125 °C, and more current does not help because gds rises with gm.
+     - A PMOS in triode (MR) between OUTP and OUTN, sized by germid, sets the differential output resistance so that A0 lands near 20 to 25.
+       It carries no DC current, and its quadratic term cancels under a balanced swing.
+     - The f_upper and gain_10mhz rows at 45 conditions, and ``make predict`` on gain.
+     - not yet covered.
+       The predict step (``make predict``) will cover it, followed by the f_upper and gain_10mhz rows of the cmut_amp signoff run.
+   * - B2. The noise equation predicts 25 to 30 % low
+     - medium
+     - A γ of 2/3 leaves out the slope factor (about 1.2 for NMOS and 1.4 for PMOS), and the flicker knee of the input pair is near 1.9 MHz for W·L of 20 µm².
+       At 27 °C the kit gives about 27 µV against 21 µV predicted, so ``make predict`` fails on a clean build and the noise_square fault has nothing to break.
+     - The equation keeps its form with γ = sid/(4kT·gm) from the tables.
+       The flicker term of M1 to M4, from the tables' flicker density and exponent, is integrated over the band and added.
+     - ``make predict`` on noise at every condition, and a test that compares the thermal term with a worked calculation at one point.
+     - not yet covered.
+       The characterise step must first supply sid and the flicker columns, and then the predict step (``make predict``) and the noise row of the cmut_amp signoff run will cover it.
+   * - B5. The CI time budget does not close
+     - medium
+     - An open grid of 6·10^6 sizing candidates at 45 conditions takes days in Tcl.
+       The cmut_amp signoff with RC extraction, 270 runs, 40 mismatch samples and the reruns of the faults leaves about 4 core-seconds a run on 2 cores.
+     - Sizing is capped at 10,000 candidates with CIN, CC and CB solved in closed form, and every transient has a fixed number of steps per period.
+       The first full run of each block is timed on two cores before the budget is accepted.
+     - The timed two-core run, recorded in the issue that first runs the full signoff of each block.
+     - not yet covered.
+       The timed two-core run (``taskset -c 0,1``) of the first full signoff of cmut_amp and of bootstrap_sh will cover it.
+   * - R1. The HD3 headroom rule rejects the plan's own design point
+     - high
+     - At 3.0 V, ss, −40 °C a gain of about 18.6 at 10 MHz swings each output by ±186 mV for 20 mV peak differential, while the subthreshold depth of MF5 at 10 nA leaves only 0.09 to 0.13 V of upward room.
+       Read literally, the rule leaves no candidate, or a window of about 2 dB of gain against a 3.8 dB drift of gm1 over temperature.
+     - MF5 rectifies the up-swing, so the common-mode loop lowers the output by about n·UT·ln(I0(A)/(n·UT)) and the up-peak above that point is only about n·UT·ln(sqrt(2π·A/(n·UT))).
+       germid uses this estimate with MF5/MF6 at W/L of at least 4 at 10 nA, and the hd3 bench at 3.0 V, ss, −40 °C must confirm it before the sizes are fixed.
+     - The hd3 row at 45 conditions, and a germid test of the estimate against that bench at one point.
+     - not yet covered.
+       The size step (``germid size cmut_amp``) with the hd3 bench at 3.0 V, ss, −40 °C will cover it, followed by the hd3 row of the cmut_amp signoff run.
+   * - R2. A bare diode rail is not held at 3.6 V
+     - high
+     - At 3.6 V, ff, 125 °C with CLK low for more than about 1 µs (power-up before the clock, a stopped clock, or the bench's t = 0), the rail sinks to about 0.1 to 0.15 V where the diode current equals the leakage.
+       The PMOS between CB and the gate then sees about 3.45 V, and under a running clock the rail only reaches 0.45 to 0.63 V by the end of a hold.
+     - VL is an hv NMOS diode fed by a standing current of a few µA from a PMOS source.
+       It stays at 0.45 V or more at ff and 125 °C, at DC as well as in hold.
+     - The stress bench, which starts from the DC point with CLK low and keeps it low for 1 µs before clocking, at 45 conditions.
+     - not yet covered.
+       The gate_stress row of the bootstrap_sh signoff run will cover it.
+   * - R3. The rail turns on the NMOS between the lower plate of CB and the input
+     - medium
+     - In every hold the lower plate of CB sits at VSS while the gate of that NMOS is at the rail, so it conducts about 20 µA at tt and up to about 1 mA in the first nanosecond.
+       That takes of the order of 1 pC from the input each sample, which the rows only miss because the bench drives the inputs from ideal sources.
+     - The lower plate of CB also goes to VL in hold, so the NMOS sits at a VGS near zero.
+       CB then charges to VDD − VL, and the boost ratio is solved for that, which gives about 2.0 V of boost at 3.0 V, ss, −40 °C.
+     - The sfdr bench with a source resistance on the inputs, and the stress row.
+     - not yet covered.
+       The sfdr and gate_stress rows of the bootstrap_sh signoff run will cover it.
+
+Second review
+-------------
+
+Three cases were filed against the plan after the findings above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 65 15
+
+   * - Case
+     - What it says
+     - Status
+   * - 1. cmut_amp cannot drive the sample-and-hold
+     - An output resistance of about 22 kΩ into 1 pF of CH puts a pole near 6 MHz, so only 38 % of a step settles in the 12.5 ns track phase.
+       The output common mode also sits only Vdsat3 plus 0.1 to 0.2 V below VDD, while bootstrap_sh expects its inputs at VDD/2.
+     - open
+   * - 2. A sample-and-hold that never turns on still passes
+     - At 3.0 V, ss, −40 °C a switch that never turns on passes gate_stress, because the stress is lower without boost, and passes sfdr, which runs only at tt, 3.3 V, 27 °C.
+       The case proposes that the stress bench compares each held sample with the input at the falling CLK edge and prints no gate_stress_v when any sample is more than 50 mV off.
+     - open
+   * - 3. The CMUT bias reaches the MIM dielectric of CIN
+     - A CMUT bias of tens of volts on INP/INN falls across the thin MIM dielectric of CIN, and the pin table gives no voltage limit for these pins.
+       The case proposes a maximum DC voltage at INP/INN taken from the MIM rating in the SG13G2 Process Specification, section 2.12, with an external high-voltage capacitor for any bias above it.
+     - open

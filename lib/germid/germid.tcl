@@ -1,0 +1,15 @@
+package provide germid 0.1
+
+namespace eval ::germid {
+    variable home [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+# One-line error that names the place, as FILE:LINE: text or FILE: text
+proc ::germid::fail {where text} {
+    return -code error -errorcode GERMID "$where: $text"
+}
+
+foreach part {kit figures ngspice bench limits cells} {
+    source [file join [file dirname [file normalize [info script]]] $part.tcl]
+}
+unset part

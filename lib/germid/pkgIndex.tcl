@@ -1,0 +1,1 @@
+package ifneeded germid 0.1 [list source [file join $dir germid.tcl]]

@@ -1,0 +1,4 @@
+* A netlist with an element the net reader does not read
+.subckt resistor B
+R1 B X 1k
+.ends
