@@ -34,7 +34,7 @@ set pending [file join $root signoff pending]
 if {[file readable $pending]} {
     set channel [open $pending r]
     foreach line [split [read $channel] \n] {
-        if {[regexp {^germid:test:(\S+)} $line -> name]} {
+        if {[regexp {^germid:test:(\S+)} $line -> name] && [string first * $name] < 0} {
             lappend listed $name
         }
     }
