@@ -11,7 +11,7 @@ all: signoff-leaf
 # LEAF CELLS
 cells: $(LEAVES:%=cells/%.mag) $(ARRAYS:%=cells/%.mag)
 
-cells/%.mag: cells/%.tcl cells/paint.tcl
+cells/%.mag: cells/%.tcl cells/paint.tcl cells/fingers.tcl
 	cd cells && $(MAGIC) $*.tcl > /dev/null
 
 
