@@ -4,9 +4,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LEAVES := hvn_finger hvp_finger hvn_dummy hvp_dummy ptap_ring ntap_ring cmim_unit
 ARRAYS := hvn_finger_2x2 hvp_finger_2x2 hvn_dummy_2x2 hvp_dummy_2x2 cmim_unit_2x2 ptap_ring_loop ntap_ring_loop
 
-.PHONY: all cells signoff-leaf test clean
+.PHONY: all cells characterise signoff-leaf test clean
 
-all: signoff-leaf
+all: characterise signoff-leaf
+
+# DEVICE TABLES
+characterise:
+	bin/germid characterise
 
 # LEAF CELLS
 cells: $(LEAVES:%=cells/%.mag) $(ARRAYS:%=cells/%.mag)
@@ -22,7 +26,7 @@ $(ARRAYS:%=cells/%.mag) &: cells/arrays.tcl cells/paint.tcl cells/pitch.tcl $(LE
 signoff-leaf: cells
 	signoff run signoff/leaf_cells.toml
 
-test:
+test: characterise
 	tclsh tests/all.tcl
 
 clean:

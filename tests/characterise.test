@@ -1,0 +1,196 @@
+package require tcltest
+namespace import ::tcltest::*
+package require germid
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set runs [file join $root build tests runs]
+
+proc table {device} {
+    global root
+    germid::tables::open $root $device tt 27
+}
+
+proc runDeck {name text} {
+    global runs
+    set folder [file join $runs $name]
+    file delete -force $folder
+    file mkdir $folder
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel $text
+    close $channel
+    germid::figures::parse [germid::ngspice::run [file join $folder $name.sp] $folder]
+}
+
+# WEAK INVERSION
+# SG13G2 Process Specification, sections 2.4 and 2.5: the hv devices' typical
+# subthreshold slope is 84 mV/dec (NMOS) and 92 mV/dec (PMOS), so the largest
+# gm/ID is near ln(10)/S.
+foreach {device slope} {sg13_hv_nmos 0.084 sg13_hv_pmos 0.092} {
+    test characterise-weak-$device "largest gm/ID of $device within 20 % of ln(10)/S" -body {
+        set handle [table $device]
+        set largest 0
+        foreach vgs [germid::tables::grid $handle vgs] {
+            set largest [expr {max($largest, [germid::tables::value $handle gm_id 1 $vgs 1.0 0])}]
+        }
+        set expected [expr {log(10) / $slope}]
+        expr {abs($largest / $expected - 1) <= 0.2 ? "within" : "$largest against $expected"}
+    } -result within
+}
+
+# TRANSIT FREQUENCY
+# A second simulation: the short-circuit current gain of one finger, driven at
+# the gate with the drain held, falls to one at fT.
+test characterise-ft "fT of the table within 15 % of the unity current gain" -body {
+    set figures [runDeck ft {ft of one hv nmos finger
+.lib cornerMOShv.lib mos_tt
+VG g 0 dc 1.0 ac 1
+VD d 0 dc 1.0
+XM1 d g 0 0 sg13_hv_nmos w=2u l=0.6u
+.control
+set num_threads=1
+ac dec 50 1e8 1e11
+let h21 = abs(i(VD) / i(VG))
+meas ac ft_ac when h21=1
+.endc
+.end}]
+    set table [germid::tables::value [table sg13_hv_nmos] ft 1 1.0 1.0 0]
+    set ratio [expr {$table / [dict get $figures ft_ac]}]
+    expr {abs($ratio - 1) <= 0.15 ? "within" : "ratio $ratio"}
+} -result within
+
+# COMPOSITE
+# A stack of four fingers run on its own: id from the operating point, gm from
+# a small-signal run at 1 kHz.
+foreach vgs {0.450 0.800} {
+    test characterise-composite-$vgs "n_ser 4 at VGS $vgs V: id within 1 %, gm within 5 %" -body {
+        set figures [runDeck stack_$vgs "stack of four hv nmos fingers
+.lib cornerMOShv.lib mos_tt
+.options reltol=1e-6 abstol=1e-16
+VG g 0 dc $vgs ac 1
+VD d 0 dc 1.0
+XF1 n1 g 0 0 sg13_hv_nmos w=2u l=0.6u
+XF2 n2 g n1 0 sg13_hv_nmos w=2u l=0.6u
+XF3 n3 g n2 0 sg13_hv_nmos w=2u l=0.6u
+XF4 d g n3 0 sg13_hv_nmos w=2u l=0.6u
+.control
+set num_threads=1
+op
+let id_op = -i(VD)
+print id_op
+ac lin 1 1e3 1e3
+let gm_ac = abs(i(VD))
+print gm_ac
+.endc
+.end"]
+        set handle [table sg13_hv_nmos]
+        set id [germid::tables::value $handle id 4 $vgs 1.0 0]
+        set gm [germid::tables::value $handle gm 4 $vgs 1.0 0]
+        list [expr {abs($id / [dict get $figures id_op] - 1) <= 0.01}] \
+            [expr {abs($gm / [dict get $figures gm_ac] - 1) <= 0.05}]
+    } -result {1 1}
+}
+
+# LOOKUPS ON A SMALL TABLE
+set small [germid::tables::load [file join $cases tables small.csv] small]
+
+test tables-grid "a grid point returns the stored value" -body {
+    germid::tables::value $small id 1 0.5 1.0 1.2
+} -result 8.360000e-06
+
+test tables-log "id between VGS points is interpolated in its logarithm" -body {
+    # 1e-6 * 10^(2 * 0.25) * 1.1
+    format %.6e [germid::tables::value $small id 1 0.25 1.0 0]
+} -result 3.478505e-06
+
+test tables-linear "cgg between points on every axis is interpolated linearly" -body {
+    # 1e-15 * (1 + 0.75 + 0.5 * 0.5 + 0.25 * 0.6)
+    format %.6e [germid::tables::value $small cgg 4 0.75 0.5 0.6]
+} -result 2.150000e-15
+
+test tables-composite "a composite reads its own rows" -body {
+    format %.6e [germid::tables::value $small id 4 1.0 0.05 0]
+} -result [format %.6e [expr {1e-4 * 1.005 / 4}]]
+
+foreach {name arguments message} {
+    vgs-high {id 1 1.05 1.0 0} "VGS 1.05 V is off the grid (0.0 to 1.0 V)"
+    vgs-low {id 1 -0.01 1.0 0} "VGS -0.01 V is off the grid (0.0 to 1.0 V)"
+    vds-low {id 1 0.5 0.04 0} "VDS 0.04 V is off the grid (0.05 to 1.0 V)"
+    vsb-high {id 1 0.5 1.0 1.25} "VSB 1.25 V is off the grid (0.0 to 1.2 V)"
+    nser {id 2 0.5 1.0 0} "n_ser 2 is not characterised (one of 1, 4)"
+    noise {sid 4 0.5 1.0 0} "sid is not characterised for n_ser 4"
+} {
+    test tables-off-$name "an off-grid lookup fails: $name" -body {
+        germid::tables::value $small {*}$arguments
+    } -returnCodes error -result "small: $message"
+}
+
+test tables-no-column "an unknown column fails" -body {
+    germid::tables::value $small idd 1 0.5 1.0 0
+} -returnCodes error -match glob -result "*small.csv: no column idd"
+
+test tables-inverse-rising "VGS for a current density on rising neighbours" -body {
+    # id_w = 0.5 * 10^(2 vgs) * 1.1, so 2.0 A/m lies at vgs = log10(4 / 1.1) / 2
+    format %.6f [germid::tables::vgs_for $small id_w 2.0 1 1.0 0]
+} -result [format %.6f [expr {log10(4 / 1.1) / 2}]]
+
+test tables-inverse-falling "VGS for a gm/ID on falling neighbours" -body {
+    format %.6f [germid::tables::vgs_for $small gm_id 12.5 1 1.0 0]
+} -result 0.750000
+
+test tables-inverse-exact "VGS for a value that a grid point holds" -body {
+    germid::tables::vgs_for $small gm_id 15 1 1.0 0
+} -result 0.5
+
+test tables-inverse-none "a target that no VGS reaches fails" -body {
+    germid::tables::vgs_for $small gm_id 25 1 1.0 0
+} -returnCodes error -result "small: no VGS on the grid gives gm_id = 25 at n_ser 1, VDS 1.0 V, VSB 0 V"
+
+# BAD INPUTS
+test tables-missing "a missing table fails" -body {
+    germid::tables::open [file join $cases tables] sg13_hv_nmos tt 27
+} -returnCodes error -match glob -result "*sg13_hv_nmos/tt_27.csv: no such table"
+
+test tables-garbled "a garbled table fails with its line" -body {
+    germid::tables::load [file join $cases tables garbled.csv] garbled
+} -returnCodes error -match glob -result "*garbled.csv:6: not a number: 8.36x000e-07"
+
+test characterise-garbled-sweep "a garbled ngspice sweep fails with its line" -body {
+    germid::characterise::collect sg13_hv_nmos [file join $cases characterise garbled_sweep.txt] \
+        [file join $cases characterise model.out]
+} -returnCodes error -match glob -result "*garbled_sweep.txt:2: not a number: 1.2.3e-05"
+
+test characterise-short-sweep "a sweep that stops early fails" -body {
+    germid::characterise::collect sg13_hv_nmos [file join $root tests fixtures characterise sweep_head.txt] \
+        [file join $cases characterise model.out]
+} -returnCodes error -match glob -result "*sweep_head.txt: 3 lines, not the 30 times 97 of the sweep"
+
+test characterise-no-exponent "a log without the flicker exponent fails" -body {
+    germid::characterise::collect sg13_hv_nmos [file join $root tests fixtures characterise sweep_head.txt] \
+        [file join $cases characterise no_model.out]
+} -returnCodes error -match glob -result "*no_model.out: no flicker exponent ef in the model listing"
+
+test characterise-nokit "a table on a kit that is not installed fails" -body {
+    exec [file join $root bin germid] table sg13_hv_nmos tt 27 nokit
+} -returnCodes error -match glob -result "germid: nokit: no such kit under *"
+
+test characterise-unknown-corner "an unknown corner fails" -body {
+    exec [file join $root bin germid] table sg13_hv_nmos xx 27
+} -returnCodes error -result "germid: xx: unknown corner, not one of tt, ss, ff, sf, fs"
+
+test characterise-unknown-device "an unknown device fails" -body {
+    exec [file join $root bin germid] table sg13_lv_nmos tt 27
+} -returnCodes error -result "germid: sg13_lv_nmos: unknown device, not one of sg13_hv_nmos, sg13_hv_pmos"
+
+test characterise-table-whole "a written table leaves no part file and names each column with its unit" -body {
+    set path [file join $runs write_table t.csv]
+    file delete -force [file dirname $path]
+    germid::characterise::write_table $path [list [germid::characterise::row 1 0.5 1.0 0 1e-6 2e-5 1e-7 4e-6 1e-15 7e-16 2e-16 5e-16 0.65 1e-24 1e-18 1.0 2e-6]] test
+    set channel [open $path r]
+    gets $channel
+    gets $channel header
+    close $channel
+    list [file exists $path.part] [llength [regexp -all -inline {\w+ \[[^\]]+\]} $header]]
+} -result {0 20}
+
+cleanupTests
