@@ -39,8 +39,8 @@ This table holds one row for each finding of the Design review of the germid pla
      - The sweep takes VSB up to 2.4 V and VDS from 0.05 V, with coarser VGS steps above 1.2 V.
        A lookup off the grid stops with an error that names the device, the condition and the value, and the composites with n_ser of 2, 4, 8 and 16 are characterised as black boxes.
      - A test that an off-grid lookup fails, and a test that compares one composite table point with a direct ngspice run of the same stack.
-     - not yet covered.
-       The characterise step (``germid characterise``, device tables) will cover it.
+     - covered.
+       ``tests/characterise.test`` fails each off-grid lookup with the device, condition and value, and holds an n_ser 4 stack to a direct run of it at VGS 0.45 and 0.8 V (id within 1 %, gm within 5 %).
    * - O4. gate_stress fails at 3.6 V for any CB
      - high
      - In hold the top plate of CB sits at 3.6 V while the switch gate is at VSS, so the PMOS between them and the pull-down cascode both see 3.6 V.
