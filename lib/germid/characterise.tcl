@@ -381,9 +381,9 @@ proc ::germid::characterise::all {root {jobs 0} {kit ihp-sg13g2}} {
             flush stdout
         } elseif {[string match "germid: *" $line]} {
             lappend failures [string range $line 8 end]
-        } elseif {[string match "make: \*\*\* \[*" $line]} {
+        } elseif {[regexp {^make(\[\d+\])?: (\*\*\*|Nothing to be done)} $line]} {
             continue
-        } elseif {$line ne "" && ![string match "make: Nothing to be done*" $line]} {
+        } elseif {$line ne ""} {
             lappend failures $line
         }
     }
