@@ -366,11 +366,11 @@ proc ::germid::characterise::all {root {jobs 0} {kit ihp-sg13g2}} {
     close $channel
 
     set total [llength $targets]
-    set done 0
-    foreach path $targets {
-        if {[file exists $path]} {
-            incr done
-        }
+    set pending [regexp -all -line {germid table } [exec make --no-print-directory -n -f $jobList]]
+    set done [expr {$total - $pending}]
+    if {$pending == 0} {
+        puts "characterise: $total of $total tables, all current"
+        return $targets
     }
     set pipe [open |[list make --no-print-directory -k -j $jobs -f $jobList 2>@1] r]
     set failures {}
@@ -389,9 +389,6 @@ proc ::germid::characterise::all {root {jobs 0} {kit ihp-sg13g2}} {
     }
     if {[catch {close $pipe}] || [llength $failures]} {
         ::germid::fail $jobList "[llength $failures] job(s) failed, first: [lindex $failures 0]"
-    }
-    if {$done < $total} {
-        puts "characterise: $total of $total tables"
     }
     return $targets
 }
