@@ -4,13 +4,20 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LEAVES := hvn_finger hvp_finger hvn_dummy hvp_dummy ptap_ring ntap_ring cmim_unit
 ARRAYS := hvn_finger_2x2 hvp_finger_2x2 hvn_dummy_2x2 hvp_dummy_2x2 cmim_unit_2x2 ptap_ring_loop ntap_ring_loop
 
-.PHONY: all cells characterise signoff-leaf test clean
+.PHONY: all cells characterise size netlist signoff-leaf test clean
 
-all: characterise signoff-leaf
+all: netlist signoff-leaf
 
 # DEVICE TABLES
 characterise:
 	bin/germid characterise
+
+# AMPLIFIER
+size: characterise
+	bin/germid size cmut_amp
+
+netlist: size
+	bin/germid netlist cmut_amp
 
 # LEAF CELLS
 cells: $(LEAVES:%=cells/%.mag) $(ARRAYS:%=cells/%.mag)

@@ -21,8 +21,9 @@ This table holds one row for each finding of the Design review of the germid pla
      - Both gates hang from the output through PMOS diodes in their own n-wells (MF3/MF4 to the input gates, MF5/MF6 to the load gates).
        The discharge devices are nanoamp NMOS sinks mirrored from IBIAS, and germid solves the DC point at each condition with headroom constraints on M1, M3 and M5.
      - A germid test of the operating point at 3.0 V, ss, −40 °C and at 3.6 V, ff, 125 °C, the op bench at all 45 conditions, and ``make predict``.
-     - not yet covered.
-       The size step (``germid size cmut_amp``) and ``make predict`` will cover it, followed by the idd row of the cmut_amp signoff run.
+     - partly covered.
+       ``tests/size.test`` solves the DC point at 3.0 V, ss, −40 °C and at 3.6 V, ff, 125 °C with every headroom constraint held, and refuses a tail current that leaves M5 without a saturated point.
+       The op bench, ``make predict`` and the idd row of the cmut_amp signoff run are not built yet.
    * - O2. The load-gate loop and CC are missing from the equations
      - high
      - With gmf5 near 2 µS, gm3·Rout near 7.5 and CC of four units (0.6 pF), the load loop alone has its corner at 1.8 MHz.
@@ -30,8 +31,9 @@ This table holds one row for each finding of the Design review of the germid pla
      - The model includes the load-loop corner fload and takes fL from the product of both high-pass sections.
        CC is solved in closed form (about 3 pF), and the noise of both gate nodes enters the noise sum.
      - ``make predict`` on fL and noise at every condition, and the f_lower and noise rows.
-     - not yet covered.
-       The predict step (``make predict``) will cover it after ``germid size cmut_amp``, followed by the f_lower and noise rows of the cmut_amp signoff run.
+     - partly covered.
+       ``germid size`` holds fin, fload and the combined fL, CC is solved from the fL budget, and both gate-node noise paths are in the noise sum, with ``tests/size.test`` checking each against a hand calculation.
+       ``make predict`` and the f_lower and noise rows of the signoff run are not built yet.
    * - O3. The device tables miss the points that sizing looks up
      - medium
      - The switch of bootstrap_sh works at VSB of 1.25 to 2.05 V with VDS near zero and MF3 reaches VSB of 1.75 V, while the grid ended at VSB 1.2 V and VDS 0.2 V.
@@ -66,8 +68,9 @@ This table holds one row for each finding of the Design review of the germid pla
      - For every sizing germid prints the gain with the fault applied at the worst condition.
        Where the fault would pass, it stands on the pending list as a miss with that analysis, and the design is not weakened to catch it.
      - The input_pair fault in signoff and the printed prediction beside it.
-     - not yet covered.
-       The size step (``germid size cmut_amp``) will print the prediction, and the input_pair fault of the cmut_amp signoff run will cover the rest.
+     - partly covered.
+       ``germid size cmut_amp`` prints the quartered pair's gain at its worst condition, 21.44 dB at ff, 3.6 V, 125 °C for the sizing of 2026-12-24, so the fault would pass and stands in ``signoff/pending`` with that analysis.
+       The fault itself is not built yet.
    * - B1. The output resistance of the hv devices keeps fH under 25 MHz
      - high
      - The kit's DIBL gives gds1 near 0.012·gm1 at L = 0.6 µm, so at 1 mS Rout is about 56 kΩ and A0 about 56.
@@ -75,8 +78,9 @@ This table holds one row for each finding of the Design review of the germid pla
      - A PMOS in triode (MR) between OUTP and OUTN, sized by germid, sets the differential output resistance so that A0 lands near 20 to 25.
        It carries no DC current, and its quadratic term cancels under a balanced swing.
      - The f_upper and gain_10mhz rows at 45 conditions, and ``make predict`` on gain.
-     - not yet covered.
-       The predict step (``make predict``) will cover it, followed by the f_upper and gain_10mhz rows of the cmut_amp signoff run.
+     - partly covered.
+       ``germid size`` sizes MR (a 2/8 µm PMOS in the sizing of 2026-12-24) and holds f_upper and gain_10mhz at all 45 conditions in its prediction.
+       ``make predict`` and the signoff rows are not built yet.
    * - B2. The noise equation predicts 25 to 30 % low
      - medium
      - A γ of 2/3 leaves out the slope factor (about 1.2 for NMOS and 1.4 for PMOS), and the flicker knee of the input pair is near 1.9 MHz for W·L of 20 µm².
@@ -84,8 +88,9 @@ This table holds one row for each finding of the Design review of the germid pla
      - The equation keeps its form with γ = sid/(4kT·gm) from the tables.
        The flicker term of M1 to M4, from the tables' flicker density and exponent, is integrated over the band and added.
      - ``make predict`` on noise at every condition, and a test that compares the thermal term with a worked calculation at one point.
-     - not yet covered.
-       The characterise step must first supply sid and the flicker columns, and then the predict step (``make predict``) and the noise row of the cmut_amp signoff run will cover it.
+     - partly covered.
+       The tables carry sid, the flicker density and its exponent, and ``germid size`` takes γ from them. ``tests/size.test`` compares the thermal term and γ with a hand calculation at one point.
+       ``make predict`` and the noise row of the signoff run are not built yet.
    * - B5. The CI time budget does not close
      - medium
      - An open grid of 6·10^6 sizing candidates at 45 conditions takes days in Tcl.
@@ -102,8 +107,9 @@ This table holds one row for each finding of the Design review of the germid pla
      - MF5 rectifies the up-swing, so the common-mode loop lowers the output by about n·UT·ln(I0(A)/(n·UT)) and the up-peak above that point is only about n·UT·ln(sqrt(2π·A/(n·UT))).
        germid uses this estimate with MF5/MF6 at W/L of at least 4 at 10 nA, and the hd3 bench at 3.0 V, ss, −40 °C must confirm it before the sizes are fixed.
      - The hd3 row at 45 conditions, and a germid test of the estimate against that bench at one point.
-     - not yet covered.
-       The size step (``germid size cmut_amp``) with the hd3 bench at 3.0 V, ss, −40 °C will cover it, followed by the hd3 row of the cmut_amp signoff run.
+     - partly covered.
+       ``germid size`` holds the rectified up-peak and the down-peak at every condition (room_up_v and room_down_v in its prediction).
+       The hd3 bench at 3.0 V, ss, −40 °C that must confirm the estimate, and the hd3 row of the signoff run, are not built yet.
    * - R2. A bare diode rail is not held at 3.6 V
      - high
      - At 3.6 V, ff, 125 °C with CLK low for more than about 1 µs (power-up before the clock, a stopped clock, or the bench's t = 0), the rail sinks to about 0.1 to 0.15 V where the diode current equals the leakage.

@@ -26,7 +26,7 @@ set failed {}
 foreach {line name} $failedNames {
     lappend failed $name
 }
-set brokenFiles [regexp -line {^Test files exiting with errors} $text]
+set brokenFiles [regexp -line {^(Test files exiting with errors|Test file error)} $text]
 
 # KNOWN MISSES
 set listed {}

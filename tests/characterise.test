@@ -163,7 +163,7 @@ test characterise-garbled-sweep "a garbled ngspice sweep fails with its line" -b
 test characterise-short-sweep "a sweep that stops early fails" -body {
     germid::characterise::collect sg13_hv_nmos [file join $root tests fixtures characterise sweep_head.txt] \
         [file join $cases characterise model.out]
-} -returnCodes error -match glob -result "*sweep_head.txt: 3 lines, not the 30 times 97 of the sweep"
+} -returnCodes error -match glob -result "*sweep_head.txt: 3 lines, not the 40 times 97 of the sweep"
 
 test characterise-no-exponent "a log without the flicker exponent fails" -body {
     germid::characterise::collect sg13_hv_nmos [file join $root tests fixtures characterise sweep_head.txt] \

@@ -92,13 +92,7 @@ proc ::germid::tables::load {path name} {
 # the stored value itself. nser must be one of the grid's.
 proc ::germid::tables::value {handle column nser vgs vds vsb} {
     upvar #0 $handle table
-    set index [lsearch -exact $table(columns) $column]
-    if {$index < 0} {
-        ::germid::fail $table(path) "no column $column"
-    }
-    if {[lsearch -exact $table(grid,nser) $nser] < 0} {
-        ::germid::fail "$table(name)" "n_ser $nser is not characterised (one of [join $table(grid,nser) {, }])"
-    }
+    set index [column_index $handle $column $nser]
     set weights {}
     foreach axis {vgs vds vsb} point [list $vgs $vds $vsb] {
         lappend weights [bracket $handle $axis $point]
@@ -106,6 +100,24 @@ proc ::germid::tables::value {handle column nser vgs vds vsb} {
     variable logColumns
     set logarithmic [expr {$column in $logColumns}]
     return [blend $handle $index $nser $weights $logarithmic $column [list $vgs $vds $vsb]]
+}
+
+proc ::germid::tables::column_index {handle column nser} {
+    upvar #0 $handle table
+    if {![info exists table(index,$column)]} {
+        set index [lsearch -exact $table(columns) $column]
+        if {$index < 0} {
+            ::germid::fail $table(path) "no column $column"
+        }
+        set table(index,$column) $index
+    }
+    if {![info exists table(nser,$nser)]} {
+        if {[lsearch -exact $table(grid,nser) $nser] < 0} {
+            ::germid::fail "$table(name)" "n_ser $nser is not characterised (one of [join $table(grid,nser) {, }])"
+        }
+        set table(nser,$nser) 1
+    }
+    return $table(index,$column)
 }
 
 # Grid neighbours of a point on one axis: {low high fraction}
@@ -118,17 +130,25 @@ proc ::germid::tables::bracket {handle axis point} {
     if {![string is double -strict $point] || $point < $first - $tolerance || $point > $last + $tolerance} {
         ::germid::fail "$table(name)" "[string toupper $axis] $point V is off the grid ($first to $last V)"
     }
-    set count [llength $grid]
-    for {set index 0} {$index < $count} {incr index} {
-        set value [lindex $grid $index]
-        if {abs($point - $value) <= $tolerance} {
-            return [list $value $value 0.0]
-        }
-        if {$value > $point} {
-            set low [lindex $grid [expr {$index - 1}]]
-            return [list $low $value [expr {($point - $low) / ($value - $low)}]]
+    set low 0
+    set high [expr {[llength $grid] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $grid $middle] <= $point} {
+            set low $middle
+        } else {
+            set high $middle
         }
     }
+    set lowValue [lindex $grid $low]
+    set highValue [lindex $grid $high]
+    if {abs($point - $lowValue) <= $tolerance} {
+        return [list $lowValue $lowValue 0.0]
+    }
+    if {abs($point - $highValue) <= $tolerance} {
+        return [list $highValue $highValue 0.0]
+    }
+    return [list $lowValue $highValue [expr {($point - $lowValue) / ($highValue - $lowValue)}]]
 }
 
 proc ::germid::tables::blend {handle index nser weights logarithmic column point} {
@@ -173,37 +193,80 @@ proc ::germid::tables::mix {low high fraction logarithmic} {
 
 # INVERSE LOOKUP
 # VGS at which a column reaches a target, at given n_ser, VDS and VSB. The
-# search runs down from the top of the VGS grid and takes the first pair of
-# neighbours that holds the target, so gm_id is solved on its strong-inversion
-# side. Between the neighbours the column is interpolated as in value.
+# column is taken at the grid's VGS points and the same VDS and VSB weights as
+# in value. id and id_w rise with VGS and are searched by halving. Any other
+# column is searched down from the top of the grid, and the first pair of
+# neighbours that holds the target is taken, so gm_id is solved on its
+# strong-inversion side. Between the neighbours the column is interpolated as
+# in value.
 proc ::germid::tables::vgs_for {handle column target nser vds vsb} {
     upvar #0 $handle table
     variable logColumns
+    set index [column_index $handle $column $nser]
     set logarithmic [expr {$column in $logColumns}]
+    set weights [list [bracket $handle vds $vds] [bracket $handle vsb $vsb]]
     set grid $table(grid,vgs)
-    set upper [lindex $grid end]
-    set upperValue [value $handle $column $nser $upper $vds $vsb]
-    for {set index [expr {[llength $grid] - 2}]} {$index >= 0} {incr index -1} {
-        set lower [lindex $grid $index]
-        set lowerValue [value $handle $column $nser $lower $vds $vsb]
-        if {$target == $lowerValue} {
-            return $lower
+    set last [expr {[llength $grid] - 1}]
+
+    if {$column in {id id_w}} {
+        set low 0
+        set high $last
+        set lowValue [along $handle $index $nser [lindex $grid $low] $weights $logarithmic $column]
+        set highValue [along $handle $index $nser [lindex $grid $high] $weights $logarithmic $column]
+        if {$target < $lowValue || $target > $highValue} {
+            nowhere $handle $column $target $nser $vds $vsb
         }
-        if {$target == $upperValue} {
-            return $upper
-        }
-        if {($target - $lowerValue) * ($target - $upperValue) < 0} {
-            if {$logarithmic && $lowerValue > 0 && $upperValue > 0 && $target > 0} {
-                set fraction [expr {(log($target) - log($lowerValue)) / (log($upperValue) - log($lowerValue))}]
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            set value [along $handle $index $nser [lindex $grid $middle] $weights $logarithmic $column]
+            if {$value <= $target} {
+                set low $middle
+                set lowValue $value
             } else {
-                set fraction [expr {($target - $lowerValue) / ($upperValue - $lowerValue)}]
+                set high $middle
+                set highValue $value
             }
-            return [expr {$lower + $fraction * ($upper - $lower)}]
+        }
+        return [between [lindex $grid $low] [lindex $grid $high] $lowValue $highValue $target $logarithmic]
+    }
+
+    set upper [lindex $grid $last]
+    set upperValue [along $handle $index $nser $upper $weights $logarithmic $column]
+    for {set position [expr {$last - 1}]} {$position >= 0} {incr position -1} {
+        set lower [lindex $grid $position]
+        set lowerValue [along $handle $index $nser $lower $weights $logarithmic $column]
+        if {($target - $lowerValue) * ($target - $upperValue) <= 0} {
+            return [between $lower $upper $lowerValue $upperValue $target $logarithmic]
         }
         set upper $lower
         set upperValue $lowerValue
     }
+    nowhere $handle $column $target $nser $vds $vsb
+}
+
+proc ::germid::tables::nowhere {handle column target nser vds vsb} {
+    upvar #0 $handle table
     ::germid::fail "$table(name)" "no VGS on the grid gives $column = $target at n_ser $nser, VDS $vds V, VSB $vsb V"
+}
+
+# Column at a grid VGS, blended over VDS and VSB
+proc ::germid::tables::along {handle index nser vgs weights logarithmic column} {
+    return [blend $handle $index $nser [list [list $vgs $vgs 0.0] {*}$weights] $logarithmic $column {}]
+}
+
+proc ::germid::tables::between {lower upper lowerValue upperValue target logarithmic} {
+    if {$target == $lowerValue} {
+        return $lower
+    }
+    if {$target == $upperValue} {
+        return $upper
+    }
+    if {$logarithmic && $lowerValue > 0 && $upperValue > 0 && $target > 0} {
+        set fraction [expr {(log($target) - log($lowerValue)) / (log($upperValue) - log($lowerValue))}]
+    } else {
+        set fraction [expr {($target - $lowerValue) / ($upperValue - $lowerValue)}]
+    }
+    return [expr {$lower + $fraction * ($upper - $lower)}]
 }
 
 proc ::germid::tables::grid {handle axis} {

@@ -1,0 +1,333 @@
+namespace eval ::germid::cmut_amp {
+    variable boltzmann 1.380649e-23
+    variable pi [expr {acos(-1)}]
+}
+
+# One table value of a device at a bias. Candidates share most biases, so
+# every lookup is kept.
+proc ::germid::cmut_amp::at {handle column nser vgs vds vsb} {
+    variable memo
+    set key "$handle $column $nser $vgs $vds $vsb"
+    if {![info exists memo($key)]} {
+        set memo($key) [::germid::tables::value $handle $column $nser $vgs $vds $vsb]
+    }
+    return $memo($key)
+}
+
+proc ::germid::cmut_amp::inverse {handle column target nser vds vsb} {
+    variable memo
+    set key "inverse $handle $column $target $nser $vds $vsb"
+    if {![info exists memo($key)]} {
+        set memo($key) [::germid::tables::vgs_for $handle $column $target $nser $vds $vsb]
+    }
+    return $memo($key)
+}
+
+proc ::germid::cmut_amp::forget {} {
+    variable memo
+    array unset memo
+}
+
+# VGS of a diode-connected chain carrying a current
+proc ::germid::cmut_amp::diode {handle nser current vsb} {
+    set vgs 1.0
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set vgs [inverse $handle id $current $nser [expr {max($vgs, 0.05)}] $vsb]
+    }
+    return $vgs
+}
+
+proc ::germid::cmut_amp::vdsat {handle nser vgs vds vsb} {
+    return [expr {2.0 / [at $handle gm_id $nser $vgs $vds $vsb]}]
+}
+
+# Thermal noise factor of a chain, from the single finger at the same gate
+# bias and its share of the drain voltage
+proc ::germid::cmut_amp::gamma {handle nser vgs vds vsb temp} {
+    variable boltzmann
+    set share [expr {max($vds / $nser, 0.05)}]
+    set sid [at $handle sid 1 $vgs $share $vsb]
+    set gm [at $handle gm 1 $vgs $share $vsb]
+    return [expr {$sid / (4 * $boltzmann * ($temp + 273.15) * $gm)}]
+}
+
+# Flicker drain current density of a device at 1 Hz and its exponent. Its
+# gate-referred flicker is that of one finger over its npar times nser fingers.
+proc ::germid::cmut_amp::flicker {handle npar nser vgs vds vsb gm} {
+    set share [expr {max($vds / $nser, 0.05)}]
+    set sfl [at $handle sfl 1 $vgs $share $vsb]
+    set gmFinger [at $handle gm 1 $vgs $share $vsb]
+    set ef [at $handle ef 1 $vgs $share $vsb]
+    return [list [expr {$sfl / ($gmFinger * $gmFinger) / ($npar * $nser) * $gm * $gm}] $ef]
+}
+
+# DC POINT
+# Everything that does not depend on CIN and CC, at one condition
+proc ::germid::cmut_amp::point {design candidate condition} {
+    dict with design {}
+    dict with candidate {}
+    dict with condition {}
+    set n $nmos
+    set p $pmos
+    set result [dict create]
+
+    # bias and reference chain
+    set vgsBias [diode $n 2 [expr {$ibias / 2.0}] 0]
+    set vdsReference 1.5
+    set vgsSink 0.8
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set firstCurrent [at $n id 16 $vgsBias $vdsReference 0]
+        set vsgReference [diode $p 1 [expr {$firstCurrent / 4.0}] 0]
+        set vdsReference [expr {$vdd - $vsgReference}]
+        set referenceCurrent [at $p id 16 $vsgReference [expr {$vdd - $vgsSink}] 0]
+        set vgsSink [diode $n 16 $referenceCurrent 0]
+    }
+
+    # tail, taken at 0.5 V across M5, whose output conductance moves it by
+    # well under 1 % over the tail voltages that the headroom rows allow
+    set tail [expr {$tail_fingers * [at $n id 2 $vgsBias 0.5 0]}]
+    set pair [expr {$tail / 2.0}]
+
+    # sinks, diodes and loads
+    set vgate 1.8
+    set vload 2.0
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set sinkInput [at $n id 16 $vgsSink $vgate 0]
+        set sinkLoad [at $n id 16 $vgsSink $vload 0]
+        set vsgInputDiode [diode $p 1 [expr {$sinkInput / $diode_fingers}] 0]
+        set vsgLoadDiode [diode $p 1 [expr {$sinkLoad / $diode_fingers}] 0]
+        set loadCurrent [expr {$pair + $sinkInput + $sinkLoad}]
+        set vsd3 0.5
+        for {set inner 0} {$inner < 3} {incr inner} {
+            set vsg3 [inverse $p id [expr {$loadCurrent / $load_fingers}] $load_nser $vsd3 0]
+            set vsd3 [expr {max($vsg3 - $vsgLoadDiode, 0.05)}]
+        }
+        set vout [expr {$vdd - $vsg3 + $vsgLoadDiode}]
+        set vload [expr {$vout - $vsgLoadDiode}]
+        set vgate [expr {$vout - $vsgInputDiode}]
+    }
+
+    # input pair on the tail node, with its body effect
+    set vtail 0.4
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set vgs1 [inverse $n id [expr {$pair / $input_fingers}] 1 \
+            [expr {max($vout - $vtail, 0.05)}] [expr {max($vtail, 0)}]]
+        set vtail [expr {$vgate - $vgs1}]
+        if {$vtail < 0.05} {
+            ::germid::fail [dict get $condition name] "the tail node falls to [format %.3f $vtail] V, so M5 cannot carry [format %.1f [expr {$tail * 1e6}]] uA"
+        }
+    }
+    set vds1 [expr {$vout - $vtail}]
+    foreach name {vgsBias vgsSink vsgReference firstCurrent referenceCurrent sinkInput sinkLoad
+            vsgInputDiode vsgLoadDiode tail pair loadCurrent vsg3 vsd3 vout vload vgate vgs1 vtail vds1} {
+        dict set result $name [set $name]
+    }
+
+    # headroom
+    set vdsat5 [vdsat $n 2 $vgsBias $vtail 0]
+    set vdsat3 [vdsat $p $load_nser $vsg3 $vsd3 0]
+    set vdsat1 [vdsat $n 1 $vgs1 $vds1 $vtail]
+    set vtp3 [at $p vth $load_nser $vsg3 $vsd3 0]
+    dict set result vdsat1 $vdsat1
+    dict set result vdsat3 $vdsat3
+    dict set result vdsat5 $vdsat5
+    dict set result headroom_tail [expr {$vtail - $vdsat5 - 0.05}]
+    dict set result headroom_load [expr {$vsd3 - $vdsat3 - 0.1}]
+    dict set result headroom_pair [expr {$vds1 - $vdsat1 - 0.1}]
+    dict set result headroom_diode [expr {$vtp3 - 0.1 - $vsgLoadDiode}]
+
+    # small signal
+    foreach name {gm gds cgs cgd cdb} {
+        set ${name}1 [expr {$input_fingers * [at $n $name 1 $vgs1 $vds1 $vtail]}]
+        set ${name}3 [expr {$load_fingers * [at $p $name $load_nser $vsg3 $vsd3 0]}]
+    }
+    set gmId1 [at $n gm_id 1 $vgs1 $vds1 $vtail]
+    set gmInputDiode [expr {$diode_fingers * ([at $p gm 1 $vsgInputDiode $vsgInputDiode 0] \
+        + [at $p gds 1 $vsgInputDiode $vsgInputDiode 0])}]
+    set gmLoadDiode [expr {$diode_fingers * ([at $p gm 1 $vsgLoadDiode $vsgLoadDiode 0] \
+        + [at $p gds 1 $vsgLoadDiode $vsgLoadDiode 0])}]
+    set gdsInputDiode [expr {$diode_fingers * [at $p gds 1 $vsgInputDiode $vsgInputDiode 0]}]
+    set gdsLoadDiode [expr {$diode_fingers * [at $p gds 1 $vsgLoadDiode $vsgLoadDiode 0]}]
+    set gdsSink [at $n gds 16 $vgsSink $vgate 0]
+    set nutLoadDiode [expr {1.0 / [at $p gm_id 1 $vsgLoadDiode $vsgLoadDiode 0]}]
+
+    # output resistor, each output seeing half of its channel
+    set vsbResistor [expr {$vdd - $vout}]
+    set resistor [expr {$resistor_chain / [at $p gds $resistor_nser $vout 0.05 $vsbResistor]}]
+    set resistorCap [expr {$resistor_chain * [at $p cgg $resistor_nser $vout 0.05 $vsbResistor] / 2.0}]
+
+    set rout [expr {1.0 / ($gds1 + $gds3 + $gdsInputDiode + $gdsLoadDiode + 2.0 / $resistor)}]
+    set a0 [expr {$gm1 * $rout}]
+
+    # capacitance at the nodes, CIN and CC aside
+    set cDiodeInput [expr {$diode_fingers * [at $p cgs 1 $vsgInputDiode $vsgInputDiode 0]}]
+    set cDiodeLoad [expr {$diode_fingers * [at $p cgs 1 $vsgLoadDiode $vsgLoadDiode 0]}]
+    set cSinkDrain [at $n cdb 16 $vgsSink $vgate 0]
+    set cDiodeDrain [expr {$diode_fingers * [at $p cdb 1 $vsgInputDiode $vsgInputDiode 0]}]
+    set miller [expr {$cgd1 + $cDiodeInput}]
+    set gateRest [expr {$cgs1 + (1 + $a0) * $miller + $gate_wiring + $cSinkDrain + $cDiodeDrain}]
+    set loadGateRest [expr {$cgs3 + $cgd3 + $gate_wiring + $cSinkDrain + $cDiodeDrain}]
+    set cout [expr {$load + $cdb1 + $cdb3 + $cgd3 + $miller + $cDiodeLoad + 2 * $well_cap + $resistorCap + $output_wiring}]
+
+    foreach name {gm1 gds1 cgs1 cgd1 cdb1 gm3 gds3 cgs3 cgd3 cdb3 gmId1 gmInputDiode gmLoadDiode
+            gdsInputDiode gdsLoadDiode gdsSink nutLoadDiode resistor resistorCap rout a0 miller gateRest
+            loadGateRest cout} {
+        dict set result $name [set $name]
+    }
+
+    # noise densities that do not depend on the capacitors, at the gates
+    variable boltzmann
+    set kt [expr {$boltzmann * ($temp + 273.15)}]
+    set gamma1 [gamma $n 1 $vgs1 $vds1 $vtail $temp]
+    set gamma3 [gamma $p $load_nser $vsg3 $vsd3 0 $temp]
+    dict set result gamma1 $gamma1
+    dict set result gamma3 $gamma3
+    dict set result thermal [expr {8 * $kt * ($gamma1 / $gm1 + $gamma3 * $gm3 / ($gm1 * $gm1)) \
+        + 16 * $kt / ($resistor * $gm1 * $gm1)}]
+    lassign [flicker $n $input_fingers 1 $vgs1 $vds1 $vtail $gm1] flicker1 ef1
+    lassign [flicker $p $load_fingers $load_nser $vsg3 $vsd3 0 $gm3] flicker3 ef3
+    dict set result flicker_pair [list [expr {2 * $flicker1 / ($gm1 * $gm1)}] $ef1 [expr {2 * $flicker3 / ($gm1 * $gm1)}] $ef3]
+    dict set result feedback_input [feedback_current $n $p $diode_fingers $vsgInputDiode $vgsSink $vgate $temp]
+    dict set result feedback_load [feedback_current $n $p $diode_fingers $vsgLoadDiode $vgsSink $vload $temp]
+
+    # supply
+    dict set result idd [expr {$ibias + $tail + 2 * $sinkInput + 2 * $sinkLoad + $firstCurrent + $referenceCurrent}]
+    return $result
+}
+
+# Current noise into one gate node from its diode and its sink: {white flicker ef}
+proc ::germid::cmut_amp::feedback_current {n p fingers vsgDiode vgsSink vdsSink temp} {
+    set diodeSid [expr {$fingers * [at $p sid 1 $vsgDiode $vsgDiode 0]}]
+    set diodeGm [expr {$fingers * [at $p gm 1 $vsgDiode $vsgDiode 0]}]
+    lassign [flicker $p $fingers 1 $vsgDiode $vsgDiode 0 $diodeGm] diodeFlicker ef
+    set sinkGm [at $n gm 16 $vgsSink $vdsSink 0]
+    variable boltzmann
+    set sinkSid [expr {4 * $boltzmann * ($temp + 273.15) * [gamma $n 16 $vgsSink $vdsSink 0 $temp] * $sinkGm}]
+    lassign [flicker $n 1 16 $vgsSink $vdsSink 0 $sinkGm] sinkFlicker sinkEf
+    return [list [expr {$diodeSid + $sinkSid}] $diodeFlicker $ef $sinkFlicker $sinkEf]
+}
+
+# CLOSED-FORM CAPACITORS
+# CIN: the larger of what the divider needs and what keeps the input loop's
+# corner at the section budget. CC: what keeps the load loop's corner there.
+proc ::germid::cmut_amp::capacitors {design points} {
+    dict with design {}
+    variable pi
+    set cin 0
+    set cc 0
+    foreach point $points {
+        dict with point {}
+        set forDivider [expr {$divider / (1 - $divider) * $gateRest}]
+        set forCorner [expr {($gmInputDiode * (1 + $a0) + $gdsSink) / (2 * $pi * $section_corner) - $gateRest}]
+        set cin [expr {max($cin, $forDivider, $forCorner)}]
+        set twice [expr {$gmLoadDiode * (1 + $gm3 * $rout) / (2 * $pi * $section_corner) - $loadGateRest}]
+        set cc [expr {max($cc, $twice / 2.0)}]
+    }
+    set cinUnits [expr {max(1, int(ceil($cin / $unit_cap - 1e-9)))}]
+    set ccUnits [expr {max(1, int(ceil($cc / 2.0 / $unit_cap - 1e-9)))}]
+    return [list $cinUnits $ccUnits]
+}
+
+# FIGURES
+proc ::germid::cmut_amp::figures {design point cinUnits ccUnits} {
+    dict with design {}
+    dict with point {}
+    variable pi
+    set cin [expr {$cinUnits * $unit_cap}]
+    set cc [expr {2 * $ccUnits * $unit_cap}]
+
+    set gateTotal [expr {$cin + $gateRest}]
+    set divide [expr {$cin / $gateTotal}]
+    set mid [expr {$a0 * $divide}]
+    set fh [expr {1.0 / (2 * $pi * $rout * $cout)}]
+    set fin [expr {($gmInputDiode * (1 + $a0) + $gdsSink) / (2 * $pi * $gateTotal)}]
+    set loadGate [expr {2 * $cc + $loadGateRest}]
+    set fload [expr {$gmLoadDiode * (1 + $gm3 * $rout) / (2 * $pi * $loadGate)}]
+    set fzero [expr {$fload / (1 + $gm3 * $rout)}]
+    set fl [lower_corner $fin $fzero $fload]
+    set at10 [expr {$mid * [low_response 10e6 $fin $fzero $fload] / sqrt(1 + pow(10e6 / $fh, 2))}]
+    set gainDb [expr {20 * log10($at10)}]
+
+    # noise from 1 to 15 MHz, referred to the inputs
+    lassign $band from to
+    lassign $flicker_pair pairFlicker pairEf loadFlicker loadEf
+    lassign $feedback_input inputWhite inputFlicker inputEf inputSinkFlicker inputSinkEf
+    lassign $feedback_load loadWhite loadDiodeFlicker loadDiodeEf loadSinkFlicker loadSinkEf
+    set steps 200
+    set total 0
+    set previous {}
+    for {set index 0} {$index <= $steps} {incr index} {
+        set f [expr {$from * pow($to / $from, double($index) / $steps)}]
+        set omega [expr {2 * $pi * $f}]
+        set atGate [expr {$thermal + $pairFlicker / pow($f, $pairEf) + $loadFlicker / pow($f, $loadEf)}]
+        set inputCurrent [expr {$inputWhite + $inputFlicker / pow($f, $inputEf) + $inputSinkFlicker / pow($f, $inputSinkEf)}]
+        set loadCurrent [expr {$loadWhite + $loadDiodeFlicker / pow($f, $loadDiodeEf) + $loadSinkFlicker / pow($f, $loadSinkEf)}]
+        set density [expr {$atGate / ($divide * $divide) \
+            + 2 * $inputCurrent / pow($omega * $cin, 2) \
+            + 2 * pow($gm3 / $gm1, 2) * $loadCurrent / pow($omega * ($loadGate - $cgd3), 2) / ($divide * $divide)}]
+        if {$previous ne ""} {
+            lassign $previous lastF lastDensity
+            set total [expr {$total + 0.5 * ($density + $lastDensity) * ($f - $lastF)}]
+        }
+        set previous [list $f $density]
+    }
+    set noise [expr {sqrt($total) * 1e6}]
+
+    # HD3: the pair's third-order term, and the rectified headroom of the outputs
+    set amplitude [expr {$swing * $at10 / 2.0}]
+    set gateSwing [expr {$swing * $divide}]
+    set hd3Ratio [expr {pow($gateSwing * $gmId1, 2) / 96.0}]
+    set hd3 [expr {20 * log10($hd3Ratio)}]
+    set x [expr {$amplitude / $nutLoadDiode}]
+    set shift [expr {$nutLoadDiode * [log_bessel_i0 $x]}]
+    set roomUp [expr {$vsd3 - $vdsat3 - ($amplitude - $shift)}]
+    set roomDown [expr {$vds1 - $shift - $vdsat1 - $amplitude}]
+
+    return [dict create gain_10mhz_db $gainDb f_upper_mhz [expr {$fh / 1e6}] f_lower_mhz [expr {$fl / 1e6}] \
+        noise_uv $noise hd3_dbc $hd3 idd_ua [expr {$idd * 1e6}] \
+        a0 $a0 divider $divide fin_mhz [expr {$fin / 1e6}] fload_mhz [expr {$fload / 1e6}] \
+        cin_pf [expr {$cin * 1e12}] cc_pf [expr {$cc * 1e12}] \
+        swing_v $amplitude shift_v $shift room_up_v $roomUp room_down_v $roomDown \
+        headroom_tail_v $headroom_tail headroom_load_v $headroom_load headroom_pair_v $headroom_pair \
+        headroom_diode_v $headroom_diode vout_v $vout vtail_v $vtail vgate_v $vgate \
+        sink_na [expr {$sinkInput * 1e9}] tail_ua [expr {$tail * 1e6}] gm1_ms [expr {$gm1 * 1e3}] \
+        rout_kohm [expr {$rout / 1e3}] resistor_kohm [expr {$resistor / 1e3}]]
+}
+
+# Response of both high-pass sections, relative to mid-band
+proc ::germid::cmut_amp::low_response {f fin fzero fload} {
+    return [expr {$f / hypot($f, $fin) * hypot($f, $fzero) / hypot($f, $fload)}]
+}
+
+proc ::germid::cmut_amp::lower_corner {fin fzero fload} {
+    set low 0.0
+    set high 9.0
+    for {set pass 0} {$pass < 60} {incr pass} {
+        set middle [expr {($low + $high) / 2}]
+        if {[low_response [expr {pow(10, $middle)}] $fin $fzero $fload] < sqrt(0.5)} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {pow(10, ($low + $high) / 2)}]
+}
+
+# ln I0(x), the modified Bessel function of order zero
+proc ::germid::cmut_amp::log_bessel_i0 {x} {
+    if {$x < 15} {
+        set sum 1.0
+        set term 1.0
+        for {set k 1} {$k < 80} {incr k} {
+            set term [expr {$term * ($x / 2.0) * ($x / 2.0) / ($k * $k)}]
+            set sum [expr {$sum + $term}]
+        }
+        return [expr {log($sum)}]
+    }
+    return [expr {$x - 0.5 * log(2 * acos(-1) * $x) + log(1 + 1 / (8.0 * $x) + 9 / (128.0 * $x * $x))}]
+}
+
+# Extra rows that the sizing holds besides the specification: headroom, in volts
+proc ::germid::cmut_amp::constraints {} {
+    return {headroom_tail_v headroom_load_v headroom_pair_v headroom_diode_v room_up_v room_down_v}
+}

@@ -1,0 +1,251 @@
+namespace eval ::germid::netlist {
+    variable variables {block source ports devices capacitors}
+    variable kinds {
+        devices {label device cells {hvn_finger hvp_finger} counts {npar nser} terminals {d g s b}}
+        capacitors {label capacitor cells {cmim_unit} counts {units} terminals {top bottom}}
+    }
+}
+
+# READING
+# The sizing runs in a safe interpreter of its own, so that it sets its
+# variables without reaching our files or commands.
+proc ::germid::netlist::read_sizing {path} {
+    variable variables
+    if {![file readable $path]} {
+        ::germid::fail $path "no such sizing file"
+    }
+    set channel [open $path r]
+    set script [read $channel]
+    close $channel
+
+    set child [interp create -safe]
+    try {
+        interp eval $child [list namespace eval ::germid [list variable script $script]]
+        set code [interp eval $child {catch $::germid::script ::germid::message ::germid::options}]
+        if {$code == 1} {
+            set message [join [split [string trim [interp eval $child {set ::germid::message}]] \n] " "]
+            if {[interp eval $child {dict exists $::germid::options -errorline}]} {
+                ::germid::fail $path:[interp eval $child {dict get $::germid::options -errorline}] $message
+            }
+            ::germid::fail $path $message
+        }
+        if {$code == 3 || $code == 4} {
+            ::germid::fail $path "break or continue outside a loop"
+        }
+
+        set sizing {}
+        foreach name $variables {
+            if {![interp eval $child [list info exists ::$name]]} {
+                ::germid::fail $path "no variable $name"
+            }
+            if {[interp eval $child [list array exists ::$name]]} {
+                ::germid::fail $path "$name is an array, not a value"
+            }
+            dict set sizing $name [interp eval $child [list set ::$name]]
+        }
+    } finally {
+        interp delete $child
+    }
+
+    check $sizing $path
+    return $sizing
+}
+
+proc ::germid::netlist::identifier {name} {
+    return [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]
+}
+
+# CHECKS
+proc ::germid::netlist::check {sizing where} {
+    variable variables
+    variable kinds
+    foreach name $variables {
+        if {![dict exists $sizing $name]} {
+            ::germid::fail $where "no variable $name"
+        }
+    }
+
+    # block and source
+    set block [dict get $sizing block]
+    if {![identifier $block]} {
+        ::germid::fail $where "block name {$block} is not a plain identifier"
+    }
+    if {[string first \n [dict get $sizing source]] >= 0} {
+        ::germid::fail $where "the source text runs over more than one line"
+    }
+
+    # ports
+    set ports [dict get $sizing ports]
+    if {![string is list $ports]} {
+        ::germid::fail $where "ports is not a list of port names"
+    }
+    if {[llength $ports] == 0} {
+        ::germid::fail $where "no ports"
+    }
+    set seen {}
+    foreach port $ports {
+        if {![identifier $port]} {
+            ::germid::fail $where "port name {$port} is not a plain identifier"
+        }
+        if {[dict exists $seen $port]} {
+            ::germid::fail $where "port $port is given twice"
+        }
+        dict set seen $port 1
+    }
+
+    # devices and capacitors
+    set uses {}
+    set names {}
+    set internal {}
+    dict for {kind rules} $kinds {
+        set label [dict get $rules label]
+        set entries [dict get $sizing $kind]
+        if {![string is list $entries] || [llength $entries] % 2} {
+            ::germid::fail $where "$kind is not a list of names and descriptions"
+        }
+        foreach {name description} $entries {
+            if {![identifier $name]} {
+                ::germid::fail $where "$label name {$name} is not a plain identifier"
+            }
+            if {[dict exists $names [string tolower $name]]} {
+                ::germid::fail $where "$label $name: the name is given twice"
+            }
+            dict set names [string tolower $name] 1
+            if {![string is list $description] || [llength $description] % 2} {
+                ::germid::fail $where "$label $name: not a list of keys and values"
+            }
+            foreach key [list cell {*}[dict get $rules counts]] {
+                if {![dict exists $description $key]} {
+                    ::germid::fail $where "$label $name: no $key"
+                }
+            }
+            foreach terminal [dict get $rules terminals] {
+                if {![dict exists $description $terminal]} {
+                    ::germid::fail $where "$label $name: no terminal $terminal"
+                }
+            }
+            set cell [dict get $description cell]
+            if {$cell ni [dict get $rules cells]} {
+                ::germid::fail $where "$label $name: unknown cell {$cell}, not one of [join [dict get $rules cells] {, }]"
+            }
+            foreach key [dict get $rules counts] {
+                set count [dict get $description $key]
+                if {![regexp {^[1-9][0-9]*$} $count]} {
+                    ::germid::fail $where "$label $name: $key {$count} is not a positive integer"
+                }
+            }
+            foreach terminal [dict get $rules terminals] {
+                set net [dict get $description $terminal]
+                if {![identifier $net]} {
+                    ::germid::fail $where "$label $name: net name {$net} on $terminal is not a plain identifier"
+                }
+                dict lappend uses $net "$terminal of $name"
+            }
+            if {$kind eq "devices"} {
+                for {set chain 1} {$chain <= [dict get $description npar]} {incr chain} {
+                    for {set finger 1} {$finger < [dict get $description nser]} {incr finger} {
+                        dict set internal [string tolower ${name}_${chain}_$finger] $name
+                    }
+                }
+            }
+        }
+    }
+
+    # net names
+    # ngspice folds names to lower case, so nets that differ only in case
+    # would be joined there and kept apart here.
+    set spellings {}
+    foreach net [list {*}$ports {*}[dict keys $uses]] {
+        set folded [string tolower $net]
+        if {[dict exists $internal $folded]} {
+            ::germid::fail $where "net $net is also an internal node of [dict get $internal $folded]"
+        }
+        if {[dict exists $spellings $folded] && [dict get $spellings $folded] ne $net} {
+            ::germid::fail $where "nets [dict get $spellings $folded] and $net differ only in case"
+        }
+        dict set spellings $folded $net
+    }
+
+    # floating nets and unused ports
+    # A net counts as connected when two different terminals of the sizing
+    # reach it. The fingers of one device share their gate, so a gate that
+    # nothing else reaches still floats however many fingers it has.
+    dict for {net terminals} $uses {
+        set terminals [lsort -unique $terminals]
+        if {$net ni $ports && [llength $terminals] < 2} {
+            ::germid::fail $where "net $net floats, on the [lindex $terminals 0] only and on no port"
+        }
+    }
+    foreach port $ports {
+        if {![dict exists $uses $port]} {
+            ::germid::fail $where "port $port is on no terminal"
+        }
+    }
+
+    # instance names
+    set seen {}
+    foreach instance [instances $sizing] {
+        set folded [string tolower [lindex $instance 0]]
+        if {[dict exists $seen $folded]} {
+            ::germid::fail $where "instance name [lindex $instance 0] is written twice"
+        }
+        dict set seen $folded 1
+    }
+}
+
+# INSTANCES
+# One entry a leaf cell, as name, nets in the cell's port order, and cell
+proc ::germid::netlist::instances {sizing} {
+    set instances {}
+    foreach {name description} [dict get $sizing devices] {
+        set cell [dict get $description cell]
+        set nser [dict get $description nser]
+        for {set chain 1} {$chain <= [dict get $description npar]} {incr chain} {
+            for {set finger 1} {$finger <= $nser} {incr finger} {
+                set source [expr {$finger == 1 ? [dict get $description s] : "${name}_${chain}_[expr {$finger - 1}]"}]
+                set drain [expr {$finger == $nser ? [dict get $description d] : "${name}_${chain}_$finger"}]
+                set nets [list $drain [dict get $description g] $source [dict get $description b]]
+                lappend instances [list X${name}_${chain}_$finger $nets $cell]
+            }
+        }
+    }
+    foreach {name description} [dict get $sizing capacitors] {
+        set nets [list [dict get $description top] [dict get $description bottom]]
+        for {set unit 1} {$unit <= [dict get $description units]} {incr unit} {
+            lappend instances [list X${name}_$unit $nets [dict get $description cell]]
+        }
+    }
+    return $instances
+}
+
+# WRITING
+proc ::germid::netlist::text {sizing} {
+    set where netlist
+    if {[dict exists $sizing block]} {
+        set where "netlist [dict get $sizing block]"
+    }
+    check $sizing $where
+
+    set block [dict get $sizing block]
+    set lines [list "* Generated by germid netlist $block from [dict get $sizing source]; do not edit"]
+    lappend lines ".subckt $block [join [dict get $sizing ports] { }]"
+    foreach instance [instances $sizing] {
+        lassign $instance name nets cell
+        lappend lines "$name [join $nets { }] $cell"
+    }
+    lappend lines ".ends $block"
+    return [join $lines \n]\n
+}
+
+# Writes through a temporary file, so that no half netlist is left
+proc ::germid::netlist::write {sizing path} {
+    set netlist [text $sizing]
+    file mkdir [file dirname $path]
+    set temporary $path.part
+    set channel [open $temporary w]
+    fconfigure $channel -translation lf
+    puts -nonewline $channel $netlist
+    close $channel
+    file rename -force $temporary $path
+    return $path
+}

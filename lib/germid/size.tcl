@@ -1,0 +1,393 @@
+namespace eval ::germid::size {
+    variable most 10000
+}
+
+# A design description as a dict of the variables it sets
+proc ::germid::size::design {root block} {
+    set path [file join $root designs $block.tcl]
+    if {![file readable $path]} {
+        ::germid::fail $path "no such design"
+    }
+    set child [interp create]
+    if {[catch {$child eval [list source $path]} message options]} {
+        set line [expr {[dict exists $options -errorline] ? [dict get $options -errorline] : 1}]
+        interp delete $child
+        ::germid::fail $path:$line $message
+    }
+    set design [dict create path $path]
+    foreach name [$child eval {info vars}] {
+        if {[$child eval [list array exists $name]]} continue
+        dict set design $name [$child eval [list set $name]]
+    }
+    interp delete $child
+    foreach name {block limits space devices capacitors ports} {
+        if {![dict exists $design $name]} {
+            ::germid::fail $path "no $name"
+        }
+    }
+    return $design
+}
+
+# Binding rows of a limits file, each with its figure's own name
+proc ::germid::size::rows {limits path} {
+    set rows {}
+    foreach row [dict get $limits spec] {
+        if {[dict exists $row stretch] && [dict get $row stretch]} continue
+        foreach key {name figure} {
+            if {![dict exists $row $key]} {
+                ::germid::fail $path "a spec row has no $key"
+            }
+        }
+        if {![dict exists $row min] && ![dict exists $row max]} {
+            ::germid::fail $path "row [dict get $row name] has neither min nor max"
+        }
+        set figure [lindex [split [dict get $row figure] .] end]
+        lappend rows [dict merge $row [dict create short $figure]]
+    }
+    if {![llength $rows]} {
+        ::germid::fail $path "no binding row"
+    }
+    return $rows
+}
+
+# Every process corner crossed with the supplies and temperatures of the rows
+proc ::germid::size::conditions {limits rows path} {
+    if {![dict exists $limits corner]} {
+        ::germid::fail $path "no corner"
+    }
+    set vdds {}
+    set temps {}
+    foreach row $rows {
+        if {![dict exists $row at]} {
+            ::germid::fail $path "row [dict get $row name] has no at table"
+        }
+        foreach vdd [dict get $row at vdd] {
+            if {$vdd ni $vdds} {lappend vdds $vdd}
+        }
+        foreach temp [dict get $row at temp] {
+            if {$temp ni $temps} {lappend temps $temp}
+        }
+    }
+    set conditions {}
+    foreach corner [dict get $limits corner] {
+        set process [dict get $corner process]
+        foreach vdd $vdds {
+            foreach temp $temps {
+                lappend conditions [dict create name [format %s_%.1f_%s $process $vdd $temp] \
+                    corner $process vdd $vdd temp $temp]
+            }
+        }
+    }
+    return $conditions
+}
+
+proc ::germid::size::candidates {space} {
+    variable most
+    set all [list {}]
+    dict for {name values} $space {
+        set next {}
+        foreach partial $all {
+            foreach value $values {
+                lappend next [dict merge $partial [dict create $name $value]]
+            }
+        }
+        set all $next
+    }
+    if {[llength $all] > $most} {
+        ::germid::fail space "[llength $all] candidates, more than $most"
+    }
+    return $all
+}
+
+# Normalised margin of a figure against a row: the margin over the limit's size
+proc ::germid::size::margin {row value} {
+    set margins {}
+    if {[dict exists $row min]} {
+        set limit [dict get $row min]
+        lappend margins [expr {($value - $limit) / max(abs($limit), 1e-30)}]
+    }
+    if {[dict exists $row max]} {
+        set limit [dict get $row max]
+        lappend margins [expr {($limit - $value) / max(abs($limit), 1e-30)}]
+    }
+    return [tcl::mathfunc::min {*}$margins]
+}
+
+# One candidate at every condition: {score figures-by-condition caps}
+proc ::germid::size::evaluate {design rows conditions candidate} {
+    set block [dict get $design block]
+    set points {}
+    set failed {}
+    foreach condition $conditions {
+        if {[catch {::germid::${block}::point $design $candidate $condition} point options]} {
+            if {[dict get $options -errorcode] ne "GERMID"} {
+                return -options $options $point
+            }
+            lappend failed [dict get $condition name] $point
+            lappend points {}
+        } else {
+            lappend points $point
+        }
+    }
+    set good {}
+    foreach point $points {
+        if {$point ne ""} {lappend good $point}
+    }
+    if {![llength $good]} {
+        return [list -1e9 {} {1 1} $failed]
+    }
+    set caps [::germid::${block}::capacitors $design $good]
+    set score 1e9
+    set figures {}
+    set constraints [::germid::${block}::constraints]
+    foreach condition $conditions point $points {
+        set name [dict get $condition name]
+        if {$point eq ""} {
+            set score -1e9
+            continue
+        }
+        set values [::germid::${block}::figures $design $point {*}$caps]
+        foreach row $rows {
+            set score [expr {min($score, [margin $row [dict get $values [dict get $row short]]])}]
+        }
+        foreach constraint $constraints {
+            set score [expr {min($score, [dict get $values $constraint] / 0.1)}]
+        }
+        dict set figures $name $values
+    }
+    return [list $score $figures $caps $failed]
+}
+
+proc ::germid::size::open_tables {root conditions} {
+    set handles {}
+    foreach condition $conditions {
+        set key "[dict get $condition corner] [dict get $condition temp]"
+        if {![dict exists $handles $key]} {
+            dict set handles $key [list \
+                [::germid::tables::open $root sg13_hv_nmos {*}$key] \
+                [::germid::tables::open $root sg13_hv_pmos {*}$key]]
+        }
+    }
+    set result {}
+    foreach condition $conditions {
+        lassign [dict get $handles "[dict get $condition corner] [dict get $condition temp]"] n p
+        lappend result [dict merge $condition [dict create nmos $n pmos $p]]
+    }
+    return $result
+}
+
+# SIZING
+proc ::germid::size::run {root block} {
+    set design [design $root $block]
+    set limitsPath [file join $root [dict get $design limits]]
+    set limits [::germid::limits::read $limitsPath]
+    set rows [rows $limits $limitsPath]
+    set conditions [open_tables $root [conditions $limits $rows $limitsPath]]
+    set candidates [candidates [dict get $design space]]
+    set total [llength $candidates]
+    puts "size $block: $total candidates at [llength $conditions] conditions"
+
+    set best {}
+    set bestScore -1e99
+    set index 0
+    foreach candidate $candidates {
+        incr index
+        set result [evaluate $design $rows $conditions $candidate]
+        if {[lindex $result 0] > $bestScore} {
+            set bestScore [lindex $result 0]
+            set best [list $index $candidate {*}$result]
+        }
+        if {$index % 250 == 0 || $index == $total} {
+            puts "size $block: $index of $total candidates"
+            flush stdout
+        }
+    }
+    lassign $best chosen candidate score figures caps failed
+    foreach {name message} $failed {
+        ::germid::fail $name "the chosen candidate has no DC point: $message"
+    }
+
+    set folder [file join $root build $block]
+    file mkdir $folder
+    write_sizing [file join $folder sizing.tcl] $design $candidate $caps "candidate $chosen of $total"
+    write_predictions [file join $folder predicted.csv] $rows $conditions $figures
+    return [list $design $rows $conditions $candidate $caps $figures $score $chosen $total]
+}
+
+# Counts of a device or capacitor, with the search variables filled in
+proc ::germid::size::resolve {expression values} {
+    set product 1
+    foreach word $expression {
+        if {[string is integer -strict $word]} {
+            set product [expr {$product * $word}]
+        } elseif {[dict exists $values $word]} {
+            set product [expr {$product * [dict get $values $word]}]
+        } else {
+            ::germid::fail $expression "no value for $word"
+        }
+    }
+    return $product
+}
+
+proc ::germid::size::write_sizing {path design candidate caps source} {
+    lassign $caps cinUnits ccUnits
+    set values [dict merge $candidate [dict create cin_units $cinUnits cc_units $ccUnits]]
+    set devices {}
+    dict for {name device} [dict get $design devices] {
+        dict set device npar [resolve [dict get $device npar] $values]
+        dict set device nser [resolve [dict get $device nser] $values]
+        lappend devices $name $device
+    }
+    set capacitors {}
+    dict for {name capacitor} [dict get $design capacitors] {
+        dict set capacitor units [resolve [dict get $capacitor units] $values]
+        lappend capacitors $name $capacitor
+    }
+    set channel [open $path.part w]
+    puts $channel "# Written by germid size [dict get $design block]"
+    puts $channel [list set block [dict get $design block]]
+    puts $channel [list set source "germid size [dict get $design block], $source"]
+    puts $channel [list set ports [dict get $design ports]]
+    puts $channel [list set candidate $values]
+    puts $channel "set devices \{"
+    foreach {name device} $devices {
+        puts $channel "    [list $name $device]"
+    }
+    puts $channel "\}"
+    puts $channel "set capacitors \{"
+    foreach {name capacitor} $capacitors {
+        puts $channel "    [list $name $capacitor]"
+    }
+    puts $channel "\}"
+    close $channel
+    file rename -force $path.part $path
+}
+
+proc ::germid::size::write_predictions {path rows conditions figures} {
+    set first [dict get $figures [dict get [lindex $conditions 0] name]]
+    set columns {}
+    foreach row $rows {
+        lappend columns [dict get $row short]
+    }
+    foreach name [dict keys $first] {
+        if {$name ni $columns} {lappend columns $name}
+    }
+    set channel [open $path.part w]
+    puts $channel [join [list condition corner vdd temp {*}$columns] ,]
+    foreach condition $conditions {
+        set values [dict get $figures [dict get $condition name]]
+        set line [list [dict get $condition name] [dict get $condition corner] [dict get $condition vdd] [dict get $condition temp]]
+        foreach column $columns {
+            lappend line [format %.6g [dict get $values $column]]
+        }
+        puts $channel [join $line ,]
+    }
+    close $channel
+    file rename -force $path.part $path
+}
+
+# REPORT
+# Prints the sizing, the worst condition of every row, the input-pair fault's
+# gain, and the misses, which must each stand in signoff/pending
+proc ::germid::size::report {root result} {
+    lassign $result design rows conditions candidate caps figures score chosen total
+    set block [dict get $design block]
+    set folder [file join $root build $block]
+    lassign $caps cinUnits ccUnits
+    puts "size $block: chose candidate $chosen of $total, worst normalised margin [format %.3f $score]"
+    dict for {name value} $candidate {
+        puts "  $name $value"
+    }
+    puts "  cin_units $cinUnits, cc_units $ccUnits (each half)"
+
+    set predictions [file join $folder predicted.csv]
+    set limitsPath [file join $root [dict get $design limits]]
+    puts [::germid::worst::format_report [::germid::worst::report $predictions $limitsPath]]
+
+    # headroom rows
+    set constraints [::germid::${block}::constraints]
+    foreach constraint $constraints {
+        set least 1e99
+        foreach condition $conditions {
+            set name [dict get $condition name]
+            set value [dict get $figures $name $constraint]
+            if {$value < $least} {
+                set least $value
+                set where $name
+            }
+        }
+        puts "$constraint  least [format %.4g $least] V at $where"
+    }
+
+    # input-pair fault
+    set quartered [dict replace $candidate input_fingers [expr {[dict get $candidate input_fingers] / 4}]]
+    set least 1e99
+    foreach condition $conditions {
+        set point [::germid::${block}::point $design $quartered $condition]
+        set gain [dict get [::germid::${block}::figures $design $point {*}$caps] gain_10mhz_db]
+        if {$gain < $least} {
+            set least $gain
+            set where [dict get $condition name]
+        }
+    }
+    set row [::germid::limits::spec [::germid::limits::read $limitsPath] gain_10mhz $limitsPath]
+    set verdict [expr {$least < [dict get $row min] ? "fails the row, so the fault is caught" : "still meets the row, so the fault would pass"}]
+    puts "input_pair fault: [dict get $quartered input_fingers] fingers give [format %.2f $least] dB at $where, which $verdict"
+
+    # misses
+    set misses [misses $rows $conditions $figures $constraints]
+    set listed [pending_rows [file join $root signoff pending]]
+    set unlisted 0
+    foreach {key value} $misses {
+        if {"germid:size:$key" in $listed} {
+            puts "listed miss: germid:size:$key, best [format %.4g $value]"
+        } else {
+            puts "miss not in signoff/pending: germid:size:$key, best [format %.4g $value]"
+            incr unlisted
+        }
+    }
+    foreach key $listed {
+        if {[string match germid:size:* $key] && [string first * $key] < 0
+                && [lsearch -exact [dict keys $misses] [string range $key 12 end]] < 0} {
+            puts "listed in signoff/pending but met: $key"
+            incr unlisted
+        }
+    }
+    return $unlisted
+}
+
+# Every row and condition with a negative margin, as ROW/CONDITION and the figure
+proc ::germid::size::misses {rows conditions figures constraints} {
+    set misses {}
+    foreach condition $conditions {
+        set name [dict get $condition name]
+        set values [dict get $figures $name]
+        foreach row $rows {
+            set value [dict get $values [dict get $row short]]
+            if {[margin $row $value] < 0} {
+                lappend misses [dict get $row name]/$name $value
+            }
+        }
+        foreach constraint $constraints {
+            if {[dict get $values $constraint] < 0} {
+                lappend misses $constraint/$name [dict get $values $constraint]
+            }
+        }
+    }
+    return $misses
+}
+
+proc ::germid::size::pending_rows {path} {
+    if {![file readable $path]} {
+        ::germid::fail $path "no pending list"
+    }
+    set channel [open $path r]
+    set keys {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^(\S+)} $line -> key] && ![string match #* $key]} {
+            lappend keys $key
+        }
+    }
+    close $channel
+    return $keys
+}

@@ -1,0 +1,176 @@
+package require tcltest
+namespace import ::tcltest::*
+package require germid
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases size]
+set design [germid::size::design $root cmut_amp]
+set limitsPath [file join $root signoff cmut_amp.limits.toml]
+set limits [germid::limits::read $limitsPath]
+set rows [germid::size::rows $limits $limitsPath]
+set conditions [germid::size::open_tables $root [germid::size::conditions $limits $rows $limitsPath]]
+set candidate {input_fingers 48 tail_fingers 32 load_fingers 10 load_nser 1 diode_fingers 4
+    resistor_nser 16 resistor_chain 1}
+set boltzmann 1.380649e-23
+set pi [expr {acos(-1)}]
+
+proc condition {name} {
+    global conditions
+    foreach condition $conditions {
+        if {[dict get $condition name] eq $name} {
+            return $condition
+        }
+    }
+    error "no condition $name"
+}
+
+proc within {value expected tolerance} {
+    expr {abs($value / $expected - 1) <= $tolerance}
+}
+
+# CONDITIONS
+test size-conditions "five corners by three supplies by three temperatures" -body {
+    list [llength $conditions] [dict get [lindex $conditions 0] name] [dict get [lindex $conditions end] name]
+} -result {45 tt_3.0_-40 fs_3.6_125}
+
+# DC POINT
+foreach name {ss_3.0_-40 ff_3.6_125} {
+    test size-dc-$name "the DC point at $name reports every headroom constraint, and each holds" -body {
+        set point [germid::cmut_amp::point $design $candidate [condition $name]]
+        set result {}
+        foreach key {headroom_tail headroom_load headroom_pair headroom_diode} {
+            lappend result $key [expr {[dict get $point $key] >= 0}]
+        }
+        set result
+    } -result {headroom_tail 1 headroom_load 1 headroom_pair 1 headroom_diode 1}
+}
+
+test size-dc-refused "a tail current that pushes M5 out of saturation is refused" -body {
+    germid::cmut_amp::point $design [dict replace $candidate input_fingers 1 tail_fingers 120] [condition ss_3.0_-40]
+} -returnCodes error -match glob -result "ss_3.0_-40: the tail node falls to -* V, so M5 cannot carry * uA"
+
+test size-dc-refused-score "a candidate refused at one condition scores below zero" -body {
+    set result [germid::size::evaluate $design $rows [list [condition ss_3.0_-40] [condition tt_3.3_27]] \
+        [dict replace $candidate input_fingers 1 tail_fingers 120]]
+    expr {[lindex $result 0] < 0}
+} -result 1
+
+# EQUATIONS AGAINST HAND CALCULATIONS
+# A made-up operating point, so that each figure can be worked out on paper
+set point [dict create a0 20.0 rout 20e3 cout 200e-15 gateRest 1e-12 loadGateRest 0.5e-12 \
+    gmInputDiode 0.25e-6 gdsSink 1e-9 gmLoadDiode 0.25e-6 gm3 0.6e-3 cgd3 0.05e-12 gm1 1e-3 \
+    gmId1 15 thermal 4e-17 flicker_pair {0 1 0 1} feedback_input {0 0 1 0 1} feedback_load {0 0 1 0 1} \
+    nutLoadDiode 0.04 vsd3 0.4 vdsat3 0.15 vds1 1.2 vdsat1 0.15 idd 160e-6 \
+    headroom_tail 0.5 headroom_load 0.1 headroom_pair 0.9 headroom_diode 0.2 vout 2.6 vtail 0.9 vgate 1.8 \
+    sinkInput 10e-9 tail 150e-6 resistor 60e3]
+set units [expr {int(9e-12 / [dict get $design unit_cap])}]
+set cin [expr {$units * [dict get $design unit_cap]}]
+set figures [germid::cmut_amp::figures $design $point $units 10]
+
+test size-hand-divider "divider and mid-band gain: A0 CIN / (CIN + gate load)" -body {
+    set divider [expr {$cin / ($cin + 1e-12)}]
+    list [within [dict get $figures divider] $divider 1e-9] [within [dict get $figures a0] 20.0 1e-12]
+} -result {1 1}
+
+test size-hand-fh "upper corner 1 / (2 pi Rout Cout) = 39.79 MHz" -body {
+    within [dict get $figures f_upper_mhz] 39.7887 1e-4
+} -result 1
+
+test size-hand-fin "input loop corner (gmf3 (1 + A0) + gds) / (2 pi (CIN + gate load))" -body {
+    within [dict get $figures fin_mhz] [expr {(0.25e-6 * 21 + 1e-9) / (2 * $pi * ($cin + 1e-12)) / 1e6}] 1e-9
+} -result 1
+
+test size-hand-fload "load loop corner gmf5 (1 + gm3 Rout) / (2 pi (2 CC + gate load))" -body {
+    set cc [expr {20 * [dict get $design unit_cap]}]
+    within [dict get $figures fload_mhz] [expr {0.25e-6 * 13 / (2 * $pi * (2 * $cc + 0.5e-12)) / 1e6}] 1e-9
+} -result 1
+
+test size-hand-fl-both "two equal sections with no zero put fL at 1.5538 times their corner" -body {
+    within [germid::cmut_amp::lower_corner 1e5 0 1e5] [expr {1e5 / sqrt(sqrt(2) - 1)}] 1e-6
+} -result 1
+
+test size-hand-fl-one "one section alone puts fL at its corner" -body {
+    within [germid::cmut_amp::lower_corner 2e5 0 1e-3] 2e5 1e-6
+} -result 1
+
+test size-hand-fl-floor "a load loop whose zero sits one decade under its pole adds less than its pole" -body {
+    set both [germid::cmut_amp::lower_corner 2e5 1e4 1e5]
+    list [expr {$both > 2e5}] [expr {$both < [germid::cmut_amp::lower_corner 2e5 0 1e5]}]
+} -result {1 1}
+
+test size-hand-noise "white noise at the gates, referred through the divider and integrated over 14 MHz" -body {
+    set divider [expr {$cin / ($cin + 1e-12)}]
+    within [dict get $figures noise_uv] [expr {sqrt(4e-17 / ($divider * $divider) * 14e6) * 1e6}] 1e-4
+} -result 1
+
+test size-hand-idd "supply current passes through in microamps" -body {
+    within [dict get $figures idd_ua] 160.0 1e-12
+} -result 1
+
+test size-thermal-term "the thermal term is 8 kT gamma (1/gm1 + gm3/gm1^2) plus the output resistor" -body {
+    set real [germid::cmut_amp::point $design $candidate [condition tt_3.3_27]]
+    dict with real {}
+    set kt [expr {$boltzmann * 300.15}]
+    set hand [expr {8 * $kt * ($gamma1 / $gm1 + $gamma3 * $gm3 / ($gm1 * $gm1)) + 16 * $kt / ($resistor * $gm1 * $gm1)}]
+    list [within $thermal $hand 1e-9] [expr {$gamma1 > 0.5 && $gamma1 < 1.5}]
+} -result {1 1}
+
+test size-gamma "gamma of the pair is sid / (4 kT gm) of one finger at its bias" -body {
+    set real [germid::cmut_amp::point $design $candidate [condition tt_3.3_27]]
+    set handle [dict get [condition tt_3.3_27] nmos]
+    set bias [list [dict get $real vgs1] [dict get $real vds1] [dict get $real vtail]]
+    set sid [germid::tables::value $handle sid 1 {*}$bias]
+    set gm [germid::tables::value $handle gm 1 {*}$bias]
+    within [dict get $real gamma1] [expr {$sid / (4 * $boltzmann * 300.15 * $gm)}] 1e-9
+} -result 1
+
+test size-rout "Rout = 1 / (gds1 + gds3 + gds of both diodes + 2 / R(MR))" -body {
+    set real [germid::cmut_amp::point $design $candidate [condition tt_3.3_27]]
+    dict with real {}
+    set hand [expr {1.0 / ($gds1 + $gds3 + $gdsInputDiode + $gdsLoadDiode + 2.0 / $resistor)}]
+    list [within $rout $hand 1e-12] [within $a0 [expr {$gm1 * $hand}] 1e-12]
+} -result {1 1}
+
+test size-idd "IDD is IBIAS, the tail, four sinks and the reference branch" -body {
+    set real [germid::cmut_amp::point $design $candidate [condition tt_3.3_27]]
+    dict with real {}
+    within $idd [expr {10e-6 + $tail + 2 * $sinkInput + 2 * $sinkLoad + $firstCurrent + $referenceCurrent}] 1e-12
+} -result 1
+
+test size-bessel "ln I0 against its series at 2 and its asymptote at 40" -body {
+    list [within [germid::cmut_amp::log_bessel_i0 2.0] [expr {log(2.2795853)}] 1e-6] \
+        [within [germid::cmut_amp::log_bessel_i0 40.0] [expr {40 - 0.5 * log(2 * $pi * 40) + log(1 + 1 / 320.0 + 9 / 204800.0)}] 1e-6]
+} -result {1 1}
+
+# MISSES
+test size-misses "a figure past its limit is a miss at its condition, and one inside is not" -body {
+    set figures [dict create a [dict create gain_10mhz_db 19.99 f_upper_mhz 30] b [dict create gain_10mhz_db 20.01 f_upper_mhz 24.9]]
+    set twoRows [list [dict create name gain_10mhz short gain_10mhz_db min 20] [dict create name f_upper short f_upper_mhz min 25]]
+    germid::size::misses $twoRows [list [dict create name a] [dict create name b]] $figures {}
+} -result {gain_10mhz/a 19.99 f_upper/b 24.9}
+
+test size-misses-max "a maximum row misses above its limit" -body {
+    set figures [dict create a [dict create noise_uv 40.1] b [dict create noise_uv 39.9]]
+    germid::size::misses [list [dict create name noise short noise_uv max 40]] [list [dict create name a] [dict create name b]] $figures {}
+} -result {noise/a 40.1}
+
+# LIMITS AND SEARCH
+test size-no-binding "a limits file with no binding row fails" -body {
+    germid::size::rows [germid::limits::read [file join $cases no_binding.toml]] no_binding.toml
+} -returnCodes error -result "no_binding.toml: no binding row"
+
+test size-no-at "a binding row without its conditions fails" -body {
+    set path [file join $cases no_at.toml]
+    set limits [germid::limits::read $path]
+    germid::size::conditions $limits [germid::size::rows $limits $path] no_at.toml
+} -returnCodes error -result "no_at.toml: row gain_10mhz has no at table"
+
+test size-too-many "a search space over 10,000 candidates fails" -body {
+    germid::size::candidates {a {1 2 3 4 5 6 7 8 9 10} b {1 2 3 4 5 6 7 8 9 10} c {1 2 3 4 5 6 7 8 9 10} d {1 2 3 4 5 6 7 8 9 10} e {1 2}}
+} -returnCodes error -result "space: 20000 candidates, more than 10000"
+
+test size-space "the design's search space holds at most 10,000 candidates" -body {
+    expr {[llength [germid::size::candidates [dict get $design space]]] <= 10000}
+} -result 1
+
+cleanupTests
