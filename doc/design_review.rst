@@ -144,12 +144,15 @@ Three cases were filed against the plan after the findings above.
    * - 1. cmut_amp cannot drive the sample-and-hold
      - An output resistance of about 22 kΩ into 1 pF of CH puts a pole near 6 MHz, so only 38 % of a step settles in the 12.5 ns track phase.
        The output common mode also sits only Vdsat3 plus 0.1 to 0.2 V below VDD, while bootstrap_sh expects its inputs at VDD/2.
-     - open
+     - holds, still open.
+       ``tests/channel.test`` gives a 13.9 ns time constant into 1.1 pF and a 2.75 V common mode at tt, 3.3 V, 27 °C. No buffer is designed yet, and the test is a listed miss.
    * - 2. A sample-and-hold that never turns on still passes
      - At 3.0 V, ss, −40 °C a switch that never turns on passes gate_stress, because the stress is lower without boost, and passes sfdr, which runs only at tt, 3.3 V, 27 °C.
        The case proposes that the stress bench compares each held sample with the input at the falling CLK edge and prints no gate_stress_v when any sample is more than 50 mV off.
-     - open
+     - not built yet.
+       bootstrap_sh and its stress bench do not exist. The rule is in ``doc/bootstrap_sh.md`` and in the reason of the pending gate_stress row.
    * - 3. The CMUT bias reaches the MIM dielectric of CIN
      - A CMUT bias of tens of volts on INP/INN falls across the thin MIM dielectric of CIN, and the pin table gives no voltage limit for these pins.
        The case proposes a maximum DC voltage at INP/INN taken from the MIM rating in the SG13G2 Process Specification, section 2.12, with an external high-voltage capacitor for any bias above it.
-     - open
+     - holds, fixed in the pin table.
+       The specification gives a breakdown of 15 V at the least and no operating rating, and the model has no breakdown, so no simulation can show it. ``doc/cmut_amp.md`` keeps INP/INN between VSS and VDD and sends a CMUT bias through an external capacitor, and the datasheet row in ``signoff/pending`` carries the limit.

@@ -39,4 +39,12 @@ test figures-no-log "a log that does not exist fails" -body {
     figuresOf absent.out
 } -returnCodes error -match glob -result "*absent.out: no such output"
 
+test figures-measure "a measure's at= and from= to= parts are read past" -body {
+    germid::figures::parse [file join $cases measure.out]
+} -result {peak 18.06054 band 25000000.0}
+
+test figures-measure-garbled "a measure whose at= part is not a number fails" -body {
+    germid::figures::parse [file join $cases measure_garbled.out]
+} -returnCodes error -match glob -result "*measure_garbled.out:1: figure peak has no numeric value: 1.806054e+01 at=  many"
+
 cleanupTests

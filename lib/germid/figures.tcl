@@ -1,7 +1,8 @@
 namespace eval ::germid::figures {}
 
-# Figures printed as "name = value" in an ngspice log. A figure line whose
-# value is not a finite number, or a name printed twice, is an error.
+# Figures printed as "name = value" in an ngspice log, where a measure may
+# add "at= x" or "from= x to= y". A figure line whose value is not a finite
+# number, or a name printed twice, is an error.
 proc ::germid::figures::parse {path} {
     if {![file readable $path]} {
         ::germid::fail $path "no such output"
@@ -10,6 +11,8 @@ proc ::germid::figures::parse {path} {
     set lines [split [read $channel] \n]
     close $channel
 
+    set value {[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?}
+    set pattern "^($value)(?:\\s+(?:at|from|to)=\\s*$value)*\$"
     set figures [dict create]
     set number 0
     foreach line $lines {
@@ -17,7 +20,7 @@ proc ::germid::figures::parse {path} {
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S.*?)\s*$} $line -> name text]} {
             continue
         }
-        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
+        if {![regexp $pattern $text -> text]} {
             ::germid::fail $path:$number "figure $name has no numeric value: $text"
         }
         if {[dict exists $figures $name]} {
