@@ -128,10 +128,7 @@ proc ::germid::characterise::deck {device corner temp} {
     lappend lines ".control" "set num_threads=1" "set wr_singlescale" "set appendwrite" "set noaskquit"
     lappend lines "save [join $saves { }]"
     set names {}
-    set index 0
-    foreach column $columns {
-        incr index
-        lappend lines "* column $index"
+    for {set index 1} {$index <= [llength $columns]} {incr index} {
         lappend names c$index
     }
     lappend lines "foreach vds_value [join $vds { }]" "foreach vsb_value [join $vsb { }]"
@@ -175,7 +172,6 @@ proc ::germid::characterise::collect {device sweep log} {
     set info [device $device]
     set sign [dict get $info sign]
     set width [expr {[dict get $info w] * 1e-6}]
-    set pi [expr {acos(-1)}]
     set composites [expr {[llength $nser] - 1}]
     set expected [expr {1 + 11 + 9 * $composites}]
     set grid [vgs]
