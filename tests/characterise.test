@@ -149,7 +149,7 @@ test tables-inverse-none "a target that no VGS reaches fails" -body {
 # BAD INPUTS
 test tables-missing "a missing table fails" -body {
     germid::tables::open [file join $cases tables] sg13_hv_nmos tt 27
-} -returnCodes error -match glob -result "*sg13_hv_nmos/tt_27.csv: no such table"
+} -returnCodes error -match glob -result "*sg13_hv_nmos/tt_27.csv: no such table; germid characterise (make characterise) writes it"
 
 test tables-garbled "a garbled table fails with its line" -body {
     germid::tables::load [file join $cases tables garbled.csv] garbled
@@ -192,5 +192,81 @@ test characterise-table-whole "a written table leaves no part file and names eac
     close $channel
     list [file exists $path.part] [llength [regexp -all -inline {\w+ \[[^\]]+\]} $header]]
 } -result {0 20}
+
+# WHOLENESS
+# Copies of a real table: cut after 7760 rows, and whole in count but ending
+# off the grid's last point
+proc copy_table {folder lines} {
+    set path [germid::characterise::table_path $folder sg13_hv_nmos tt 27]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc real_lines {} {
+    global root
+    set channel [open [germid::characterise::table_path $root sg13_hv_nmos tt 27] r]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    return $lines
+}
+
+test characterise-whole-real "a written table is whole: 19400 rows ending on 16,3.600,3.6,2.4" -body {
+    list [germid::characterise::grid_rows] [germid::characterise::last_key] \
+        [germid::characterise::unwhole [germid::characterise::table_path $root sg13_hv_nmos tt 27]]
+} -result {19400 16,3.600,3.6,2.4 {}}
+
+test characterise-whole-cut "a table cut after 7760 rows is not whole" -body {
+    set folder [file join $runs whole_cut]
+    file delete -force $folder
+    germid::characterise::unwhole [copy_table $folder [lrange [real_lines] 0 7761]]
+} -result "7760 rows, not the 19400 of a whole table"
+
+test characterise-whole-one-short "a table one row short is not whole" -body {
+    set folder [file join $runs whole_short]
+    file delete -force $folder
+    germid::characterise::unwhole [copy_table $folder [lrange [real_lines] 0 end-1]]
+} -result "19399 rows, not the 19400 of a whole table"
+
+test characterise-whole-last "a table of 19400 rows that ends off the last grid point is not whole" -body {
+    set folder [file join $runs whole_last]
+    file delete -force $folder
+    set lines [real_lines]
+    set lines [list {*}[lrange $lines 0 1] [lindex $lines end] {*}[lrange $lines 2 end-1]]
+    germid::characterise::unwhole [copy_table $folder $lines]
+} -result "its last row is not the grid's last point 16,3.600,3.6,2.4 with 20 fields"
+
+test characterise-whole-fields "a last row cut inside its fields is not whole" -body {
+    set folder [file join $runs whole_fields]
+    file delete -force $folder
+    set lines [real_lines]
+    lset lines end [join [lrange [split [lindex $lines end] ,] 0 10] ,]
+    germid::characterise::unwhole [copy_table $folder $lines]
+} -result "its last row is not the grid's last point 16,3.600,3.6,2.4 with 20 fields"
+
+test characterise-stale "characterise rebuilds a cut table and drops part files, and keeps a whole one" -body {
+    set folder [file join $runs stale]
+    file delete -force $folder
+    set cut [copy_table $folder [lrange [real_lines] 0 7761]]
+    set whole [germid::characterise::table_path $folder sg13_hv_nmos tt -40]
+    file copy [germid::characterise::table_path $root sg13_hv_nmos tt -40] $whole
+    close [open $whole.part w]
+    set stale [germid::characterise::stale $folder {{sg13_hv_nmos tt 27} {sg13_hv_nmos tt -40}}]
+    list [expr {[lindex $stale 0] eq $cut}] [llength $stale] [file exists $whole.part]
+} -result {1 2 0}
+
+test tables-open-cut "opening a cut table names it and the step to rerun" -body {
+    set folder [file join $runs open_cut]
+    file delete -force $folder
+    copy_table $folder [lrange [real_lines] 0 7761]
+    germid::tables::open $folder sg13_hv_nmos tt 27
+} -returnCodes error -match glob -result "*open_cut/build/tables/sg13_hv_nmos/tt_27.csv: not a whole table: 7760 rows, not the 19400 of a whole table; rerun germid characterise (make characterise)"
+
+test characterise-selection "tables are chosen by device or by DEVICE/CORNER_TEMP" -body {
+    list [llength [germid::characterise::selection {}]] [llength [germid::characterise::selection sg13_hv_pmos]] \
+        [germid::characterise::selection {sg13_hv_nmos/ss_125 sg13_hv_nmos/ss_125}]
+} -result {30 15 {{sg13_hv_nmos ss 125}}}
 
 cleanupTests

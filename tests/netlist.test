@@ -63,7 +63,7 @@ test netlist-write "the written file holds the text and no temporary file is lef
 # REFUSED SIZINGS
 test netlist-absent "a sizing file that does not exist fails" -body {
     refusal absent.tcl
-} -result "absent.tcl: no such sizing file"
+} -result "absent.tcl: no such sizing file; germid size writes it"
 
 test netlist-broken "a Tcl error in the sizing fails with its line" -body {
     refusal broken.tcl

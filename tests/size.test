@@ -7,7 +7,7 @@ set cases [file join $root tests cases size]
 set design [germid::size::design $root cmut_amp]
 set limitsPath [file join $root signoff cmut_amp.limits.toml]
 set limits [germid::limits::read $limitsPath]
-set rows [germid::size::rows $limits $limitsPath]
+lassign [germid::size::split_rows cmut_amp [germid::size::rows $limits $limitsPath]] rows unpredicted
 set conditions [germid::size::open_tables $root [germid::size::conditions $limits $rows $limitsPath]]
 set candidate {input_fingers 48 tail_fingers 32 load_fingers 10 load_nser 1 diode_fingers 4
     resistor_nser 16 resistor_chain 1}
@@ -172,5 +172,14 @@ test size-too-many "a search space over 10,000 candidates fails" -body {
 test size-space "the design's search space holds at most 10,000 candidates" -body {
     expr {[llength [germid::size::candidates [dict get $design space]]] <= 10000}
 } -result 1
+
+test size-unpredicted "the settle row is not predicted, and says why" -body {
+    list [llength $rows] $unpredicted
+} -result {6 {settle {no model of the start-up transient; the start-up bench measures it}}}
+
+test size-unnamed-figure "a binding row whose figure the block neither gives nor names fails" -body {
+    set extra [dict create name stray figure stray.stray_v short stray_v min 0 at {vdd 3.3 temp 27}]
+    germid::size::evaluate $design [list {*}$rows $extra] [list [condition tt_3.3_27]] $candidate
+} -returnCodes error -result "cmut_amp: the figures give no stray_v for row stray, and ::germid::cmut_amp::unpredicted does not name it"
 
 cleanupTests

@@ -330,46 +330,184 @@ proc ::germid::characterise::table {root device corner temp {kit ihp-sg13g2}} {
     return $path
 }
 
-# All tables, as a job list that make runs on every core
-proc ::germid::characterise::all {root {jobs 0} {kit ihp-sg13g2}} {
+# WHOLENESS
+# A table is whole when it holds one row for each grid point and ends on the
+# grid's last point, the longest chain at the highest VGS, VDS and VSB.
+proc ::germid::characterise::grid_rows {} {
+    variable nser
+    variable vds
+    variable vsb
+    return [expr {[llength $nser] * [llength [vgs]] * [llength $vds] * [llength $vsb]}]
+}
+
+proc ::germid::characterise::last_key {} {
+    variable nser
+    variable vds
+    variable vsb
+    return [join [list [lindex $nser end] [lindex [vgs] end] [lindex $vds end] [lindex $vsb end]] ,]
+}
+
+# Why a table is not whole, or nothing when it is
+proc ::germid::characterise::unwhole {path} {
+    variable columns
+    if {![file isfile $path]} {
+        return "no such table"
+    }
+    set channel [open $path r]
+    set rows 0
+    set last ""
+    set heading 0
+    while {[gets $channel line] >= 0} {
+        if {[string match #* $line]} continue
+        if {!$heading} {
+            set heading 1
+            continue
+        }
+        incr rows
+        set last $line
+    }
+    close $channel
+    set expected [grid_rows]
+    if {$rows != $expected} {
+        return "$rows rows, not the $expected of a whole table"
+    }
+    set fields [split $last ,]
+    set key [join [lrange $fields 0 3] ,]
+    if {$key ne [last_key] || [llength $fields] != [dict size $columns]} {
+        return "its last row is not the grid's last point [last_key] with [dict size $columns] fields"
+    }
+    return ""
+}
+
+# SELECTION
+# Every table, or those named as DEVICE/CORNER_TEMP or DEVICE: {device corner temp} each
+proc ::germid::characterise::selection {words} {
     variable devices
     variable corners
     variable temps
+    set all {}
+    foreach device [dict keys $devices] {
+        foreach corner $corners {
+            foreach temp $temps {
+                lappend all [list $device $corner $temp]
+            }
+        }
+    }
+    if {![llength $words]} {
+        return $all
+    }
+    set chosen {}
+    foreach word $words {
+        set found 0
+        foreach entry $all {
+            lassign $entry device corner temp
+            if {$word eq $device || $word eq "$device/${corner}_$temp"} {
+                if {$entry ni $chosen} {lappend chosen $entry}
+                set found 1
+            }
+        }
+        if {!$found} {
+            ::germid::fail $word "no such table, not DEVICE or DEVICE/CORNER_TEMP of [join [dict keys $devices] {, }]"
+        }
+    }
+    return $chosen
+}
+
+# Tables of a selection that are not whole, each with its reason; stale part
+# files go first
+proc ::germid::characterise::stale {root entries} {
+    set stale {}
+    foreach entry $entries {
+        set path [table_path $root {*}$entry]
+        file delete -force $path.part
+        if {[file exists $path]} {
+            set reason [unwhole $path]
+            if {$reason ne ""} {
+                lappend stale $path $reason
+            }
+        }
+    }
+    return $stale
+}
+
+# JOBS
+# The selected tables, as a job list that make runs on every core. make runs
+# in a process group of its own, so that an interrupt of germid stops it and
+# every ngspice job under it; a written table is precious to make.
+proc ::germid::characterise::all {root {jobs 0} {kit ihp-sg13g2} {words {}}} {
     ::germid::kit::root $kit
-    if {$jobs <= 0} {
+    if {![string is integer -strict $jobs] || $jobs < 0} {
+        ::germid::fail $jobs "not a job count"
+    }
+    if {$jobs == 0} {
         set jobs [exec nproc]
     }
+    set entries [selection $words]
     set folder [file join $root build characterise]
     file mkdir $folder
+    foreach {path reason} [stale $root $entries] {
+        puts "characterise: $path is not whole ($reason); building it again"
+        file delete $path
+    }
     set targets {}
     set rules {}
     set germid [file join $root bin germid]
     set sources [list [file join $root lib germid characterise.tcl] [file join $root lib germid ngspice.tcl]]
-    foreach device [dict keys $devices] {
-        foreach corner $corners {
-            foreach temp $temps {
-                set path [table_path $root $device $corner $temp]
-                lappend targets $path
-                lappend rules "$path: $germid [join $sources { }]" \
-                    "\t@$germid table $device $corner $temp $kit && echo 'table done $device $corner $temp'"
-            }
-        }
+    foreach entry $entries {
+        lassign $entry device corner temp
+        set path [table_path $root $device $corner $temp]
+        lappend targets $path
+        lappend rules "$path: $germid [join $sources { }]" \
+            "\t@$germid table $device $corner $temp $kit && echo 'table done $device $corner $temp'"
     }
     set jobList [file join $folder jobs.mk]
     set channel [open $jobList w]
     puts $channel "all: [join $targets { }]"
+    puts $channel ".PRECIOUS: [join $targets { }]"
     puts $channel [join $rules \n]
     close $channel
 
     set total [llength $targets]
     set pending [regexp -all -line {germid table } [exec make --no-print-directory -n -f $jobList]]
-    set done [expr {$total - $pending}]
+    variable done [expr {$total - $pending}]
     if {$pending == 0} {
         puts "characterise: $total of $total tables, all current"
         return $targets
     }
-    set pipe [open |[list make --no-print-directory -k -j $jobs -f $jobList 2>@1] r]
-    set failures {}
+    variable failures {}
+    variable finished 0
+    variable signal ""
+    package require Tclx
+    signal trap {SIGINT SIGTERM SIGHUP} {set ::germid::characterise::signal %S; set ::germid::characterise::finished 1}
+    set pipe [open |[list setsid make --no-print-directory -k -j $jobs -f $jobList 2>@1] r]
+    set group [pid $pipe]
+    fconfigure $pipe -blocking 0 -buffering line
+    fileevent $pipe readable [list ::germid::characterise::progress $pipe $total]
+    while {!$finished && $signal eq ""} {
+        vwait ::germid::characterise::finished
+    }
+    if {$signal ne ""} {
+        stop $group
+        catch {close $pipe}
+        stale $root $entries
+        set whole 0
+        foreach path $targets {
+            if {[file exists $path] && [unwhole $path] eq ""} {incr whole}
+        }
+        ::germid::fail characterise "interrupted by $signal; $whole of $total tables whole, germid characterise builds the rest"
+    }
+    fconfigure $pipe -blocking 1
+    signal default {SIGINT SIGTERM SIGHUP}
+    if {[catch {close $pipe}] || [llength $failures]} {
+        ::germid::fail $jobList "[llength $failures] job(s) failed, first: [lindex $failures 0]"
+    }
+    return $targets
+}
+
+proc ::germid::characterise::progress {pipe total} {
+    variable done
+    variable failures
+    variable finished
     while {[gets $pipe line] >= 0} {
         if {[string match "table done *" $line]} {
             incr done
@@ -383,8 +521,21 @@ proc ::germid::characterise::all {root {jobs 0} {kit ihp-sg13g2}} {
             lappend failures $line
         }
     }
-    if {[catch {close $pipe}] || [llength $failures]} {
-        ::germid::fail $jobList "[llength $failures] job(s) failed, first: [lindex $failures 0]"
+    if {[eof $pipe]} {
+        fileevent $pipe readable {}
+        set finished 1
     }
-    return $targets
+}
+
+# Ends make's process group: TERM, then KILL for what is left after 50 looks
+proc ::germid::characterise::stop {group} {
+    catch {exec kill -TERM -- -$group}
+    for {set look 0} {$look < 50} {incr look} {
+        catch {wait -nohang $group}
+        if {[catch {exec kill -0 -- -$group}]} {
+            return
+        }
+        after 100
+    }
+    catch {exec kill -KILL -- -$group}
 }

@@ -331,3 +331,8 @@ proc ::germid::cmut_amp::log_bessel_i0 {x} {
 proc ::germid::cmut_amp::constraints {} {
     return {headroom_tail_v headroom_load_v headroom_pair_v headroom_diode_v room_up_v room_down_v}
 }
+
+# Figures of the specification that these equations do not give, and why
+proc ::germid::cmut_amp::unpredicted {} {
+    return {settle_us "no model of the start-up transient; the start-up bench measures it"}
+}

@@ -9,10 +9,10 @@ namespace eval ::germid::netlist {
 # READING
 # The sizing runs in a safe interpreter of its own, so that it sets its
 # variables without reaching our files or commands.
-proc ::germid::netlist::read_sizing {path} {
+proc ::germid::netlist::read_sizing {path {block ""}} {
     variable variables
     if {![file readable $path]} {
-        ::germid::fail $path "no such sizing file"
+        ::germid::fail $path "no such sizing file; [join [list germid size {*}$block] { }] writes it"
     }
     set channel [open $path r]
     set script [read $channel]

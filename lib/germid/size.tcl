@@ -10,9 +10,14 @@ proc ::germid::size::design {root block} {
     }
     set child [interp create]
     if {[catch {$child eval [list source $path]} message options]} {
-        set line [expr {[dict exists $options -errorline] ? [dict get $options -errorline] : 1}]
         interp delete $child
-        ::germid::fail $path:$line $message
+        set where $path
+        foreach {match file line} [regexp -all -inline {\(file "([^"]*)" line (\d+)\)} [dict get $options -errorinfo]] {
+            if {$file eq $path} {
+                set where $path:$line
+            }
+        }
+        ::germid::fail $where $message
     }
     set design [dict create path $path]
     foreach name [$child eval {info vars}] {
@@ -25,7 +30,46 @@ proc ::germid::size::design {root block} {
             ::germid::fail $path "no $name"
         }
     }
+    if {[dict get $design block] ne $block} {
+        ::germid::fail $path "block [dict get $design block], not $block as its file name says"
+    }
+    equations $path $block
     return $design
+}
+
+# A block's design equations, lib/germid/BLOCK.tcl
+proc ::germid::size::equations {where block} {
+    set missing {}
+    foreach name {point capacitors figures constraints unpredicted} {
+        if {[namespace which ::germid::${block}::$name] eq ""} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing] == 5} {
+        ::germid::fail $where "block $block has no design equations (no lib/germid/$block.tcl)"
+    }
+    if {[llength $missing]} {
+        ::germid::fail $where "block $block has no [join $missing {, }] in lib/germid/$block.tcl"
+    }
+}
+
+# Rows whose figure the block does not predict, and why; the rest it must
+proc ::germid::size::split_rows {block rows} {
+    set unpredicted [::germid::${block}::unpredicted]
+    set predicted {}
+    set left {}
+    foreach row $rows {
+        set short [dict get $row short]
+        if {[dict exists $unpredicted $short]} {
+            lappend left [dict get $row name] [dict get $unpredicted $short]
+        } else {
+            lappend predicted $row
+        }
+    }
+    if {![llength $predicted]} {
+        ::germid::fail $block "the block predicts no binding row"
+    }
+    return [list $predicted $left]
 }
 
 # Binding rows of a limits file, each with its figure's own name
@@ -148,6 +192,9 @@ proc ::germid::size::evaluate {design rows conditions candidate} {
         }
         set values [::germid::${block}::figures $design $point {*}$caps]
         foreach row $rows {
+            if {![dict exists $values [dict get $row short]]} {
+                ::germid::fail $block "the figures give no [dict get $row short] for row [dict get $row name], and ::germid::${block}::unpredicted does not name it"
+            }
             set score [expr {min($score, [margin $row [dict get $values [dict get $row short]]])}]
         }
         foreach constraint $constraints {
@@ -181,7 +228,7 @@ proc ::germid::size::run {root block} {
     set design [design $root $block]
     set limitsPath [file join $root [dict get $design limits]]
     set limits [::germid::limits::read $limitsPath]
-    set rows [rows $limits $limitsPath]
+    lassign [split_rows $block [rows $limits $limitsPath]] rows unpredicted
     set conditions [open_tables $root [conditions $limits $rows $limitsPath]]
     set candidates [candidates [dict get $design space]]
     set total [llength $candidates]
@@ -211,7 +258,7 @@ proc ::germid::size::run {root block} {
     file mkdir $folder
     write_sizing [file join $folder sizing.tcl] $design $candidate $caps "candidate $chosen of $total"
     write_predictions [file join $folder predicted.csv] $rows $conditions $figures
-    return [list $design $rows $conditions $candidate $caps $figures $score $chosen $total]
+    return [list $design $rows $conditions $candidate $caps $figures $score $chosen $total $unpredicted]
 }
 
 # Counts of a device or capacitor, with the search variables filled in
@@ -290,7 +337,7 @@ proc ::germid::size::write_predictions {path rows conditions figures} {
 # Prints the sizing, the worst condition of every row, the input-pair fault's
 # gain, and the misses, which must each stand in signoff/pending
 proc ::germid::size::report {root result} {
-    lassign $result design rows conditions candidate caps figures score chosen total
+    lassign $result design rows conditions candidate caps figures score chosen total unpredicted
     set block [dict get $design block]
     set folder [file join $root build $block]
     lassign $caps cinUnits ccUnits
@@ -303,6 +350,9 @@ proc ::germid::size::report {root result} {
     set predictions [file join $folder predicted.csv]
     set limitsPath [file join $root [dict get $design limits]]
     puts [::germid::worst::format_report [::germid::worst::report $predictions $limitsPath]]
+    foreach {name reason} $unpredicted {
+        puts "$name  not predicted: $reason"
+    }
 
     # headroom rows
     set constraints [::germid::${block}::constraints]
@@ -323,7 +373,15 @@ proc ::germid::size::report {root result} {
     set quartered [dict replace $candidate input_fingers [expr {[dict get $candidate input_fingers] / 4}]]
     set least 1e99
     foreach condition $conditions {
-        set point [::germid::${block}::point $design $quartered $condition]
+        if {[catch {::germid::${block}::point $design $quartered $condition} point options]} {
+            if {[dict get $options -errorcode] ne "GERMID"} {
+                return -options $options $point
+            }
+            puts "input_pair fault: [dict get $quartered input_fingers] fingers have no DC point at [dict get $condition name]: $point"
+            set least -1e99
+            set where [dict get $condition name]
+            break
+        }
         set gain [dict get [::germid::${block}::figures $design $point {*}$caps] gain_10mhz_db]
         if {$gain < $least} {
             set least $gain

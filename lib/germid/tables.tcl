@@ -12,6 +12,13 @@ proc ::germid::tables::open {root device corner temp} {
     if {[info exists cache($path)]} {
         return $cache($path)
     }
+    if {![file exists $path]} {
+        ::germid::fail $path "no such table; germid characterise (make characterise) writes it"
+    }
+    set reason [::germid::characterise::unwhole $path]
+    if {$reason ne ""} {
+        ::germid::fail $path "not a whole table: $reason; rerun germid characterise (make characterise)"
+    }
     set cache($path) [load $path "$device $corner [format %g $temp] C"]
     return $cache($path)
 }

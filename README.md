@@ -1,46 +1,58 @@
 # germid
 
-germid sizes analog front ends on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). It characterises the devices with ngspice, sizes a block from its design equations, writes the netlist and a Magic Tcl script that tiles our hand-drawn leaf cells, and hands the block to sign-off. We prove it on a CMUT front-end amplifier (cmut_amp) and the bootstrapped sample-and-hold after it (bootstrap_sh).
+germid sizes analog front ends on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). It characterises the devices with ngspice, sizes a block from its design equations, writes the netlist, and hands the block to sign-off. The Magic Tcl script that tiles our hand-drawn leaf cells into a block is not written yet. We prove it on a CMUT front-end amplifier (cmut_amp) and the bootstrapped sample-and-hold after it (bootstrap_sh).
 
 So far the leaf cells (`cells/README.md`), the device tables, and the sizing and netlist of cmut_amp (`doc/cmut_amp.md`) are built. The open items stand in `signoff/pending`.
 
 ## Set-up and use
 
-On a fresh machine with the tools below, two commands do all the work:
+Set `PDK_ROOT` to the folder that holds the kit (`$PDK_ROOT/ihp-sg13g2`); germid stops at once without it. Then two commands do all the work:
 
 ```
 make          # characterises the devices, sizes cmut_amp, writes its netlist, signs off the leaf cells
 make test     # runs the tests, ending with "N passed, N failed"
 ```
 
-The steps can also be run alone.
+`make test` on a fresh clone characterises the devices first. The steps can also be run alone.
 
 | Command | Reads | Writes |
 |---|---|---|
-| `make characterise` (`bin/germid characterise`) | the kit's models | `build/tables/DEVICE/CORNER_TEMP.csv` |
+| `make characterise` (`bin/germid characterise [-j JOBS] [DEVICE/CORNER_TEMP ...]`) | the kit's models | `build/tables/DEVICE/CORNER_TEMP.csv` |
 | `make size` (`bin/germid size cmut_amp`) | the tables, `designs/cmut_amp.tcl`, `signoff/cmut_amp.limits.toml` | `build/cmut_amp/sizing.tcl`, `predicted.csv` |
 | `make netlist` (`bin/germid netlist cmut_amp`) | the sizing | `netlists/cmut_amp.spice` |
 | `bin/germid worst FILE LIMITS` | predictions or signoff's `spec/values.csv` | the worst condition of each row and its margin |
+| `bin/germid help` | | the usage |
 
 The tables span VGS from 0 to 3.6 V (25 mV steps to 1.2 V, 50 mV above), VDS at 0.05, 0.2, 0.5, 1.0, 1.65, 2.5, 3.0 and 3.6 V and VSB at 0, 0.6, 1.2, 1.8 and 2.4 V, for the single finger and for chains of 2, 4, 8 and 16 fingers. A lookup between grid points is interpolated along each axis in turn, in the logarithm for id, id_w, gm, gds, gmb, sid and sfl and linearly for the rest, and a lookup off the grid stops with an error that names the device, the condition and the value.
 
-`.ci/run` installs the Debian packages it uses, runs both and prints the pending list.
+A table counts as current only when it is whole: 19400 rows, the last at n_ser 16, VGS 3.6 V, VDS 3.6 V, VSB 2.4 V. `characterise` builds again any table that is not, and `size` stops on one with its path and the step to rerun. An interrupt (Ctrl-C, or SIGTERM to germid) stops make and every ngspice job under it, keeps each whole table and leaves no part file; the next `characterise` builds the rest.
+
+`doc/germid.md` says how to add a block.
+
+### A good result today
+
+Most of the specification is still open, so a good run does not end in SIGNOFF PASS yet:
+
+- `make` ends with `SIGNOFF OPEN` and exit 0: every item that fails stands on `signoff/pending`.
+- `make test` ends with a line like `124 passed, 1 failed` and exit 0: each failure is a listed miss, a `germid:test:NAME` row of `signoff/pending`.
+- `.ci/run` installs the Debian packages it uses, runs both, prints the pending list and ends with the test line.
+
+Only a last line of SIGNOFF PASS is signed off. Times of the last landing on two cores (`taskset -c 0,1`): `make characterise` 4 min 40 s, `germid size cmut_amp` 1 min 54 s, the leaf-cell sign-off 1 min 56 s.
 
 ## Tools
 
-| Tool | Use |
-|---|---|
-| signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off |
-| ngspice 45 | device runs and benches, with the kit's OSDI models |
-| Magic 8.3 | leaf-cell drawing and extraction |
-| netgen, KLayout | LVS and the kit's DRC deck, both run by signoff |
-| tclsh 8.6 with tcllib | germid and its tests (Debian packages tcl and tcllib) |
-| python3 3.11 or newer | reading the limits files through tomllib |
-| GNU make, patch | the flow, and signoff's planted faults (Debian packages make and patch) |
+| Tool | Use | Where it comes from |
+|---|---|---|
+| signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off | on PATH, installed with the machine |
+| ngspice 45 | device runs and benches, with the kit's OSDI models | installed with the machine (`/usr/local/bin`); Debian 13 serves only 44.2 (package ngspice), which we do not use |
+| Magic 8.3 | leaf-cell drawing and extraction | installed with the machine; Debian 13 serves no Magic |
+| Netgen 1.5, KLayout | LVS and the kit's DRC deck, both run by signoff | installed with the machine; Debian's LVS package is netgen-lvs (its netgen is a mesh generator), which we do not use |
+| IHP SG13G2 kit | models, `.spiceinit`, Magic tech and rule decks | under `$PDK_ROOT/ihp-sg13g2`; `PDK_ROOT` must be set |
+| tclsh 8.6, tcllib, TclX | germid and its tests; TclX passes an interrupt to the jobs | Debian packages tcl, tcllib and tclx8.4 |
+| python3 3.11 or newer | reading the limits files through tomllib | Debian package python3 |
+| GNU make, patch | the flow, and signoff's planted faults | Debian packages make and patch |
 
-The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. Every ngspice run gets PDK=ihp-sg13g2, a copy of the kit's `.spiceinit` in its own folder and one thread.
-
-Every package the project names is served by Debian's archive, so nothing stands in for another.
+Every ngspice run gets PDK=ihp-sg13g2, a copy of the kit's `.spiceinit` in its own folder and one thread. `.ci/run` installs the Debian packages above and stops if a tool installed with the machine is missing.
 
 ## Layout of the repository
 

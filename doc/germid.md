@@ -1,0 +1,77 @@
+# Adding a block to germid
+
+germid takes a block through three steps.
+
+- `germid characterise` runs ngspice over sg13_hv_nmos and sg13_hv_pmos at the tt, ss, ff, sf and fs corners and at −40, 27 and 125 °C, and writes the device tables.
+- `germid size BLOCK` reads the design description, limits file and design equations of the block, scores each candidate of the search space at each condition, and writes `build/BLOCK/sizing.tcl` and `build/BLOCK/predicted.csv`.
+- `germid netlist BLOCK` checks the sizing and writes `netlists/BLOCK.spice`, with one instance for each leaf finger and each MIM unit.
+
+The layout script writer and the prediction check are not built yet, so the netlist is the last file germid writes. We add a block in four pieces: a design description, design equations, a limits file and make targets. Only cmut_amp has them today, and the generic sizing code still holds some of its names, which are listed below.
+
+## Design description
+
+`designs/BLOCK.tcl` is a Tcl script. germid sources it in a separate interpreter and keeps the scalar variables it sets. An error in it is reported with the file and line, and a missing required variable stops the run with `no NAME`.
+
+| Variable | Holds |
+|---|---|
+| block | the block name, which is also the namespace of the equations and must match the file name |
+| limits | the limits file, from the repository root |
+| ports | the subcircuit ports, in order |
+| devices | a name and a description for each transistor: `cell` (hvn_finger or hvp_finger), `npar` parallel chains of `nser` fingers in series, and the nets `d g s b` |
+| capacitors | a name and a description for each capacitor: `cell` (cmim_unit), `units` in parallel, and the nets `top bottom` |
+| space | each search variable with its list of values, whose combinations (at most 10000) are the candidates |
+
+Each of npar, nser and units is a list of words whose product is the count. A word is a positive integer, a search variable, or one of the solved capacitor counts cin_units and cc_units (cmut_amp's MR has `nser {resistor_nser resistor_chain}`). Other design variables cannot appear there. The cells, counts and nets are checked by `germid netlist`, not by `germid size`. Names must be plain identifiers, device and capacitor names must differ in more than case, a net must reach two different terminals or a port, and each port must reach a terminal.
+
+Any other variable the description sets is passed to the equations. cmut_amp sets bench conditions (ibias, load, swing, band), estimates before layout (unit_cap, gate_wiring, output_wiring, well_cap) and sizing targets (section_corner, divider). Its equations open the design, the candidate and the condition into one scope in that order, so a design variable there must not share a name with a search variable or a condition key.
+
+The description sets no conditions. They come from the limits file:
+
+- the process corners are the `process` of each `[[corner]]` (its vdd and temp are not read),
+- the supplies and temperatures are the union of the `vdd` and `temp` lists in the `at` tables of the binding rows,
+- rows with `stretch = true` are left out.
+
+Each corner is crossed with each supply and temperature, which gives cmut_amp 45 conditions named like `ss_3.0_-40`. Note that a predicted row is judged at all of them, including conditions outside the at table of that row. The corners and temperatures must be ones the tables hold.
+
+## Design equations
+
+`lib/germid/BLOCK.tcl` defines the namespace `::germid::BLOCK` with the five procedures below, and we add BLOCK to the list of parts that `lib/germid/germid.tcl` sources. A design whose block has none of them stops with the one line `block BLOCK has no design equations (no lib/germid/BLOCK.tcl)`, and one that lacks only some is told which.
+
+| Procedure | Arguments | Returns |
+|---|---|---|
+| point | design, candidate, condition | a dict of the DC point at the condition, or a GERMID error from `::germid::fail` where the candidate has no DC point |
+| capacitors | design, points | the solved capacitor unit counts, from the DC points of the conditions that have one |
+| figures | design, point, then the counts | a dict with one entry for the figure name of each binding row (the part after the dot in `figure`) and any extra named values |
+| constraints | none | the names of extra figures that must stay positive, headroom in volts |
+| unpredicted | none | a dict from figure name to the reason germid does not predict it |
+
+The design is a dict of the variables of the description and the candidate a dict of one value for each search variable. The condition holds name, corner, vdd and temp, and nmos and pmos, the handles of the sg13_hv_nmos and sg13_hv_pmos tables at that corner and temperature. The equations read them with `::germid::tables::value` and solve for VGS with `::germid::tables::vgs_for`, with nser one of 1, 2, 4, 8 and 16.
+
+- Any error from point other than a GERMID one stops the run as an internal error.
+- The values that figures returns are written to predicted.csv as numbers, so lists belong in the point.
+- A binding row whose figure is neither in the figures nor in unpredicted stops the run with a message that names it.
+- Rows named by unpredicted are left out of the search and printed as not predicted, with the reason. The benches measure them (cmut_amp leaves settle to the start-up bench, which is not written yet).
+
+### Search and report
+
+A candidate scores its least normalised margin over the predicted rows and conditions, and each constraint counts as its value over 0.1 V. A candidate without a DC point at some condition scores −1e9, the highest score wins, and the first of equals is kept. If the chosen candidate still lacks a DC point, the run stops and names the condition.
+
+The report prints the chosen candidate, the worst condition of each row as `germid worst` finds it, the unpredicted rows, the least value of each constraint and the input-pair fault. Each row or constraint that misses at a condition must stand in `signoff/pending` as `germid:size:ROW/CONDITION`. A miss that is not listed, or a listed one that is met, makes `germid size` exit with 1.
+
+## Names still special to cmut_amp
+
+`lib/germid/size.tcl` still holds these, and a second block must change them before it can be sized:
+
+- write_sizing takes the capacitor counts as two values named cin_units and cc_units. These are the only solved names npar, nser and units can use, and a third count is dropped.
+- evaluate gives the placeholder counts `{1 1}` to a candidate with no DC point at any condition.
+- report prints the counts as `cin_units N, cc_units N (each half)`.
+- report quarters the search variable input_fingers for the input-pair fault, reads gain_10mhz_db from figures and compares it with the min of the spec row gain_10mhz. Without input_fingers it stops with an internal error, and without the row with `no spec row gain_10mhz`. Both come after the sizing files are written.
+- open_tables opens only the sg13_hv_nmos and sg13_hv_pmos tables.
+
+Outside the sizing, `lib/germid/netlist.tcl` accepts only the cells hvn_finger, hvp_finger and cmim_unit, so a block that needs another leaf cell must add it there.
+
+## Limits and make targets
+
+`signoff/BLOCK.limits.toml` is an exact copy of the locked specification and is never edited here. Each binding row needs name, figure, min or max, and an at table. A row not yet met after extraction goes in `signoff/pending` as `BLOCK:spec:ROW` with its reason on the same line, and so do the block's drc, lvs, pex, rebuilt and faults entries until they are built.
+
+The Makefile's size and netlist targets belong to cmut_amp. size depends on characterise and runs `bin/germid size cmut_amp`, netlist depends on size and runs `bin/germid netlist cmut_amp`, and all builds netlist. A new block gets the same pair (size_BLOCK and netlist_BLOCK) in a separate section, and its netlist target joins all.
