@@ -34,10 +34,10 @@ A table counts as current only when it is whole: 19400 rows, the last at n_ser 1
 Most of the specification is still open, so a good run does not end in SIGNOFF PASS yet:
 
 - `make` ends with `SIGNOFF OPEN` and exit 0: every item that fails stands on `signoff/pending`.
-- `make test` ends with a line like `124 passed, 1 failed` and exit 0: each failure is a listed miss, a `germid:test:NAME` row of `signoff/pending`.
+- `make test` ends with a line like `148 passed, 1 failed` and exit 0: each failure is a listed miss, a `germid:test:NAME` row of `signoff/pending`.
 - `.ci/run` installs the Debian packages it uses, runs both, prints the pending list and ends with the test line.
 
-Only a last line of SIGNOFF PASS is signed off. Times of the last landing on two cores (`taskset -c 0,1`): `make characterise` 4 min 40 s, `germid size cmut_amp` 1 min 54 s, the leaf-cell sign-off 1 min 56 s.
+Only a last line of SIGNOFF PASS is signed off. On two cores (`taskset -c 0,1`, a clean clone on 2026-12-24) the whole `.ci/run` took 7 min 42 s, of which `make characterise` about 4 min 30 s and the tests 50 s.
 
 ## Tools
 
