@@ -4,9 +4,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LEAVES := hvn_finger hvp_finger hvn_dummy hvp_dummy ptap_ring ntap_ring cmim_unit
 ARRAYS := hvn_finger_2x2 hvp_finger_2x2 hvn_dummy_2x2 hvp_dummy_2x2 cmim_unit_2x2 ptap_ring_loop ntap_ring_loop
 
-.PHONY: all cells characterise size netlist signoff-leaf test clean
+.PHONY: all cells characterise size netlist signoff-leaf signoff-amp test clean
 
-all: netlist signoff-leaf
+all: netlist signoff-leaf signoff-amp
 
 # DEVICE TABLES
 characterise:
@@ -32,6 +32,9 @@ $(ARRAYS:%=cells/%.mag) &: cells/arrays.tcl cells/paint.tcl cells/pitch.tcl $(LE
 
 signoff-leaf: cells
 	signoff run signoff/leaf_cells.toml
+
+signoff-amp: netlist
+	signoff run signoff/cmut_amp.toml
 
 test: characterise
 	tclsh tests/all.tcl

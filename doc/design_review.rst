@@ -132,7 +132,7 @@ This table holds one row for each finding of the Design review of the germid pla
 Second review
 -------------
 
-Three cases were filed against the plan after the findings above.
+Three cases were filed against the plan after the findings above, and a further review of the changed plan added D1 to D5.
 
 .. list-table::
    :header-rows: 1
@@ -156,3 +156,10 @@ Three cases were filed against the plan after the findings above.
        The case proposes a maximum DC voltage at INP/INN taken from the MIM rating in the SG13G2 Process Specification, section 2.12, with an external high-voltage capacitor for any bias above it.
      - holds, fixed in the pin table.
        The specification gives a breakdown of 15 V at the least and no operating rating, and the model has no breakdown, so no simulation can show it. ``doc/cmut_amp.md`` keeps INP/INN between VSS and VDD and sends a CMUT bias through an external capacitor, and the datasheet row in ``signoff/pending`` carries the limit.
+   * - D1. A wrong DC point passes every bench but the op bench
+     - At ss, 3.0 V, −40 °C without a nodeset ngspice's transient op returned the outputs at 1.43 V with MF5 at a source-gate drop of −0.57 V, and the gain deck read 30.96 dB there against 26.47 dB at the true point.
+       A guard in the op bench alone leaves the other decks open.
+     - covered on the schematic.
+       Every cmut_amp deck includes ``netlists/cmut_amp.nodeset``, which ``germid netlist`` writes from the predicted point, and prints the drops of MF3 to MF6 after its op; ``benches/cmut_amp_post.tcl`` prints no figure unless each is at least 80 mV (``tests/bench.test``, 79 and 81 mV cases).
+       The diode_vsg own row and the settle row run in ``signoff run signoff/cmut_amp.toml``; the channel deck does not exist yet.
+

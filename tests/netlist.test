@@ -85,4 +85,38 @@ test netlist-unused-port "a port on no terminal fails" -body {
     refusal unused_port.tcl
 } -result "unused_port.tcl: port NB is on no terminal"
 
+# NODESET
+# stage.tcl with a nodeset line; stage.nodeset is its hand-written nodeset
+proc with_nodeset {name nodes} {
+    global cases
+    set path [file join [temporaryDirectory] $name.tcl]
+    set channel [open $path w]
+    puts $channel [readFile [file join $cases stage.tcl]]
+    puts $channel [list set nodeset [list condition tt_3.3_27 vdd 3.3 nodes $nodes]]
+    close $channel
+    return $path
+}
+
+test netlist-nodeset "the nodeset is written line for line as its hand-written file" -body {
+    set sizing [germid::netlist::read_sizing [with_nodeset stage_nodeset {OUT 2.75 G1 1.2 PB 2.45}]]
+    firstDifference [germid::netlist::nodeset_text $sizing] [readFile [file join $cases stage.nodeset]]
+} -result same
+
+test netlist-nodeset-garbled "a nodeset voltage that is not a number fails" -body {
+    germid::netlist::nodeset_text [germid::netlist::read_sizing [with_nodeset nodeset_garbled {OUT 2.75 G1 high}]]
+} -returnCodes error -result "netlist cs_stage: nodeset entry G1 high is not a node and a voltage"
+
+test netlist-nodeset-absent "a sizing without a nodeset writes none" -body {
+    germid::netlist::nodeset_text [germid::netlist::read_sizing [file join $cases stage.tcl]]
+} -returnCodes error -result "netlist cs_stage: the sizing holds no nodeset"
+
+test netlist-leaves "the leaf cells that the block uses follow it, each once" -body {
+    set text [germid::netlist::leaves [germid::netlist::read_sizing [file join $cases stage.tcl]] [file join $root cells]]
+    regexp -all -inline -line {^\.subckt \S+} $text
+} -result {{.subckt cmim_unit} {.subckt hvn_finger} {.subckt hvp_finger}}
+
+test netlist-leaves-missing "a leaf cell without a schematic fails" -body {
+    germid::netlist::leaves [germid::netlist::read_sizing [file join $cases stage.tcl]] $cases
+} -returnCodes error -match glob -result "*cases/netlist/cmim_unit.spice: no schematic of leaf cell cmim_unit"
+
 cleanupTests

@@ -62,7 +62,7 @@ set point [dict create a0 20.0 rout 20e3 cout 200e-15 gateRest 1e-12 loadGateRes
     gmId1 15 thermal 4e-17 flicker_pair {0 1 0 1} feedback_input {0 0 1 0 1} feedback_load {0 0 1 0 1} \
     nutLoadDiode 0.04 vsd3 0.4 vdsat3 0.15 vds1 1.2 vdsat1 0.15 idd 160e-6 \
     headroom_tail 0.5 headroom_load 0.1 headroom_pair 0.9 headroom_diode 0.2 vout 2.6 vtail 0.9 vgate 1.8 \
-    sinkInput 10e-9 tail 150e-6 resistor 60e3]
+    sinkInput 10e-9 tail 150e-6 resistor 60e3 vsgInputDiode 0.42 vsgLoadDiode 0.41]
 set units [expr {int(9e-12 / [dict get $design unit_cap])}]
 set cin [expr {$units * [dict get $design unit_cap]}]
 set figures [germid::cmut_amp::figures $design $point $units 10]
@@ -102,6 +102,11 @@ test size-hand-noise "white noise at the gates, referred through the divider and
     set divider [expr {$cin / ($cin + 1e-12)}]
     within [dict get $figures noise_uv] [expr {sqrt(4e-17 / ($divider * $divider) * 14e6) * 1e6}] 1e-4
 } -result 1
+
+test size-hand-diode "the least feedback-diode drop is the lesser of the two, in either order" -body {
+    set swapped [germid::cmut_amp::figures $design [dict replace $point vsgInputDiode 0.40] $units 10]
+    list [dict get $figures diode_vsg_v] [dict get $swapped diode_vsg_v]
+} -result {0.41 0.4}
 
 test size-hand-idd "supply current passes through in microamps" -body {
     within [dict get $figures idd_ua] 160.0 1e-12

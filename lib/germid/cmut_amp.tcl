@@ -291,7 +291,8 @@ proc ::germid::cmut_amp::figures {design point cinUnits ccUnits} {
         headroom_tail_v $headroom_tail headroom_load_v $headroom_load headroom_pair_v $headroom_pair \
         headroom_diode_v $headroom_diode vout_v $vout vtail_v $vtail vgate_v $vgate \
         sink_na [expr {$sinkInput * 1e9}] tail_ua [expr {$tail * 1e6}] gm1_ms [expr {$gm1 * 1e3}] \
-        rout_kohm [expr {$rout / 1e3}] resistor_kohm [expr {$resistor / 1e3}]]
+        rout_kohm [expr {$rout / 1e3}] resistor_kohm [expr {$resistor / 1e3}] \
+        diode_vsg_v [expr {min($vsgInputDiode, $vsgLoadDiode)}]]
 }
 
 # Response of both high-pass sections, relative to mid-band
@@ -335,4 +336,11 @@ proc ::germid::cmut_amp::constraints {} {
 # Figures of the specification that these equations do not give, and why
 proc ::germid::cmut_amp::unpredicted {} {
     return {settle_us "no model of the start-up transient; the start-up bench measures it"}
+}
+
+# Node voltages of a DC point, for the benches' nodesets
+proc ::germid::cmut_amp::nodes {point vdd} {
+    dict with point {}
+    return [dict create OUTP $vout OUTN $vout G1 $vgate G2 $vgate G3 $vload G4 $vload \
+        TAIL $vtail IBIAS $vgsBias NW $vgsSink NP [expr {$vdd - $vsgReference}]]
 }

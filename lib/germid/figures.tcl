@@ -42,3 +42,64 @@ proc ::germid::figures::require {figures names where} {
     }
     return $result
 }
+
+# A wrdata file of one vector with wr_singlescale and wr_vecnames set: the
+# header "time NAME", then one "time value" line a point, in rising time.
+# Lines starting with "#" are skipped.
+proc ::germid::figures::read_record {path} {
+    set number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
+    if {![file readable $path]} {
+        ::germid::fail $path "no such wave"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set times {}
+    set values {}
+    set places {}
+    set header 0
+    set line 0
+    foreach text $lines {
+        incr line
+        set fields [regexp -all -inline {\S+} $text]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] eq "#"} {
+            continue
+        }
+        if {!$header} {
+            if {[llength $fields] != 2 || [lindex $fields 0] ne "time"} {
+                ::germid::fail $path:$line "no header \"time NAME\" before the points (set wr_vecnames)"
+            }
+            set header 1
+            continue
+        }
+        if {[llength $fields] != 2} {
+            ::germid::fail $path:$line "not two numbers: [string trim $text]"
+        }
+        set point {}
+        foreach field $fields {
+            if {[regexp -nocase {^[-+]?(nan|inf)} $field]
+                    || ([regexp $number $field] && abs(double($field)) == Inf)} {
+                ::germid::fail $path:$line "not a finite number: $field"
+            }
+            if {![regexp $number $field]} {
+                ::germid::fail $path:$line "not a number: $field"
+            }
+            lappend point [expr {double($field)}]
+        }
+        lassign $point time value
+        if {[llength $times] && $time <= [lindex $times end]} {
+            ::germid::fail $path:$line "time $time s is not after [lindex $times end] s"
+        }
+        lappend times $time
+        lappend values $value
+        lappend places $line
+    }
+    if {!$header} {
+        ::germid::fail $path "empty wave"
+    }
+    if {[llength $times] < 2} {
+        ::germid::fail $path "[llength $times] points, too few for a record"
+    }
+    dict create path $path times $times values $values places $places
+}

@@ -254,9 +254,10 @@ proc ::germid::size::run {root block} {
         ::germid::fail $name "the chosen candidate has no DC point: $message"
     }
 
+    set nodeset [nodeset $design $candidate $conditions]
     set folder [file join $root build $block]
     file mkdir $folder
-    write_sizing [file join $folder sizing.tcl] $design $candidate $caps "candidate $chosen of $total"
+    write_sizing [file join $folder sizing.tcl] $design $candidate $caps "candidate $chosen of $total" $nodeset
     write_predictions [file join $folder predicted.csv] $rows $conditions $figures
     return [list $design $rows $conditions $candidate $caps $figures $score $chosen $total $unpredicted]
 }
@@ -276,7 +277,22 @@ proc ::germid::size::resolve {expression values} {
     return $product
 }
 
-proc ::germid::size::write_sizing {path design candidate caps source} {
+# Predicted node voltages at tt, 3.3 V, 27 C, where the block gives them
+proc ::germid::size::nodeset {design candidate conditions} {
+    set block [dict get $design block]
+    if {[namespace which ::germid::${block}::nodes] eq ""} {
+        return {}
+    }
+    foreach condition $conditions {
+        if {[dict get $condition name] eq "tt_3.3_27"} {
+            set point [::germid::${block}::point $design $candidate $condition]
+            return [dict create condition tt_3.3_27 vdd 3.3 nodes [::germid::${block}::nodes $point 3.3]]
+        }
+    }
+    ::germid::fail $block "no condition tt_3.3_27 for the nodeset"
+}
+
+proc ::germid::size::write_sizing {path design candidate caps source {nodeset {}}} {
     lassign $caps cinUnits ccUnits
     set values [dict merge $candidate [dict create cin_units $cinUnits cc_units $ccUnits]]
     set devices {}
@@ -306,6 +322,9 @@ proc ::germid::size::write_sizing {path design candidate caps source} {
         puts $channel "    [list $name $capacitor]"
     }
     puts $channel "\}"
+    if {[llength $nodeset]} {
+        puts $channel [list set nodeset $nodeset]
+    }
     close $channel
     file rename -force $path.part $path
 }

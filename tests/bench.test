@@ -1,0 +1,101 @@
+package require tcltest
+namespace import ::tcltest::*
+package require germid
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases bench]
+set runs [file join $root build tests runs]
+
+# A run folder made of a dc case and a figures case
+proc folder {name dc figures} {
+    global cases runs
+    set folder [file join $runs post_$name]
+    file delete -force $folder
+    file mkdir $folder
+    if {$dc ne ""} {
+        file copy [file join $cases $dc] [file join $folder dc.txt]
+    }
+    if {$figures ne ""} {
+        file copy [file join $cases $figures] [file join $folder figures.txt]
+    }
+    return $folder
+}
+
+proc post {name dc figures} {
+    global runs
+    if {[catch {germid::bench::post [folder $name $dc $figures]} message]} {
+        return [string map [list [file join $runs post_$name]/ {}] $message]
+    }
+    return $message
+}
+
+# DC CHECK
+# 80 mV is half the least predicted drop of a feedback diode
+test bench-dc-81 "one diode at 81 mV passes and the figures are printed" -body {
+    post dc81 dc_81.txt figures_gain.txt
+} -result "gain_10mhz_db = 24.05"
+
+test bench-dc-79 "one diode at 79 mV prints no figure" -body {
+    post dc79 dc_79.txt figures_gain.txt
+} -result "dc.txt: wrong DC point: vsg_mf5 is 0.0790 V, under 0.08 V, so no figure is printed"
+
+test bench-dc-first "the least drop is found when it comes first" -body {
+    germid::bench::dc_check [file join $cases dc_first.txt]
+} -returnCodes error -match glob -result "*: wrong DC point: vsg_mf3 is 0.0790 V*"
+
+test bench-dc-last "the least drop is found when it comes last" -body {
+    germid::bench::dc_check [file join $cases dc_last.txt]
+} -returnCodes error -match glob -result "*: wrong DC point: vsg_mf6 is 0.0790 V*"
+
+test bench-dc-order "of passing drops the least is returned, early or late in the file" -body {
+    list [germid::bench::dc_check [file join $cases dc_81.txt]] \
+        [germid::bench::dc_check [file join $cases dc_pass_late.txt]]
+} -result {{vsg_mf5 0.081} {vsg_mf6 0.09}}
+
+# BAD OUTPUTS
+test bench-dc-missing "a run without dc.txt fails" -body {
+    post missing "" figures_gain.txt
+} -result "dc.txt: no such output"
+
+test bench-dc-empty "an empty dc.txt fails" -body {
+    post empty dc_empty.txt figures_gain.txt
+} -result "dc.txt: no figure vsg_mf3"
+
+test bench-dc-three "a dc.txt without one diode fails" -body {
+    post three dc_three.txt figures_gain.txt
+} -result "dc.txt: no figure vsg_mf6"
+
+test bench-dc-garbled "a garbled drop fails with its line" -body {
+    post garbled dc_garbled.txt figures_gain.txt
+} -result "dc.txt:2: figure vsg_mf4 has no numeric value: 1.7x0000e-01"
+
+test bench-figures-missing "a run without figures.txt fails" -body {
+    post nofigures dc_81.txt ""
+} -result "figures.txt: no such output"
+
+test bench-figures-empty "a figures.txt that holds no figure fails" -body {
+    post emptyfigures dc_81.txt dc_empty.txt
+} -result "figures.txt: no figure"
+
+# START-UP DECK
+# The start-up ramp runs under uic, which would start from the nodesets, so
+# its .ic lines must name every node of the nodeset
+test bench-startup-ic "the start-up deck zeroes every nodeset node by .ic" -body {
+    set nodeset {}
+    set channel [open [file join $root netlists cmut_amp.nodeset] r]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\.nodeset v\(([^)]+)\)} $line -> node]} {lappend nodeset $node}
+    }
+    close $channel
+    set zeroed {}
+    set channel [open [file join $root benches cmut_amp_startup.sp] r]
+    foreach line [split [read $channel] \n] {
+        if {[string match .ic* $line]} {
+            foreach {match node} [regexp -all -inline {v\(([^)]+)\)=0\M} $line] {lappend zeroed $node}
+        }
+    }
+    close $channel
+    list [llength $nodeset] [expr {[lsort $nodeset] eq [lsort $zeroed]}]
+} -result {10 1}
+
+cleanupTests

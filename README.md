@@ -2,14 +2,14 @@
 
 germid sizes analog front ends on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). It characterises the devices with ngspice, sizes a block from its design equations, writes the netlist, and hands the block to sign-off. The Magic Tcl script that tiles our hand-drawn leaf cells into a block is not written yet. We prove it on a CMUT front-end amplifier (cmut_amp) and the bootstrapped sample-and-hold after it (bootstrap_sh).
 
-So far the leaf cells (`cells/README.md`), the device tables, and the sizing and netlist of cmut_amp (`doc/cmut_amp.md`) are built. The open items stand in `signoff/pending`.
+So far the leaf cells (`cells/README.md`), the device tables, and the sizing, netlist, benches and schematic sign-off of cmut_amp (`doc/cmut_amp.md`) are built. The open items stand in `signoff/pending`.
 
 ## Set-up and use
 
 Set `PDK_ROOT` to the folder that holds the kit (`$PDK_ROOT/ihp-sg13g2`); germid stops at once without it. Then two commands do all the work:
 
 ```
-make          # characterises the devices, sizes cmut_amp, writes its netlist, signs off the leaf cells
+make          # characterises the devices, sizes cmut_amp, writes its netlist, signs off the leaf cells and cmut_amp
 make test     # runs the tests, ending with "N passed, N failed"
 ```
 
@@ -20,6 +20,7 @@ make test     # runs the tests, ending with "N passed, N failed"
 | `make characterise` (`bin/germid characterise [-j JOBS] [DEVICE/CORNER_TEMP ...]`) | the kit's models | `build/tables/DEVICE/CORNER_TEMP.csv` |
 | `make size` (`bin/germid size cmut_amp`) | the tables, `designs/cmut_amp.tcl`, `signoff/cmut_amp.limits.toml` | `build/cmut_amp/sizing.tcl`, `predicted.csv` |
 | `make netlist` (`bin/germid netlist cmut_amp`) | the sizing | `netlists/cmut_amp.spice` |
+| `make signoff-amp` (`signoff run signoff/cmut_amp.toml`) | the netlist, its nodeset, `benches/cmut_amp_*` | `build/signoff/cmut_amp/` |
 | `bin/germid worst FILE LIMITS` | predictions or signoff's `spec/values.csv` | the worst condition of each row and its margin |
 | `bin/germid help` | | the usage |
 
@@ -33,7 +34,7 @@ A table counts as current only when it is whole: 19400 rows, the last at n_ser 1
 
 Most of the specification is still open, so a good run does not end in SIGNOFF PASS yet:
 
-- `make` ends with `SIGNOFF OPEN` and exit 0: every item that fails stands on `signoff/pending`.
+- `make` ends with `SIGNOFF OPEN` and exit 0 for the leaf cells and for cmut_amp: every item that fails stands on `signoff/pending`.
 - `make test` ends with a line like `148 passed, 1 failed` and exit 0: each failure is a listed miss, a `germid:test:NAME` row of `signoff/pending`.
 - `.ci/run` installs the Debian packages it uses, runs both, prints the pending list and ends with the test line.
 
@@ -62,7 +63,7 @@ Every ngspice run gets PDK=ihp-sg13g2, a copy of the kit's `.spiceinit` in its o
 | `designs/` | the sizing description of each block |
 | `netlists/` | netlists written by `germid netlist`, committed |
 | `cells/` | leaf-cell drawing scripts, the `.mag` files they write, schematics and pitches |
-| `benches/` | ngspice benches; `leaf_unit.sp` compares the extracted fingers and MIM unit with the kit devices |
+| `benches/` | ngspice benches: `leaf_unit.sp` compares the extracted fingers and MIM unit with the kit devices, `cmut_amp_*` are the amplifier's, with their post script |
 | `signoff/` | sign-off configurations, exact copies of the locked limits, and the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | tcltest files, `cases/` written by us, `faults/` planted bugs |

@@ -45,9 +45,43 @@ The predicted worst condition of each row, from `germid worst` on that run's pre
 | hd3 | ≤ −30 dBc | −53.1 dBc | ff, 3.6 V, −40 °C |
 | idd | ≤ 220 µA | 167.2 µA | ff, 3.6 V, 125 °C |
 
-The tightest headroom is that of the loads, 23 mV beyond Vdsat3 plus 100 mV at ff, 3.6 V, −40 °C. The HD3 figure is the input pair's third-order term alone. The output swing is held separately by the rectified headroom of MF5, which leaves 68 mV at ss, 3.3 V, −40 °C, and the hd3 bench that must confirm both is not written yet.
+The tightest headroom is that of the loads, 23 mV beyond Vdsat3 plus 100 mV at ff, 3.6 V, −40 °C. The HD3 figure is the input pair's third-order term alone. The output swing is held separately by the rectified headroom of MF5, which leaves 68 mV at ss, 3.3 V, −40 °C. The hd3 bench reads 5 to 6 dB worse than this prediction (below), so the pair's term alone is optimistic. germid does not predict the settle row; the start-up bench measures it.
 
 Quartering the input pair leaves 21.44 dB at ff, 3.6 V, 125 °C, over the gain row, because the Miller load on CIN falls with the width. The input_pair fault would therefore pass, and it stands in `signoff/pending` with that analysis.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` that signoff runs from `signoff/cmut_amp.toml`. Every deck includes `netlists/cmut_amp.nodeset`, the DC point that `germid netlist` writes from the prediction at tt, 3.3 V, 27 °C as offsets from VDD, and `benches/cmut_amp_fixture.inc`: IBIAS drawn from VDD, the inputs driven in balance about VDD/2, and 100 fF on each output. After its op each deck writes the source-gate drops of MF3 to MF6 to dc.txt and its figures to figures.txt. `benches/cmut_amp_post.tcl` then prints no figure unless every drop is at least 80 mV, half the least predicted drop, so a run on a wrong DC point fails (design review, D1).
+
+| Bench | Analysis | Figures | One condition on two cores |
+|---|---|---|---|
+| op | op | idd_ua, diode_vsg_v | 2.6 s |
+| gain | AC at 10 MHz alone, floored at 1e-12 V/V | gain_10mhz_db | 4.6 s |
+| band | AC, 20 points a decade from 100 Hz to 10 GHz | f_upper_mhz, f_lower_mhz | 4.9 s |
+| noise | noise, 40 points a decade from 1 to 15 MHz | noise_uv | 4.4 s |
+| hd3 | transient, 10 + 2 periods at 50 steps, KLU; our DFT | hd3_dbc | 7.7 s |
+| startup | VDD ramp from 0 V in 10 µs, 250 µs under uic | settle_us | 16.2 s (tt, 3.0 V, −40 °C) |
+| offset | op with mismatch, 40 samples | offset_mv | 64 s for the 40 |
+
+The times are `taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schematic --corner tt --at vdd=3.3 --at temp=27` on 2026-12-24, and the whole offset run. 20 points a decade move f_lower by 0.06 % from 40; the noise needs 40, where 20 read 2.6 % low and 80 agreed within 0.02 %. `doc/cmut_amp_hd3.md` holds the study of periods and steps, and `doc/cmut_amp_startup.md` the start-up bench and its convergence settings.
+
+## Schematic sign-off
+
+`taskset -c 0,1 signoff run signoff/cmut_amp.toml` on 2026-12-24 ran every row at its conditions on the schematic of candidate 555 in 18 min 35 s. Every row holds on the schematic; each stays open in `signoff/pending` until it is met after extraction. The predicted column is `germid worst` on the predictions of the same sizing.
+
+| Row | Limit | Predicted worst | Simulated worst |
+|---|---|---|---|
+| gain_10mhz | ≥ 20 dB | 24.05 dB, ff, 3.6 V, 125 °C | 23.82 dB, ff, 3.6 V, 125 °C |
+| f_upper | ≥ 25 MHz | 30.28 MHz, ss, 3.0 V, 125 °C | 42.54 MHz, ss, 3.0 V, 125 °C |
+| f_lower | ≤ 1 MHz | 0.311 MHz, ss, 3.0 V, −40 °C | 0.332 MHz, ss, 3.0 V, −40 °C |
+| noise | ≤ 40 µV | 31.76 µV, ss, 3.0 V, 125 °C | 26.45 µV, ss, 3.0 V, 125 °C |
+| hd3 | ≤ −30 dBc | −53.1 dBc, ff, 3.6 V, −40 °C | −47.7 dBc, ss, 3.0 V, −40 °C |
+| idd | ≤ 220 µA | 167.2 µA, ff, 3.6 V, 125 °C | 186.9 µA, ff, 3.6 V, −40 °C |
+| settle | ≤ 200 µs | not predicted | 21.49 µs, ss, 3.0 V, −40 °C |
+| diode_vsg (own) | ≥ 0.0839 V | 0.168 V, ff, 3.0 V, 125 °C | 0.165 V, ff, 3.0 V, 125 °C |
+| offset (stretch) | σ ≤ 15 mV | not predicted | σ 3.10 mV, tt, 40 samples |
+
+germid's noise is high and its upper corner, supply current and HD3 optimistic or low by the amounts that the design review's second simulation found; the prediction check and the model corrections are the next steps.
 
 ## Driving the sample-and-hold
 

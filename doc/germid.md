@@ -4,7 +4,7 @@ germid takes a block through three steps.
 
 - `germid characterise` runs ngspice over sg13_hv_nmos and sg13_hv_pmos at the tt, ss, ff, sf and fs corners and at −40, 27 and 125 °C, and writes the device tables.
 - `germid size BLOCK` reads the design description, limits file and design equations of the block, scores each candidate of the search space at each condition, and writes `build/BLOCK/sizing.tcl` and `build/BLOCK/predicted.csv`.
-- `germid netlist BLOCK` checks the sizing and writes `netlists/BLOCK.spice`, with one instance for each leaf finger and each MIM unit.
+- `germid netlist BLOCK` checks the sizing and writes `netlists/BLOCK.spice`, with one instance for each leaf finger and each MIM unit followed by the leaf cells it uses, and `netlists/BLOCK.nodeset` where the block gives its node voltages.
 
 The layout script writer and the prediction check are not built yet, so the netlist is the last file germid writes. We add a block in four pieces: a design description, design equations, a limits file and make targets. Only cmut_amp has them today, and the generic sizing code still holds some of its names, which are listed below.
 
@@ -35,7 +35,7 @@ Each corner is crossed with each supply and temperature, which gives cmut_amp 45
 
 ## Design equations
 
-`lib/germid/BLOCK.tcl` defines the namespace `::germid::BLOCK` with the five procedures below, and we add BLOCK to the list of parts that `lib/germid/germid.tcl` sources. A design whose block has none of them stops with the one line `block BLOCK has no design equations (no lib/germid/BLOCK.tcl)`, and one that lacks only some is told which.
+`lib/germid/BLOCK.tcl` defines the namespace `::germid::BLOCK` with the five procedures below (and optionally nodes), and we add BLOCK to the list of parts that `lib/germid/germid.tcl` sources. A design whose block has none of them stops with the one line `block BLOCK has no design equations (no lib/germid/BLOCK.tcl)`, and one that lacks only some is told which.
 
 | Procedure | Arguments | Returns |
 |---|---|---|
@@ -44,13 +44,14 @@ Each corner is crossed with each supply and temperature, which gives cmut_amp 45
 | figures | design, point, then the counts | a dict with one entry for the figure name of each binding row (the part after the dot in `figure`) and any extra named values |
 | constraints | none | the names of extra figures that must stay positive, headroom in volts |
 | unpredicted | none | a dict from figure name to the reason germid does not predict it |
+| nodes (optional) | point, vdd | a dict from node to volts; `germid size` keeps it for tt, 3.3 V, 27 °C in the sizing, and `germid netlist` writes it as `netlists/BLOCK.nodeset` |
 
 The design is a dict of the variables of the description and the candidate a dict of one value for each search variable. The condition holds name, corner, vdd and temp, and nmos and pmos, the handles of the sg13_hv_nmos and sg13_hv_pmos tables at that corner and temperature. The equations read them with `::germid::tables::value` and solve for VGS with `::germid::tables::vgs_for`, with nser one of 1, 2, 4, 8 and 16.
 
 - Any error from point other than a GERMID one stops the run as an internal error.
 - The values that figures returns are written to predicted.csv as numbers, so lists belong in the point.
 - A binding row whose figure is neither in the figures nor in unpredicted stops the run with a message that names it.
-- Rows named by unpredicted are left out of the search and printed as not predicted, with the reason. The benches measure them (cmut_amp leaves settle to the start-up bench, which is not written yet).
+- Rows named by unpredicted are left out of the search and printed as not predicted, with the reason. The benches measure them (cmut_amp leaves settle to the start-up bench).
 
 ### Search and report
 

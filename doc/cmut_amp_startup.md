@@ -1,0 +1,67 @@
+# cmut_amp start-up bench
+
+The startup bench holds the settle row. After a 10 µs ramp of VDD from 0 V, without nodesets, the output common mode (v(outp) + v(outn)) / 2 must come within 20 mV of its DC value no later than 200 µs from the start of the ramp. The row runs at 3.0 and 3.6 V and at −40 and 125 °C at every corner, which makes 20 conditions.
+
+`benches/cmut_amp_startup.sp` uses the fixture of the other cmut_amp decks. VDD is `dc {vdd} pwl(0 0 10u {vdd})` and VIN stays at 0 V. The deck runs two analyses:
+
+- An op with the nodesets of germid's predicted point. It prints the four feedback diode drops to dc.txt, as the op deck does, and adds the op's common mode as vcm_dc.
+- A 250 µs transient with uic, so every node starts at 0 V. ngspice chooses its own steps, and the common mode is written to startup.txt with wrdata.
+
+The deck writes an empty figures.txt because the post script requires one. `tclsh benches/cmut_amp_post.tcl settle 0.02` first makes the usual DC check of dc.txt and then prints settle_us.
+
+| File | Written by | Holds |
+|---|---|---|
+| dc.txt | op | vsg_mf3 to vsg_mf6, vcm_dc |
+| startup.txt | tran | time and vcm at every accepted step |
+| figures.txt | deck | nothing, settle_us is added by the post script |
+
+## Measurement
+
+`::germid::bench::settle WAVE DC BAND` finds the last point of the record that lies more than BAND from DC. The settle time is where the line from that point to the next one crosses the band edge, returned in µs. The measurement fails when the record ends outside the band or never leaves it, since a start-up that starts settled comes from a broken run. It also fails on a missing, empty or garbled record and on a time that does not rise.
+
+`tests/settle.test` checks the measurement on hand-written records with hand-computed crossings, in both senses, with a second excursion and at 19.9 and 20.1 mV from DC at the end. It also ramps an RC of 20 µs like the bench. Its closed form gives 105.42 µs, and the measurement of the ngspice run gives 105.42 µs.
+
+## Results
+
+We ran `taskset -c 2,3 signoff sim signoff/cmut_amp.toml startup --schematic` on 2026-12-24 at 07:20 UTC, on the schematic of candidate 555. Every condition meets the row, and the worst is 21.49 µs at ss, 3.0 V, −40 °C.
+
+| Corner | 3.0 V, −40 °C | 3.6 V, −40 °C | 3.0 V, 125 °C | 3.6 V, 125 °C |
+|---|---|---|---|---|
+| tt | 19.62 µs | 18.76 µs | 13.25 µs | 12.70 µs |
+| ss | 21.49 µs | 20.42 µs | 14.67 µs | 14.08 µs |
+| ff | 17.77 µs | 17.00 µs | 11.72 µs | 11.20 µs |
+| sf | 19.92 µs | 19.08 µs | 13.65 µs | 13.12 µs |
+| fs | 19.25 µs | 18.39 µs | 12.80 µs | 12.24 µs |
+
+The settle time includes the 10 µs ramp, so the common mode reaches its band 1.2 to 11.5 µs after VDD stops rising. In every run the record ends within 0.01 mV of vcm_dc, so the ramp reaches the point that the op finds with the nodesets.
+
+## Run time
+
+Each run is one ngspice thread and keeps about 2560 time points. We timed the commands below on cores 2 and 3 on 2026-12-24.
+
+| Command | Wall time |
+|---|---|
+| `taskset -c 2,3 signoff sim signoff/cmut_amp.toml startup --schematic --corner ss --at vdd=3.0 --at temp=-40` at 07:19 UTC | 18.0 s |
+| `taskset -c 2,3 signoff sim signoff/cmut_amp.toml startup --schematic --corner ff --at vdd=3.6 --at temp=125` at 07:20 UTC | 11.4 s |
+| `taskset -c 2,3 signoff sim signoff/cmut_amp.toml startup --schematic`, all 20 conditions, at 07:20 UTC | 135.5 s |
+
+## Nodesets under uic
+
+ngspice loads the .nodeset values as the starting state of a uic transient. A 1 kΩ and 1 nF test with a nodeset of 0.7 V started its transient at 0.7 V. The deck therefore gives every node of `netlists/cmut_amp.nodeset` 0 V with .ic, which the op ignores. When germid changes the nodeset file, the .ic lines must follow it. Without its .ic line, the RC deck of `tests/settle.test` settles at 78.1 µs instead of 105.4 µs.
+
+## Convergence of the ramp
+
+The first microseconds of the ramp end on "timestep too small" at many conditions unless reltol is tightened and the steps are held short. The deck sets reltol to 1e-4 and runs `tran 10n 250u 0 100n uic`. We found these settings with copies of the signoff deck cut to 20 µs and run at all 20 conditions on 2026-12-24.
+
+| reltol | tstep | tmax | Conditions that failed |
+|---|---|---|---|
+| 1e-3 | 10 ns | 100 ns | 9 of 20 |
+| 1e-4 | 5, 10 or 20 ns | 50, 100 or 200 ns | none of 20 in each of the nine |
+| 1e-4 | 1 ns | 100 ns | 4 of 20 |
+| 1e-4 | 100 ns | 100 ns | 5 of 20 |
+| 1e-4 | 10 ns | 500 ns | 10 of 20 |
+| 1e-4 | 100 ns | 1 µs | 11 of 20 |
+
+Every failure named node ibias. In one failing trial, which also ramped VCM and IB, removing the MW1 stack from a copy of the netlist let the run through. We suspect the 16-finger stacks near zero bias, but the cause is not settled. The short steps do not limit the measurement. A rerun at ss, 3.0 V, −40 °C with tstep 5 ns and tmax 20 ns gave 21.475 µs against 21.493 µs.
+
+Note that the fixture's VCM and IB are constant sources. From the first time point, the inputs therefore sit at vdd/2 and IBIAS carries its full 10 µA while VDD is still near 0 V. The input step reaches G1 and G2 through CIN, and at ss, 3.0 V, −40 °C the common mode is already 0.52 V at 0.1 ns.
