@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LEAVES := hvn_finger hvp_finger hvn_dummy hvp_dummy ptap_ring ntap_ring cmim_unit
 ARRAYS := hvn_finger_2x2 hvp_finger_2x2 hvn_dummy_2x2 hvp_dummy_2x2 cmim_unit_2x2 ptap_ring_loop ntap_ring_loop
 
-.PHONY: all cells characterise size netlist signoff-leaf signoff-amp test clean
+.PHONY: all cells characterise size netlist signoff-leaf signoff-amp predict test clean
 
 all: netlist signoff-leaf signoff-amp
 
@@ -35,6 +35,11 @@ signoff-leaf: cells
 
 signoff-amp: netlist
 	signoff run signoff/cmut_amp.toml
+
+# PREDICTION CHECK
+# Reads the sizing and signoff's run of it; runs the sizing cases itself.
+predict:
+	bin/germid predict cmut_amp
 
 test: characterise
 	tclsh tests/all.tcl

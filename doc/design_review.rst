@@ -162,4 +162,20 @@ Three cases were filed against the plan after the findings above, and a further 
      - covered on the schematic.
        Every cmut_amp deck includes ``netlists/cmut_amp.nodeset``, which ``germid netlist`` writes from the predicted point, and prints the drops of MF3 to MF6 after its op; ``benches/cmut_amp_post.tcl`` prints no figure unless each is at least 80 mV (``tests/bench.test``, 79 and 81 mV cases).
        The diode_vsg own row and the settle row run in ``signoff run signoff/cmut_amp.toml``; the channel deck does not exist yet.
+   * - D2. The held-sample rule fails a working S&H
+     - At tt, 3.3 V, 27 °C the follower's gain of 0.81 alone leaves up to 102 mV between a held sample and INP/INN, so the stress bench would print no figure for a working block.
+     - open.
+       The stress bench of bootstrap_sh, which is not written yet, compares the held sample with the labelled follower outputs at the falling CLK edge, within 50 mV, with the switch_stuck fault.
+   * - D3. The first boosted edge after a pause overstresses the switch
+     - At ff, 3.6 V, 125 °C, with CLK low at the DC point, CH rests at 0.71 V and the follower at 1.90 V, so a 2.71 V boost puts |Vgd| near 3.9 V on the first track edge.
+     - open.
+       bootstrap_sh is not designed yet; its gate_stress row at 45 conditions, from the DC point, will cover it.
+   * - D4. The follower's sink is sized without slewing
+     - A full-scale fall of 0.17 V per side in one hold discharges 1.1 pF at the sink current alone; 25 µA gave −32.5 dBc at tt and 50 µA −58.4 dBc at ss, 3.0 V, 125 °C.
+     - open.
+       The follower of bootstrap_sh is not sized yet; the channel's hd3 row at 20 conditions and an sfdr run at ss, 3.0 V, 125 °C in the crossings will cover it.
+   * - D5. CI runs past 60 minutes on two cores
+     - One channel run took 42 to 67 s and a 2.5 ms start-up run 5 min 22 s, so the plan's 57 minutes became at least 65.
+     - open, measured for cmut_amp.
+       On two cores (``taskset -c 0,1``, 2026-12-24) ``signoff run signoff/cmut_amp.toml`` took 18 min 35 s on the schematic, with the start-up bench at 250 µs under ngspice's step control (135 s for its 20 conditions) and the hd3 bench at 12 periods under KLU. bootstrap_sh and the channel are not built, so the whole budget is not measured yet.
 

@@ -141,6 +141,14 @@ test worst-no-row "a file that holds no spec row fails" -body {
     report no_row.csv
 } -returnCodes error -match glob -result "*no_row.csv: holds no spec row of *limits.toml"
 
+test worst-quoted "a quoted condition with a comma, as signoff writes a sample row, is one field" -body {
+    worstOf quoted.csv offset
+} -result {{tt, sigma of 40 samples} 3.1 max 11.9 met}
+
+test worst-open-quote "a quote that is not closed fails with its line" -body {
+    report open_quote.csv
+} -returnCodes error -match glob -result "*open_quote.csv:2: *"
+
 test worst-crlf "signoff's CR LF line ends are read" -body {
     dict get [lindex [report crlf.csv] 0] worst
 } -result 21.3

@@ -43,8 +43,10 @@ proc ::germid::netlist::read_sizing {path {block ""}} {
             }
             dict set sizing $name [interp eval $child [list set ::$name]]
         }
-        if {[interp eval $child {info exists ::nodeset}]} {
-            dict set sizing nodeset [interp eval $child {set ::nodeset}]
+        foreach name {nodeset candidate} {
+            if {[interp eval $child [list info exists ::$name]]} {
+                dict set sizing $name [interp eval $child [list set ::$name]]
+            }
         }
     } finally {
         interp delete $child

@@ -155,9 +155,12 @@ proc ::germid::worst::signoff_values {path lines rows} {
     set values [dict create]
     set seen [dict create]
     set number 1
+    package require csv
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [split $line ,]
+        if {[catch {::csv::split $line} fields]} {
+            ::germid::fail $path:$number "not a CSV line: $line"
+        }
         if {[llength $fields] != 5} {
             ::germid::fail $path:$number "[llength $fields] fields, not 5"
         }

@@ -1,0 +1,398 @@
+namespace eval ::germid::predict {
+    # Figures held to a tolerance: how each is compared, and the bound
+    variable checks {
+        gain_10mhz_db {difference 1.5}
+        noise_uv {ratio 0.25}
+        f_lower_mhz {factor 1.5}
+    }
+    # Figures whose differences are printed without a tolerance
+    variable shown {f_upper_mhz hd3_dbc idd_ua}
+    # Benches run on the sizing cases, which leave hd3 to the committed sizing
+    variable benches {gain band noise op}
+    # Conditions of the sizing cases
+    variable caseConditions {vdd 3.3 temp 27}
+}
+
+# COMPARISON
+# 1 where a prediction lies within its tolerance of the simulation
+proc ::germid::predict::within {kind bound predicted simulated} {
+    set predicted [expr {double($predicted)}]
+    set simulated [expr {double($simulated)}]
+    switch -- $kind {
+        difference {
+            return [expr {abs($predicted - $simulated) <= $bound}]
+        }
+        ratio {
+            return [expr {abs($predicted / $simulated - 1) <= $bound}]
+        }
+        factor {
+            if {$predicted <= 0 || $simulated <= 0} {
+                return 0
+            }
+            return [expr {max($predicted / $simulated, $simulated / $predicted) <= $bound}]
+        }
+    }
+    ::germid::fail predict "unknown comparison $kind"
+}
+
+# Difference as printed: dB and dBc absolute, the rest relative in percent
+proc ::germid::predict::difference {figure predicted simulated} {
+    if {[string match *_db* $figure]} {
+        return [format "%+.2f dB" [expr {$predicted - $simulated}]]
+    }
+    return [format "%+.1f %%" [expr {100.0 * (double($predicted) / $simulated - 1)}]]
+}
+
+# Every checked and shown figure of a sizing at every condition, as dicts
+# with sizing, figure, condition, predicted, simulated and status (within,
+# miss or shown). A figure without its simulation fails.
+proc ::germid::predict::judge {sizing predictions simulations where {shown ""}} {
+    variable checks
+    if {$shown eq ""} {
+        set shown $::germid::predict::shown
+    }
+    set results {}
+    dict for {condition figures} $predictions {
+        foreach figure [list {*}[dict keys $checks] {*}$shown] {
+            if {![dict exists $figures $figure]} {
+                ::germid::fail $sizing "no predicted $figure at $condition"
+            }
+            if {![dict exists $simulations $condition $figure]} {
+                ::germid::fail $where "no simulated $figure at $condition"
+            }
+            set predicted [dict get $figures $figure]
+            set simulated [dict get $simulations $condition $figure]
+            if {[dict exists $checks $figure]} {
+                lassign [dict get $checks $figure] kind bound
+                set status [expr {[within $kind $bound $predicted $simulated] ? "within" : "miss"}]
+            } else {
+                set status shown
+            }
+            lappend results [dict create sizing $sizing figure $figure condition $condition \
+                predicted $predicted simulated $simulated status $status]
+        }
+    }
+    return $results
+}
+
+# Least and greatest difference of each figure, with their conditions:
+# figure -> {least where greatest where}, the first of equals kept
+proc ::germid::predict::ranges {results} {
+    set ranges [dict create]
+    foreach result $results {
+        dict with result {}
+        set value [expr {[string match *_db* $figure] ? $predicted - $simulated : double($predicted) / $simulated - 1}]
+        if {![dict exists $ranges $figure]} {
+            dict set ranges $figure [list $value $condition $value $condition]
+            continue
+        }
+        lassign [dict get $ranges $figure] least low greatest high
+        if {$value < $least} {
+            set least $value
+            set low $condition
+        }
+        if {$value > $greatest} {
+            set greatest $value
+            set high $condition
+        }
+        dict set ranges $figure [list $least $low $greatest $high]
+    }
+    return $ranges
+}
+
+# SIMULATIONS
+# signoff's values.csv as condition -> figure -> value. Its conditions read
+# "tt temp=27.0 vdd=3.3", and each row is named after its figure here.
+proc ::germid::predict::simulated {path limits} {
+    variable checks
+    variable shown
+    set rows {}
+    set figures [dict create]
+    foreach row [dict get $limits spec] {
+        set figure [lindex [split [dict get $row figure] .] end]
+        if {[dict exists $checks $figure] || $figure in $shown} {
+            lappend rows $row
+            dict set figures [dict get $row name] $figure
+        }
+    }
+    set result [dict create]
+    dict for {name entries} [::germid::worst::values $path $rows] {
+        foreach entry $entries {
+            lassign $entry where text value
+            dict set result [condition $where $path] [dict get $figures $name] $value
+        }
+    }
+    return $result
+}
+
+proc ::germid::predict::condition {where path} {
+    set number {[-+]?[0-9]+(?:\.[0-9]*)?}
+    if {![regexp "^(\\w+) temp=($number) vdd=($number)\$" $where -> corner temp vdd]} {
+        ::germid::fail $path "condition '$where' is not 'CORNER temp=T vdd=V'"
+    }
+    return [format %s_%.1f_%g $corner $vdd $temp]
+}
+
+# PREDICTIONS
+# The figures of a candidate, its capacitor counts given, at each condition
+proc ::germid::predict::predictions {design candidate caps conditions} {
+    set block [dict get $design block]
+    set result [dict create]
+    foreach condition $conditions {
+        set point [::germid::${block}::point $design $candidate $condition]
+        dict set result [dict get $condition name] [::germid::${block}::figures $design $point {*}$caps]
+    }
+    return $result
+}
+
+# A sizing's candidate split into the search values and the capacitor counts
+proc ::germid::predict::candidate {sizing where} {
+    if {![dict exists $sizing candidate]} {
+        ::germid::fail $where "no candidate"
+    }
+    set values [dict get $sizing candidate]
+    foreach name {cin_units cc_units} {
+        if {![dict exists $values $name]} {
+            ::germid::fail $where "the candidate has no $name"
+        }
+    }
+    set caps [list [dict get $values cin_units] [dict get $values cc_units]]
+    return [list [dict remove $values cin_units cc_units] $caps]
+}
+
+# SIZING CASES
+# A case in tests/cases/predict sets candidate: the search values with
+# cin_units and cc_units
+proc ::germid::predict::read_case {path} {
+    if {![file readable $path]} {
+        ::germid::fail $path "no such case"
+    }
+    set child [interp create -safe]
+    set channel [open $path r]
+    set script [read $channel]
+    close $channel
+    set code [catch {interp eval $child $script} message]
+    set found [interp eval $child {info exists ::candidate}]
+    if {$found} {
+        set candidate [interp eval $child {set ::candidate}]
+    }
+    interp delete $child
+    if {$code} {
+        ::germid::fail $path $message
+    }
+    if {!$found} {
+        ::germid::fail $path "no candidate"
+    }
+    return [dict create candidate $candidate]
+}
+
+# A file written only where its text changes, so that a cached run stays
+proc ::germid::predict::keep {path text} {
+    if {[file exists $path]} {
+        set channel [open $path r]
+        set old [read $channel]
+        close $channel
+        if {$old eq $text} {
+            return $path
+        }
+    }
+    ::germid::netlist::write_file $path $text
+}
+
+# A project root of its own for a case: its netlist and nodeset, and links to
+# the benches, lib and signoff of the project, so that signoff runs the same
+# decks on the case
+proc ::germid::predict::case_root {root folder sizing} {
+    file mkdir [file join $folder netlists]
+    foreach part {benches lib signoff} {
+        set link [file join $folder $part]
+        if {![file exists $link]} {
+            file link -symbolic $link [file join $root $part]
+        }
+    }
+    set block [dict get $sizing block]
+    keep [file join $folder netlists $block.spice] \
+        "[::germid::netlist::text $sizing][::germid::netlist::leaves $sizing [file join $root cells]]"
+    keep [file join $folder netlists $block.nodeset] [::germid::netlist::nodeset_text $sizing]
+    return $folder
+}
+
+# signoff sim of each bench in a root, at the case conditions; a bench whose
+# values are newer than every file it reads is not run again
+proc ::germid::predict::simulate {folder block} {
+    variable benches
+    variable caseConditions
+    set config [file join signoff $block.toml]
+    set inputs [list [file join $folder netlists $block.spice] [file join $folder netlists $block.nodeset]]
+    set paths {}
+    foreach bench $benches {
+        set values [file join $folder build signoff $block.sim.$bench spec values.csv]
+        set current [file exists $values]
+        foreach input [list {*}$inputs {*}[glob -directory [file join $folder benches] ${block}_*]] {
+            if {$current && [file mtime $input] >= [file mtime $values]} {
+                set current 0
+            }
+        }
+        if {!$current} {
+            file delete $values
+            set at {}
+            dict for {name value} $caseConditions {
+                lappend at --at $name=$value
+            }
+            set command [list signoff sim $config $bench --schematic {*}$at]
+            # signoff sim ends with 1 where a row misses, which a case may
+            if {[catch {exec sh -c {cd "$1" && shift && exec "$@"} sh $folder {*}$command 2>@1} output options]} {
+                set code [lindex [dict get $options -errorcode] 0]
+                if {$code ne "CHILDSTATUS" || [lindex [dict get $options -errorcode] 2] != 1} {
+                    ::germid::fail $folder "signoff sim of $bench failed: [lindex [split [string trim $output] \n] end]"
+                }
+            }
+        }
+        if {![file exists $values]} {
+            ::germid::fail $values "signoff sim of $bench wrote no values"
+        }
+        lappend paths $values
+    }
+    return $paths
+}
+
+# RUN
+# The committed sizing, unless scope is cases, and each sizing case at the
+# five corners, 3.3 V and 27 C, against signoff sim
+proc ::germid::predict::run {root block {scope all}} {
+    variable caseConditions
+    set design [::germid::size::design $root $block]
+    set limitsPath [file join $root [dict get $design limits]]
+    set limits [::germid::limits::read $limitsPath]
+    lassign [::germid::size::split_rows $block [::germid::size::rows $limits $limitsPath]] rows
+    set conditions [::germid::size::open_tables $root [::germid::size::conditions $limits $rows $limitsPath]]
+
+    # committed sizing
+    set results {}
+    if {$scope eq "all"} {
+        set results [committed $root $block $design $limits $conditions]
+    }
+
+    # sizing cases
+    set caseConditionsList {}
+    foreach condition $conditions {
+        if {[dict get $condition vdd] == [dict get $caseConditions vdd]
+                && [dict get $condition temp] == [dict get $caseConditions temp]} {
+            lappend caseConditionsList $condition
+        }
+    }
+    foreach path [lsort [glob -nocomplain -directory [file join $root tests cases predict] *.tcl]] {
+        set name [file rootname [file tail $path]]
+        lassign [candidate [read_case $path] $path] candidate caps
+        set folder [file join $root build predict $name]
+        file mkdir $folder
+        set nodeset [::germid::size::nodeset $design $candidate $caseConditionsList]
+        ::germid::size::write_sizing [file join $folder sizing.tcl] $design $candidate $caps \
+            "the sizing case $name of germid predict" $nodeset
+        set sizing [::germid::netlist::read_sizing [file join $folder sizing.tcl] $block]
+        set simulations [dict create]
+        foreach values [simulate [case_root $root [file join $folder root] $sizing] $block] {
+            dict for {condition figures} [simulated $values $limits] {
+                dict for {figure value} $figures {
+                    dict set simulations $condition $figure $value
+                }
+            }
+        }
+        lappend results {*}[judge $name [predictions $design $candidate $caps $caseConditionsList] \
+            $simulations $folder {f_upper_mhz idd_ua}]
+    }
+    write [file join $root build $block prediction.csv] $results
+    return $results
+}
+
+# signoff's run must be of the committed netlist. Its copy orders the
+# subcircuits its own way, so the lines are compared as sets.
+proc ::germid::predict::fresh {root block} {
+    set ran [file join $root build signoff $block netlists $block.schematic.spice]
+    set committed [file join $root netlists $block.spice]
+    if {![file exists $ran]} {
+        ::germid::fail $ran "no copy of the netlist that signoff ran; run signoff run signoff/$block.toml again"
+    }
+    set sets {}
+    foreach path [list $ran $committed] {
+        set channel [open $path r]
+        set lines {}
+        foreach line [split [read $channel] \n] {
+            if {[string trim $line] ne "" && ![string match {\**} $line]} {
+                lappend lines [string trim $line]
+            }
+        }
+        close $channel
+        lappend sets [lsort $lines]
+    }
+    if {[lindex $sets 0] ne [lindex $sets 1]} {
+        ::germid::fail $ran "signoff ran another netlist than $committed; run signoff run signoff/$block.toml again"
+    }
+}
+
+proc ::germid::predict::write {path results} {
+    set lines [list sizing,figure,condition,predicted,simulated,status]
+    foreach result $results {
+        dict with result {}
+        lappend lines [join [list $sizing $figure $condition [format %.6g $predicted] [format %.6g $simulated] $status] ,]
+    }
+    ::germid::netlist::write_file $path [join $lines \n]\n
+}
+
+# REPORT
+# The range of each difference, then every miss; an unlisted miss, or a
+# listed one of a sizing run here that no longer misses, counts against the run
+proc ::germid::predict::report {root results} {
+    set bySizing [dict create]
+    foreach result $results {
+        dict lappend bySizing [dict get $result sizing] $result
+    }
+    dict for {sizing entries} $bySizing {
+        dict for {figure range} [ranges $entries] {
+            lassign $range least low greatest high
+            set unit [expr {[string match *_db* $figure] ? "dB" : "%"}]
+            set scale [expr {$unit eq "%" ? 100.0 : 1.0}]
+            puts [format "%s %s: prediction minus simulation from %+.2f %s at %s to %+.2f %s at %s" \
+                $sizing $figure [expr {$least * $scale}] $unit $low [expr {$greatest * $scale}] $unit $high]
+        }
+    }
+    set listed [::germid::size::pending_rows [file join $root signoff pending]]
+    set keys {}
+    set unlisted 0
+    foreach result $results {
+        dict with result {}
+        if {$status ne "miss"} continue
+        set key germid:predict:$sizing:$figure:$condition
+        lappend keys $key
+        set line "$key, predicted [format %.4g $predicted], simulated [format %.4g $simulated] ([difference $figure $predicted $simulated])"
+        if {$key in $listed} {
+            puts "listed miss: $line"
+        } else {
+            puts "miss not in signoff/pending: $line"
+            incr unlisted
+        }
+    }
+    foreach key $listed {
+        set sizing [lindex [split $key :] 2]
+        if {[string match germid:predict:* $key] && [string first * $key] < 0 && $key ni $keys
+                && [dict exists $bySizing $sizing]} {
+            puts "listed in signoff/pending but within its tolerance: $key"
+            incr unlisted
+        }
+    }
+    puts "predict: [llength $results] comparisons, [llength $keys] misses, $unlisted not as listed"
+    return $unlisted
+}
+
+# The committed sizing at every condition, against signoff's run of it
+proc ::germid::predict::committed {root block design limits conditions} {
+    set sizingPath [file join $root build $block sizing.tcl]
+    set sizing [::germid::netlist::read_sizing $sizingPath $block]
+    lassign [candidate $sizing $sizingPath] candidate caps
+    set values [file join $root build signoff $block spec values.csv]
+    if {![file exists $values]} {
+        ::germid::fail $values "no such file; signoff run signoff/$block.toml (make signoff-amp) writes it"
+    }
+    fresh $root $block
+    return [judge $block [predictions $design $candidate $caps $conditions] [simulated $values $limits] $values]
+}

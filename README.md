@@ -21,6 +21,7 @@ make test     # runs the tests, ending with "N passed, N failed"
 | `make size` (`bin/germid size cmut_amp`) | the tables, `designs/cmut_amp.tcl`, `signoff/cmut_amp.limits.toml` | `build/cmut_amp/sizing.tcl`, `predicted.csv` |
 | `make netlist` (`bin/germid netlist cmut_amp`) | the sizing | `netlists/cmut_amp.spice` |
 | `make signoff-amp` (`signoff run signoff/cmut_amp.toml`) | the netlist, its nodeset, `benches/cmut_amp_*` | `build/signoff/cmut_amp/` |
+| `make predict` (`bin/germid predict cmut_amp [--cases]`) | the sizing, signoff's values of it, `tests/cases/predict/` | `build/cmut_amp/prediction.csv`, the sizing cases under `build/predict/`, and each miss |
 | `bin/germid worst FILE LIMITS` | predictions or signoff's `spec/values.csv` | the worst condition of each row and its margin |
 | `bin/germid help` | | the usage |
 

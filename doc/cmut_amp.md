@@ -47,7 +47,7 @@ The predicted worst condition of each row, from `germid worst` on that run's pre
 
 The tightest headroom is that of the loads, 23 mV beyond Vdsat3 plus 100 mV at ff, 3.6 V, −40 °C. The HD3 figure is the input pair's third-order term alone. The output swing is held separately by the rectified headroom of MF5, which leaves 68 mV at ss, 3.3 V, −40 °C. The hd3 bench reads 5 to 6 dB worse than this prediction (below), so the pair's term alone is optimistic. germid does not predict the settle row; the start-up bench measures it.
 
-Quartering the input pair leaves 21.44 dB at ff, 3.6 V, 125 °C, over the gain row, because the Miller load on CIN falls with the width. The input_pair fault would therefore pass, and it stands in `signoff/pending` with that analysis.
+Quartering the input pair leaves 21.44 dB at ff, 3.6 V, 125 °C, over the gain row, because the Miller load on CIN falls with the width. signoff's run of the input_pair fault (`tests/faults/input_pair.patch`, 12 of 48 fingers in M1 and M2) gave 21.18 dB there on the schematic on 2026-12-24, so the fault passes, and it stands in `signoff/pending` with that analysis. The noise_square fault passes `germid predict` too: dropping the square lowers the prediction of wide_load by about 24 %, which leaves it 17 % under ngspice, inside the 25 % tolerance, because the unpatched noise reads 9 % high.
 
 ## Benches
 
@@ -81,7 +81,33 @@ The times are `taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schemati
 | diode_vsg (own) | ≥ 0.0839 V | 0.168 V, ff, 3.0 V, 125 °C | 0.165 V, ff, 3.0 V, 125 °C |
 | offset (stretch) | σ ≤ 15 mV | not predicted | σ 3.10 mV, tt, 40 samples |
 
-germid's noise is high and its upper corner, supply current and HD3 optimistic or low by the amounts that the design review's second simulation found; the prediction check and the model corrections are the next steps.
+germid's noise is high and its upper corner, supply current and HD3 low or optimistic by the amounts that the design review's second simulation found; `germid predict` below gives the differences, and the model corrections are the next step.
+
+## Prediction check
+
+`germid predict cmut_amp` (`make predict`) evaluates germid's equations on the committed sizing at the 45 conditions and compares them with the values of signoff's run of the same netlist. It also sizes each case in `tests/cases/predict/` into a root of its own under `build/predict/` and runs the gain, band, noise and op benches on it with `signoff sim` at the five corners, 3.3 V and 27 °C. Gain must lie within 1.5 dB, noise within 25 % and f_lower within a factor of 1.5; f_upper, HD3 and IDD are printed without a tolerance. A miss prints as `germid:predict:SIZING:FIGURE:CONDITION` with both values, and one not in `signoff/pending` fails the run. The comparisons go to `build/cmut_amp/prediction.csv`.
+
+The cases push gm3/gm1 up towards 2, where the load's share of the noise is large:
+
+| Case | input / tail / load fingers | gm3/gm1 at tt, 3.3 V, 27 °C |
+|---|---|---|
+| narrow_pair | 8 / 32 / 40 | 1.02 |
+| narrower_pair | 4 / 32 / 60 | 1.64 |
+| wide_load | 4 / 32 / 80 | 1.82 |
+
+The run on 2026-12-24 (`bin/germid predict cmut_amp` on the values of `.ci/run` on a clean clone the same day) found no miss in 345 comparisons. Prediction minus simulation, least and greatest over the conditions of each sizing:
+
+| Figure | cmut_amp, 45 conditions | narrow_pair | narrower_pair | wide_load |
+|---|---|---|---|---|
+| gain_10mhz | −0.14 dB (ff, 3.3 V, −40 °C) to +0.47 dB (sf, 3.0 V, 27 °C) | +0.49 to +0.62 dB | +0.87 to +1.01 dB | +1.30 to +1.45 dB |
+| noise | +17.9 % (ff, 3.0 V, −40 °C) to +23.7 % (fs, 3.3 V, −40 °C) | +11.7 to +12.6 % | +9.2 to +9.8 % | +8.8 to +9.4 % |
+| f_lower | −11.1 % (ff, 3.6 V, −40 °C) to −3.9 % (ss, 3.0 V, 27 °C) | −10.2 to −8.7 % | −6.0 to −4.2 % | −0.7 to +1.6 % |
+| f_upper | −31.6 % (ss, 3.6 V, −40 °C) to −27.8 % (sf, 3.6 V, 125 °C) | −32.4 to −31.8 % | −33.4 to −33.0 % | −36.1 to −35.5 % |
+| hd3 | −11.8 dB (sf, 3.0 V, 125 °C) to −3.9 dB (ff, 3.6 V, −40 °C) | not run | not run | not run |
+| idd | −11.4 % (ff, 3.6 V, −40 °C) to −4.5 % (ss, 3.0 V, 125 °C) | −8.5 to −7.0 % | −8.3 to −6.7 % | −8.4 to −6.8 % |
+
+The committed noise sits 1.3 points under its 25 % tolerance at fs, 3.3 V, −40 °C. The sizing cases leave hd3 to the committed sizing, to keep CI inside its time.
+
 
 ## Driving the sample-and-hold
 

@@ -6,7 +6,7 @@ germid takes a block through three steps.
 - `germid size BLOCK` reads the design description, limits file and design equations of the block, scores each candidate of the search space at each condition, and writes `build/BLOCK/sizing.tcl` and `build/BLOCK/predicted.csv`.
 - `germid netlist BLOCK` checks the sizing and writes `netlists/BLOCK.spice`, with one instance for each leaf finger and each MIM unit followed by the leaf cells it uses, and `netlists/BLOCK.nodeset` where the block gives its node voltages.
 
-The layout script writer and the prediction check are not built yet, so the netlist is the last file germid writes. We add a block in four pieces: a design description, design equations, a limits file and make targets. Only cmut_amp has them today, and the generic sizing code still holds some of its names, which are listed below.
+`germid predict BLOCK` then compares the predictions with signoff's simulations of the same sizes (`doc/cmut_amp.md`, Prediction check). The layout script writer is not built yet. We add a block in four pieces: a design description, design equations, a limits file and make targets. Only cmut_amp has them today, and the generic sizing code still holds some of its names, which are listed below.
 
 ## Design description
 
