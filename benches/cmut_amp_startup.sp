@@ -4,11 +4,9 @@ cmut_amp startup: output common mode after a 10 us VDD ramp from 0 V, no nodeset
 VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 VIN in 0 dc 0
 
-* A uic transient in ngspice starts from the nodesets, so every node of
-* netlists/cmut_amp.nodeset is given 0 V by .ic, which the op ignores. The two
-* lists must name the same nodes.
-.ic v(outp)=0 v(outn)=0 v(xdut.g1)=0 v(xdut.g2)=0 v(xdut.g3)=0 v(xdut.g4)=0
-.ic v(xdut.tail)=0 v(ibias)=0 v(xdut.nw)=0 v(xdut.np)=0
+* A uic transient in ngspice starts from the nodesets, so germid netlist
+* gives every nodeset node 0 V by .ic, which the op ignores.
+.include $ROOT/netlists/cmut_amp.ic
 
 * With the default reltol of 1e-3, about half the corners end the ramp's first
 * microseconds on timestep too small.

@@ -79,23 +79,27 @@ test bench-figures-empty "a figures.txt that holds no figure fails" -body {
 
 # START-UP DECK
 # The start-up ramp runs under uic, which would start from the nodesets, so
-# its .ic lines must name every node of the nodeset
-test bench-startup-ic "the start-up deck zeroes every nodeset node by .ic" -body {
-    set nodeset {}
-    set channel [open [file join $root netlists cmut_amp.nodeset] r]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^\.nodeset v\(([^)]+)\)} $line -> node]} {lappend nodeset $node}
-    }
-    close $channel
-    set zeroed {}
+# germid netlist writes an .ic file that zeroes every nodeset node
+test bench-startup-ic "the start-up deck takes its .ic lines from germid's file and has none of its own" -body {
     set channel [open [file join $root benches cmut_amp_startup.sp] r]
-    foreach line [split [read $channel] \n] {
-        if {[string match .ic* $line]} {
-            foreach {match node} [regexp -all -inline {v\(([^)]+)\)=0\M} $line] {lappend zeroed $node}
-        }
-    }
+    set deck [read $channel]
     close $channel
-    list [llength $nodeset] [expr {[lsort $nodeset] eq [lsort $zeroed]}]
+    list [regexp -all -line {^\.include \$ROOT/netlists/cmut_amp\.ic$} $deck] \
+        [regexp -all -line -nocase {^\.ic\M} $deck]
+} -result {1 0}
+
+test bench-startup-ic-file "the committed .ic file zeroes every node of the committed nodeset" -body {
+    set nodes {}
+    foreach {file pattern} {nodeset {^\.nodeset v\(([^)]+)\)=} ic {^\.ic v\(([^)]+)\)=0$}} {
+        set found {}
+        set channel [open [file join $root netlists cmut_amp.$file] r]
+        foreach line [split [read $channel] \n] {
+            if {[regexp $pattern $line -> node]} {lappend found $node}
+        }
+        close $channel
+        lappend nodes $found
+    }
+    list [llength [lindex $nodes 0]] [expr {[lindex $nodes 0] eq [lindex $nodes 1]}]
 } -result {10 1}
 
 cleanupTests

@@ -102,6 +102,29 @@ test netlist-nodeset "the nodeset is written line for line as its hand-written f
     firstDifference [germid::netlist::nodeset_text $sizing] [readFile [file join $cases stage.nodeset]]
 } -result same
 
+test netlist-ic "every nodeset node is zeroed by .ic as in its hand-written file" -body {
+    set path [with_nodeset stage_ic {OUT 2.75 G1 1.2 PB 2.45}]
+    set sizing [germid::netlist::read_sizing $path]
+    file delete $path
+    firstDifference [germid::netlist::ic_text $sizing] [readFile [file join $cases stage.ic]]
+} -result same
+
+test netlist-ic-absent "a sizing without a nodeset writes no .ic" -body {
+    germid::netlist::ic_text [germid::netlist::read_sizing [file join $cases stage.tcl]]
+} -returnCodes error -result "netlist cs_stage: the sizing holds no nodeset"
+
+test netlist-write-unchanged "a file whose text is unchanged is not written again" -body {
+    set path [file join [temporaryDirectory] unchanged.txt]
+    germid::netlist::write_file $path "one\n"
+    file mtime $path 1000000000
+    germid::netlist::write_file $path "one\n"
+    set kept [file mtime $path]
+    germid::netlist::write_file $path "two\n"
+    set result [list $kept [expr {[file mtime $path] > 1000000000}] [readFile $path]]
+    file delete $path
+    return $result
+} -result [list 1000000000 1 "two\n"]
+
 test netlist-nodeset-garbled "a nodeset voltage that is not a number fails" -body {
     germid::netlist::nodeset_text [germid::netlist::read_sizing [with_nodeset nodeset_garbled {OUT 2.75 G1 high}]]
 } -returnCodes error -result "netlist cs_stage: nodeset entry G1 high is not a node and a voltage"

@@ -186,19 +186,6 @@ proc ::germid::predict::read_case {path} {
     return [dict create candidate $candidate]
 }
 
-# A file written only where its text changes, so that a cached run stays
-proc ::germid::predict::keep {path text} {
-    if {[file exists $path]} {
-        set channel [open $path r]
-        set old [read $channel]
-        close $channel
-        if {$old eq $text} {
-            return $path
-        }
-    }
-    ::germid::netlist::write_file $path $text
-}
-
 # A project root of its own for a case: its netlist and nodeset, and links to
 # the benches, lib and signoff of the project, so that signoff runs the same
 # decks on the case
@@ -210,10 +197,7 @@ proc ::germid::predict::case_root {root folder sizing} {
             file link -symbolic $link [file join $root $part]
         }
     }
-    set block [dict get $sizing block]
-    keep [file join $folder netlists $block.spice] \
-        "[::germid::netlist::text $sizing][::germid::netlist::leaves $sizing [file join $root cells]]"
-    keep [file join $folder netlists $block.nodeset] [::germid::netlist::nodeset_text $sizing]
+    ::germid::netlist::write_all $sizing [file join $folder netlists] [file join $root cells]
     return $folder
 }
 

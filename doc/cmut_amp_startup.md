@@ -47,7 +47,7 @@ Each run is one ngspice thread and keeps about 2560 time points. We timed the co
 
 ## Nodesets under uic
 
-ngspice loads the .nodeset values as the starting state of a uic transient. A 1 kΩ and 1 nF test with a nodeset of 0.7 V started its transient at 0.7 V. The deck therefore gives every node of `netlists/cmut_amp.nodeset` 0 V with .ic, which the op ignores. When germid changes the nodeset file, the .ic lines must follow it. Without its .ic line, the RC deck of `tests/settle.test` settles at 78.1 µs instead of 105.4 µs.
+ngspice loads the .nodeset values as the starting state of a uic transient. A 1 kΩ and 1 nF test with a nodeset of 0.7 V started its transient at 0.7 V. The deck therefore includes `netlists/cmut_amp.ic`, which `germid netlist` writes beside the nodeset and which gives every nodeset node 0 V; the op ignores .ic. Without its .ic line, the RC deck of `tests/settle.test` settles at 78.1 µs instead of 105.4 µs.
 
 ## Convergence of the ramp
 
