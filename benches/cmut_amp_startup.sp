@@ -9,8 +9,10 @@ VIN in 0 dc 0
 .include $ROOT/netlists/cmut_amp.ic
 
 * With the default reltol of 1e-3, about half the corners end the ramp's first
-* microseconds on timestep too small.
-.option reltol=1e-4
+* microseconds on timestep too small. With trapezoidal integration, candidate
+* 963 still did so at fs, 3.0 V, -40 C; with gear every condition ran, and the
+* other 19 settled within 0.1 us of the trapezoidal runs.
+.option reltol=1e-4 method=gear
 
 .control
 set num_threads=1

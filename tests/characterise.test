@@ -91,6 +91,41 @@ print gm_ac
     } -result {1 1}
 }
 
+# FLICKER
+# ngspice's own noise analysis of one finger at VGS 0.8 V and VDS 1.0 V, where
+# the flicker corner lies near 2 MHz. The slope from 10 Hz to 100 Hz gives the
+# exponent, and the density at 1 kHz checks sfl.
+foreach device {sg13_hv_nmos sg13_hv_pmos} {
+    test characterise-flicker-$device "ef of $device within 0.02 of the noise slope, sfl/f^ef within 10 % at 1 kHz" -body {
+        set info [germid::characterise::device $device]
+        set sign [dict get $info sign]
+        set figures [runDeck flicker_$device "flicker of one $device finger
+.lib cornerMOShv.lib mos_tt
+VG g 0 dc [expr {$sign * 0.8}] ac 1
+VD d 0 dc [expr {$sign * 1.0}]
+VM d drain dc 0
+HM out 0 VM 1
+XF1 drain g 0 0 $device w=[dict get $info w]u l=[dict get $info l]u
+.control
+set num_threads=1
+noise v(out) VG dec 1 10 1e3
+setplot noise1
+let s10 = onoise_spectrum\[0\]^2
+let s100 = onoise_spectrum\[1\]^2
+let s1k = onoise_spectrum\[2\]^2
+print s10 s100 s1k
+.endc
+.end"]
+        set handle [table $device]
+        set ef [germid::tables::value $handle ef 1 0.8 1.0 0]
+        set sfl [germid::tables::value $handle sfl 1 0.8 1.0 0]
+        set slope [expr {log10([dict get $figures s10] / [dict get $figures s100])}]
+        set ratio [expr {$sfl / pow(1e3, $ef) / [dict get $figures s1k]}]
+        list [expr {abs($ef - $slope) <= 0.02 ? "within" : "ef $ef against $slope"}] \
+            [expr {abs($ratio - 1) <= 0.1 ? "within" : "ratio $ratio"}]
+    } -result {within within}
+}
+
 # LOOKUPS ON A SMALL TABLE
 set small [germid::tables::load [file join $cases tables small.csv] small]
 
@@ -168,7 +203,7 @@ test characterise-short-sweep "a sweep that stops early fails" -body {
 test characterise-no-exponent "a log without the flicker exponent fails" -body {
     germid::characterise::collect sg13_hv_nmos [file join $root tests fixtures characterise sweep_head.txt] \
         [file join $cases characterise no_model.out]
-} -returnCodes error -match glob -result "*no_model.out: no flicker exponent ef in the model listing"
+} -returnCodes error -match glob -result "*no_model.out: no flicker exponent lp_ef in the device listing"
 
 test characterise-nokit "a table on a kit that is not installed fails" -body {
     exec [file join $root bin germid] table sg13_hv_nmos tt 27 nokit

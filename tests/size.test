@@ -62,7 +62,8 @@ set point [dict create a0 20.0 rout 20e3 cout 200e-15 gateRest 1e-12 loadGateRes
     gmId1 15 thermal 4e-17 flicker_pair {0 1 0 1} feedback_input {0 0 1 0 1} feedback_load {0 0 1 0 1} \
     nutLoadDiode 0.04 vsd3 0.4 vdsat3 0.15 vds1 1.2 vdsat1 0.15 idd 160e-6 \
     headroom_tail 0.5 headroom_load 0.1 headroom_pair 0.9 headroom_diode 0.2 vout 2.6 vtail 0.9 vgate 1.8 \
-    sinkInput 10e-9 tail 150e-6 resistor 60e3 vsgInputDiode 0.42 vsgLoadDiode 0.41]
+    sinkInput 10e-9 tail 150e-6 resistor 60e3 vsgInputDiode 0.42 vsgLoadDiode 0.41 \
+    gateOwn 0.6e-12 miller 0.02e-12 loadCouple 0.03e-12]
 set units [expr {int(9e-12 / [dict get $design unit_cap])}]
 set cin [expr {$units * [dict get $design unit_cap]}]
 set figures [germid::cmut_amp::figures $design $point $units 10]
@@ -72,9 +73,12 @@ test size-hand-divider "divider and mid-band gain: A0 CIN / (CIN + gate load)" -
     list [within [dict get $figures divider] $divider 1e-9] [within [dict get $figures a0] 20.0 1e-12]
 } -result {1 1}
 
-test size-hand-fh "upper corner 1 / (2 pi Rout Cout) = 39.79 MHz" -body {
-    within [dict get $figures f_upper_mhz] 39.7887 1e-4
-} -result 1
+test size-hand-fh "upper corner (1 / Rout + gm1 Cm / (CIN + own) + gm3 Cl / (2 CC + load gate)) / (2 pi Cout)" -body {
+    set cc [expr {20 * [dict get $design unit_cap]}]
+    set feedback [expr {1e-3 * 0.02e-12 / ($cin + 0.6e-12) + 0.6e-3 * 0.03e-12 / (2 * $cc + 0.5e-12)}]
+    list [within [dict get $figures feedback_us] [expr {$feedback * 1e6}] 1e-9] \
+        [within [dict get $figures f_upper_mhz] [expr {(1 / 20e3 + $feedback) / (2 * $pi * 200e-15) / 1e6}] 1e-9]
+} -result {1 1}
 
 test size-hand-fin "input loop corner (gmf3 (1 + A0) + gds) / (2 pi (CIN + gate load))" -body {
     within [dict get $figures fin_mhz] [expr {(0.25e-6 * 21 + 1e-9) / (2 * $pi * ($cin + 1e-12)) / 1e6}] 1e-9
@@ -98,8 +102,8 @@ test size-hand-fl-floor "a load loop whose zero sits one decade under its pole a
     list [expr {$both > 2e5}] [expr {$both < [germid::cmut_amp::lower_corner 2e5 0 1e5]}]
 } -result {1 1}
 
-test size-hand-noise "white noise at the gates, referred through the divider and integrated over 14 MHz" -body {
-    set divider [expr {$cin / ($cin + 1e-12)}]
+test size-hand-noise "white noise at the gates, referred through CIN over CIN and the gate's own load, over 14 MHz" -body {
+    set divider [expr {$cin / ($cin + 0.6e-12)}]
     within [dict get $figures noise_uv] [expr {sqrt(4e-17 / ($divider * $divider) * 14e6) * 1e6}] 1e-4
 } -result 1
 
@@ -135,6 +139,22 @@ test size-rout "Rout = 1 / (gds1 + gds3 + gds of both diodes + 2 / R(MR))" -body
     set hand [expr {1.0 / ($gds1 + $gds3 + $gdsInputDiode + $gdsLoadDiode + 2.0 / $resistor)}]
     list [within $rout $hand 1e-12] [within $a0 [expr {$gm1 * $hand}] 1e-12]
 } -result {1 1}
+
+test size-tail "M5 carries its current at the solved tail voltage" -body {
+    set real [germid::cmut_amp::point $design $candidate [condition tt_3.3_27]]
+    dict with real {}
+    set n [dict get [condition tt_3.3_27] nmos]
+    within $tail [expr {32 * [germid::tables::value $n id 2 $vgsBias $vtail 0]}] 1e-3
+} -result 1
+
+test size-cout "Cout sums the load, both drains, both couplings, the wells, a quarter of MR and the wiring" -body {
+    set real [germid::cmut_amp::point $design $candidate [condition tt_3.3_27]]
+    dict with real {}
+    set p [dict get [condition tt_3.3_27] pmos]
+    set quarter [expr {[germid::tables::value $p cgg 16 $vout 0.05 [expr {3.3 - $vout}]] / 4}]
+    set hand [expr {100e-15 + $cdb1 + $cdb3 + $miller + $loadCouple + 2 * 3e-15 + $quarter + 30e-15}]
+    list [within $cout $hand 1e-9] [within $resistorCap $quarter 1e-9] [expr {$cWellInput > 0 && $cWellLoad > 0}]
+} -result {1 1 1}
 
 test size-idd "IDD is IBIAS, the tail, four sinks and the reference branch" -body {
     set real [germid::cmut_amp::point $design $candidate [condition tt_3.3_27]]

@@ -146,7 +146,7 @@ proc ::germid::characterise::deck {device corner temp} {
         lappend lines "wrdata sweep.txt [join $names { }]"
     }
     lappend lines "end" "end"
-    lappend lines "showmod n.xf1.n$device : ef"
+    lappend lines "show n.xf1.n$device : lp_ef"
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -274,12 +274,14 @@ proc ::germid::characterise::ratio {numerator denominator} {
     return [expr {$numerator / $denominator}]
 }
 
+# Reads the instance's clipped exponent lp_ef. The model parameter ef is
+# unused in PSP's geometrical model, which takes efo (1.152 in the hv PMOS).
 proc ::germid::characterise::flicker_exponent {log} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^\s+ef\s+(\S+)\s*$} $text -> ef] || ![string is double -strict $ef]} {
-        ::germid::fail $log "no flicker exponent ef in the model listing"
+    if {![regexp -line {^\s+lp_ef\s+(\S+)\s*$} $text -> ef] || ![string is double -strict $ef]} {
+        ::germid::fail $log "no flicker exponent lp_ef in the device listing"
     }
     return $ef
 }

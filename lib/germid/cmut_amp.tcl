@@ -41,6 +41,13 @@ proc ::germid::cmut_amp::vdsat {handle nser vgs vds vsb} {
     return [expr {2.0 / [at $handle gm_id $nser $vgs $vds $vsb]}]
 }
 
+# Drain and gate capacitance of diode fingers to their well, which sits on
+# the output
+proc ::germid::cmut_amp::well {handle fingers vsg} {
+    set cgb [expr {[at $handle cgg 1 $vsg $vsg 0] - [at $handle cgs 1 $vsg $vsg 0] - [at $handle cgd 1 $vsg $vsg 0]}]
+    return [expr {$fingers * ([at $handle cdb 1 $vsg $vsg 0] + $cgb)}]
+}
+
 # Thermal noise factor of a chain, from the single finger at the same gate
 # bias and its share of the drain voltage
 proc ::germid::cmut_amp::gamma {handle nser vgs vds vsb temp} {
@@ -83,38 +90,40 @@ proc ::germid::cmut_amp::point {design candidate condition} {
         set vgsSink [diode $n 16 $referenceCurrent 0]
     }
 
-    # tail, taken at 0.5 V across M5, whose output conductance moves it by
-    # well under 1 % over the tail voltages that the headroom rows allow
-    set tail [expr {$tail_fingers * [at $n id 2 $vgsBias 0.5 0]}]
-    set pair [expr {$tail / 2.0}]
+    # tail current at the solved tail voltage, which sets the pair, the
+    # loads and the gates, which in turn set the tail voltage
+    set vtail 0.5
+    for {set outer 0} {$outer < 5} {incr outer} {
+        set tail [expr {$tail_fingers * [at $n id 2 $vgsBias [expr {min(max($vtail, 0.05), 3.6)}] 0]}]
+        set pair [expr {$tail / 2.0}]
 
-    # sinks, diodes and loads
-    set vgate 1.8
-    set vload 2.0
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set sinkInput [at $n id 16 $vgsSink $vgate 0]
-        set sinkLoad [at $n id 16 $vgsSink $vload 0]
-        set vsgInputDiode [diode $p 1 [expr {$sinkInput / $diode_fingers}] 0]
-        set vsgLoadDiode [diode $p 1 [expr {$sinkLoad / $diode_fingers}] 0]
-        set loadCurrent [expr {$pair + $sinkInput + $sinkLoad}]
-        set vsd3 0.5
-        for {set inner 0} {$inner < 3} {incr inner} {
-            set vsg3 [inverse $p id [expr {$loadCurrent / $load_fingers}] $load_nser $vsd3 0]
-            set vsd3 [expr {max($vsg3 - $vsgLoadDiode, 0.05)}]
+        # sinks, diodes and loads
+        set vgate 1.8
+        set vload 2.0
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set sinkInput [at $n id 16 $vgsSink $vgate 0]
+            set sinkLoad [at $n id 16 $vgsSink $vload 0]
+            set vsgInputDiode [diode $p 1 [expr {$sinkInput / $diode_fingers}] 0]
+            set vsgLoadDiode [diode $p 1 [expr {$sinkLoad / $diode_fingers}] 0]
+            set loadCurrent [expr {$pair + $sinkInput + $sinkLoad}]
+            set vsd3 0.5
+            for {set inner 0} {$inner < 3} {incr inner} {
+                set vsg3 [inverse $p id [expr {$loadCurrent / $load_fingers}] $load_nser $vsd3 0]
+                set vsd3 [expr {max($vsg3 - $vsgLoadDiode, 0.05)}]
+            }
+            set vout [expr {$vdd - $vsg3 + $vsgLoadDiode}]
+            set vload [expr {$vout - $vsgLoadDiode}]
+            set vgate [expr {$vout - $vsgInputDiode}]
         }
-        set vout [expr {$vdd - $vsg3 + $vsgLoadDiode}]
-        set vload [expr {$vout - $vsgLoadDiode}]
-        set vgate [expr {$vout - $vsgInputDiode}]
-    }
 
-    # input pair on the tail node, with its body effect
-    set vtail 0.4
-    for {set pass 0} {$pass < 4} {incr pass} {
-        set vgs1 [inverse $n id [expr {$pair / $input_fingers}] 1 \
-            [expr {max($vout - $vtail, 0.05)}] [expr {max($vtail, 0)}]]
-        set vtail [expr {$vgate - $vgs1}]
-        if {$vtail < 0.05} {
-            ::germid::fail [dict get $condition name] "the tail node falls to [format %.3f $vtail] V, so M5 cannot carry [format %.1f [expr {$tail * 1e6}]] uA"
+        # input pair on the tail node, with its body effect
+        for {set pass 0} {$pass < 4} {incr pass} {
+            set vgs1 [inverse $n id [expr {$pair / $input_fingers}] 1 \
+                [expr {max($vout - $vtail, 0.05)}] [expr {max($vtail, 0)}]]
+            set vtail [expr {$vgate - $vgs1}]
+            if {$vtail < 0.05} {
+                ::germid::fail [dict get $condition name] "the tail node falls to [format %.3f $vtail] V, so M5 cannot carry [format %.1f [expr {$tail * 1e6}]] uA"
+            }
         }
     }
     set vds1 [expr {$vout - $vtail}]
@@ -151,10 +160,11 @@ proc ::germid::cmut_amp::point {design candidate condition} {
     set gdsSink [at $n gds 16 $vgsSink $vgate 0]
     set nutLoadDiode [expr {1.0 / [at $p gm_id 1 $vsgLoadDiode $vsgLoadDiode 0]}]
 
-    # output resistor, each output seeing half of its channel
+    # output resistor; its channel is distributed between the outputs, so
+    # each output sees a quarter of the gate capacitance
     set vsbResistor [expr {$vdd - $vout}]
     set resistor [expr {$resistor_chain / [at $p gds $resistor_nser $vout 0.05 $vsbResistor]}]
-    set resistorCap [expr {$resistor_chain * [at $p cgg $resistor_nser $vout 0.05 $vsbResistor] / 2.0}]
+    set resistorCap [expr {$resistor_chain * [at $p cgg $resistor_nser $vout 0.05 $vsbResistor] / 4.0}]
 
     set rout [expr {1.0 / ($gds1 + $gds3 + $gdsInputDiode + $gdsLoadDiode + 2.0 / $resistor)}]
     set a0 [expr {$gm1 * $rout}]
@@ -163,15 +173,20 @@ proc ::germid::cmut_amp::point {design candidate condition} {
     set cDiodeInput [expr {$diode_fingers * [at $p cgs 1 $vsgInputDiode $vsgInputDiode 0]}]
     set cDiodeLoad [expr {$diode_fingers * [at $p cgs 1 $vsgLoadDiode $vsgLoadDiode 0]}]
     set cSinkDrain [at $n cdb 16 $vgsSink $vgate 0]
-    set cDiodeDrain [expr {$diode_fingers * [at $p cdb 1 $vsgInputDiode $vsgInputDiode 0]}]
-    set miller [expr {$cgd1 + $cDiodeInput}]
-    set gateRest [expr {$cgs1 + (1 + $a0) * $miller + $gate_wiring + $cSinkDrain + $cDiodeDrain}]
-    set loadGateRest [expr {$cgs3 + $cgd3 + $gate_wiring + $cSinkDrain + $cDiodeDrain}]
-    set cout [expr {$load + $cdb1 + $cdb3 + $cgd3 + $miller + $cDiodeLoad + 2 * $well_cap + $resistorCap + $output_wiring}]
+    set cWellInput [well $p $diode_fingers $vsgInputDiode]
+    set cWellLoad [well $p $diode_fingers $vsgLoadDiode]
+
+    # the diodes' gate, drain and well capacitance ties each gate to its output
+    set miller [expr {$cgd1 + $cDiodeInput + $cWellInput}]
+    set loadCouple [expr {$cgd3 + $cDiodeLoad + $cWellLoad}]
+    set gateOwn [expr {$cgs1 + $miller + $gate_wiring + $cSinkDrain}]
+    set gateRest [expr {$cgs1 + (1 + $a0) * $miller + $gate_wiring + $cSinkDrain}]
+    set loadGateRest [expr {$cgs3 + $loadCouple + $gate_wiring + $cSinkDrain}]
+    set cout [expr {$load + $cdb1 + $cdb3 + $miller + $loadCouple + 2 * $well_cap + $resistorCap + $output_wiring}]
 
     foreach name {gm1 gds1 cgs1 cgd1 cdb1 gm3 gds3 cgs3 cgd3 cdb3 gmId1 gmInputDiode gmLoadDiode
             gdsInputDiode gdsLoadDiode gdsSink nutLoadDiode resistor resistorCap rout a0 miller gateRest
-            loadGateRest cout} {
+            loadGateRest cout gateOwn loadCouple cWellInput cWellLoad} {
         dict set result $name [set $name]
     }
 
@@ -238,8 +253,15 @@ proc ::germid::cmut_amp::figures {design point cinUnits ccUnits} {
 
     set gateTotal [expr {$cin + $gateRest}]
     set divide [expr {$cin / $gateTotal}]
+
+    # the Miller feedback divides noise at the gate as it divides the signal,
+    # so noise at the gate reaches the input through the gate's own load
+    set noiseDivide [expr {$cin / ($cin + $gateOwn)}]
     set mid [expr {$a0 * $divide}]
-    set fh [expr {1.0 / (2 * $pi * $rout * $cout)}]
+    # above the lower corner the gates follow the outputs through their
+    # coupling capacitance, and the pair and loads answer with a conductance
+    set feedback [expr {$gm1 * $miller / ($cin + $gateOwn) + $gm3 * $loadCouple / (2 * $cc + $loadGateRest)}]
+    set fh [expr {(1.0 / $rout + $feedback) / (2 * $pi * $cout)}]
     set fin [expr {($gmInputDiode * (1 + $a0) + $gdsSink) / (2 * $pi * $gateTotal)}]
     set loadGate [expr {2 * $cc + $loadGateRest}]
     set fload [expr {$gmLoadDiode * (1 + $gm3 * $rout) / (2 * $pi * $loadGate)}]
@@ -262,9 +284,9 @@ proc ::germid::cmut_amp::figures {design point cinUnits ccUnits} {
         set atGate [expr {$thermal + $pairFlicker / pow($f, $pairEf) + $loadFlicker / pow($f, $loadEf)}]
         set inputCurrent [expr {$inputWhite + $inputFlicker / pow($f, $inputEf) + $inputSinkFlicker / pow($f, $inputSinkEf)}]
         set loadCurrent [expr {$loadWhite + $loadDiodeFlicker / pow($f, $loadDiodeEf) + $loadSinkFlicker / pow($f, $loadSinkEf)}]
-        set density [expr {$atGate / ($divide * $divide) \
+        set density [expr {$atGate / ($noiseDivide * $noiseDivide) \
             + 2 * $inputCurrent / pow($omega * $cin, 2) \
-            + 2 * pow($gm3 / $gm1, 2) * $loadCurrent / pow($omega * ($loadGate - $cgd3), 2) / ($divide * $divide)}]
+            + 2 * pow($gm3 / $gm1, 2) * $loadCurrent / pow($omega * ($loadGate - $cgd3), 2) / ($noiseDivide * $noiseDivide)}]
         if {$previous ne ""} {
             lassign $previous lastF lastDensity
             set total [expr {$total + 0.5 * ($density + $lastDensity) * ($f - $lastF)}]
@@ -285,7 +307,7 @@ proc ::germid::cmut_amp::figures {design point cinUnits ccUnits} {
 
     return [dict create gain_10mhz_db $gainDb f_upper_mhz [expr {$fh / 1e6}] f_lower_mhz [expr {$fl / 1e6}] \
         noise_uv $noise hd3_dbc $hd3 idd_ua [expr {$idd * 1e6}] \
-        a0 $a0 divider $divide fin_mhz [expr {$fin / 1e6}] fload_mhz [expr {$fload / 1e6}] \
+        a0 $a0 divider $divide noise_divider $noiseDivide feedback_us [expr {$feedback * 1e6}] fin_mhz [expr {$fin / 1e6}] fload_mhz [expr {$fload / 1e6}] \
         cin_pf [expr {$cin * 1e12}] cc_pf [expr {$cc * 1e12}] \
         swing_v $amplitude shift_v $shift room_up_v $roomUp room_down_v $roomDown \
         headroom_tail_v $headroom_tail headroom_load_v $headroom_load headroom_pair_v $headroom_pair \

@@ -18,36 +18,36 @@ INP and INN must never carry the CMUT bias. CIN is a MIM capacitor whose breakdo
 
 ## Sizing
 
-`germid size cmut_amp` on 2026-12-24 searched 1120 candidates at the 45 conditions and chose candidate 555. Every device is built of the leaf fingers, npar chains of nser fingers.
+`germid size cmut_amp` on 2026-12-24 searched 1120 candidates at the 45 conditions and chose candidate 963, with the model corrections of issue 11 (below). Every device is built of the leaf fingers, npar chains of nser fingers.
 
 | Device | Cell | npar × nser | W/L (µm) |
 |---|---|---|---|
-| M1, M2 | hvn_finger | 48 × 1 | 96/0.6 |
-| M3, M4 | hvp_finger | 10 × 1 | 20/0.5 |
-| M5 | hvn_finger | 32 × 2 | 64/1.2 |
+| M1, M2 | hvn_finger | 60 × 1 | 120/0.6 |
+| M3, M4 | hvp_finger | 8 × 1 | 16/0.5 |
+| M5 | hvn_finger | 28 × 2 | 56/1.2 |
 | MB | hvn_finger | 2 × 2 | 4/1.2 |
 | MW1, MW, MF1, MF2, MF7, MF8 | hvn_finger | 1 × 16 | 2/9.6 |
 | MWP | hvp_finger | 4 × 1 | 8/0.5 |
 | MWQ | hvp_finger | 1 × 16 | 2/8 |
 | MF3 to MF6 | hvp_finger | 4 × 1 | 8/0.5, each well on its output |
 | MR | hvp_finger | 1 × 16 | 2/8, gate on VSS, well on VDD |
-| CIN1, CIN2 | cmim_unit | 64 units | 9.70 pF |
+| CIN1, CIN2 | cmim_unit | 92 units | 13.95 pF |
 | CC | cmim_unit | two halves of 2 units | 0.61 pF |
 
 The predicted worst condition of each row, from `germid worst` on that run's predictions, is given below. These are schematic predictions with estimated wiring, not signed-off figures.
 
 | Row | Limit | Worst | Condition |
 |---|---|---|---|
-| gain_10mhz | ≥ 20 dB | 24.05 dB | ff, 3.6 V, 125 °C |
-| f_upper | ≥ 25 MHz | 30.28 MHz | ss, 3.0 V, 125 °C |
-| f_lower | ≤ 1 MHz | 0.311 MHz | ss, 3.0 V, −40 °C |
-| noise | ≤ 40 µV | 31.76 µV | ss, 3.0 V, 125 °C |
-| hd3 | ≤ −30 dBc | −53.1 dBc | ff, 3.6 V, −40 °C |
-| idd | ≤ 220 µA | 167.2 µA | ff, 3.6 V, 125 °C |
+| gain_10mhz | ≥ 20 dB | 24.36 dB | ff, 3.6 V, 125 °C |
+| f_upper | ≥ 25 MHz | 32.27 MHz | ss, 3.0 V, 125 °C |
+| f_lower | ≤ 1 MHz | 0.274 MHz | ss, 3.0 V, −40 °C |
+| noise | ≤ 40 µV | 25.91 µV | ss, 3.3 V, 125 °C |
+| hd3 | ≤ −30 dBc | −51.8 dBc | ff, 3.6 V, −40 °C |
+| idd | ≤ 220 µA | 165.1 µA | ff, 3.6 V, −40 °C |
 
-The tightest headroom is that of the loads, 23 mV beyond Vdsat3 plus 100 mV at ff, 3.6 V, −40 °C. The HD3 figure is the input pair's third-order term alone. The output swing is held separately by the rectified headroom of MF5, which leaves 68 mV at ss, 3.3 V, −40 °C. The hd3 bench reads 5 to 6 dB worse than this prediction (below), so the pair's term alone is optimistic. germid does not predict the settle row; the start-up bench measures it.
+The tightest headroom is that of the loads, 27 mV beyond Vdsat3 plus 100 mV at sf, 3.0 V, −40 °C. The HD3 figure is the input pair's third-order term alone. The output swing is held separately by the rectified headroom of MF5, which leaves 71 mV at ss, 3.0 V, −40 °C. The hd3 bench reads 3 to 10 dB worse than this prediction (below), so the pair's term alone is optimistic; the issue "germid's model: HD3 and the tables between grid points" models the loads' term. germid does not predict the settle row; the start-up bench measures it.
 
-Quartering the input pair leaves 21.44 dB at ff, 3.6 V, 125 °C, over the gain row, because the Miller load on CIN falls with the width. signoff's run of the input_pair fault (`tests/faults/input_pair.patch`, 12 of 48 fingers in M1 and M2) gave 21.18 dB there on the schematic on 2026-12-24, so the fault passes, and it stands in `signoff/pending` with that analysis. The noise_square fault passes `germid predict` too: dropping the square lowers the prediction of wide_load by about 24 %, which leaves it 17 % under ngspice, inside the 25 % tolerance, because the unpatched noise reads 9 % high.
+Quartering the input pair leaves 22.00 dB at ff, 3.6 V, 125 °C, over the gain row, because the Miller load on CIN falls with the width. signoff's run of the input_pair fault (`tests/faults/input_pair.patch`, 15 of 60 fingers in M1 and M2) gave 21.64 dB there on the schematic on 2026-12-24, so the fault passes, and it stands in `signoff/pending` with that analysis. The noise_square fault passes `germid predict` too: dropping the square leaves the prediction of wide_load 22.5 to 23.0 % under ngspice, inside the 25 % tolerance.
 
 ## Benches
 
@@ -60,28 +60,41 @@ Each bench is a plain ngspice deck in `benches/` that signoff runs from `signoff
 | band | AC, 20 points a decade from 100 Hz to 10 GHz | f_upper_mhz, f_lower_mhz | 4.9 s |
 | noise | noise, 40 points a decade from 1 to 15 MHz | noise_uv | 4.4 s |
 | hd3 | transient, 10 + 2 periods at 50 steps, KLU; our DFT | hd3_dbc | 7.7 s |
-| startup | VDD ramp from 0 V in 10 µs, 250 µs under uic | settle_us | 16.2 s (tt, 3.0 V, −40 °C) |
+| startup | VDD ramp from 0 V in 10 µs, 250 µs under uic | settle_us | 17.8 s (tt, 3.0 V, −40 °C, cores 6 and 7, candidate 963) |
 | offset | op with mismatch, 40 samples | offset_mv | 64 s for the 40 |
 
-The times are `taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schematic --corner tt --at vdd=3.3 --at temp=27` on 2026-12-24, and the whole offset run. 20 points a decade move f_lower by 0.06 % from 40; the noise needs 40, where 20 read 2.6 % low and 80 agreed within 0.02 %. `doc/cmut_amp_hd3.md` holds the study of periods and steps, and `doc/cmut_amp_startup.md` the start-up bench and its convergence settings.
+The times are `taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schematic --corner tt --at vdd=3.3 --at temp=27` on 2026-12-24 on candidate 555, and the whole offset run; the startup time is of candidate 963. 20 points a decade move f_lower by 0.06 % from 40; the noise needs 40, where 20 read 2.6 % low and 80 agreed within 0.02 %. `doc/cmut_amp_hd3.md` holds the study of periods and steps, and `doc/cmut_amp_startup.md` the start-up bench and its convergence settings.
 
 ## Schematic sign-off
 
-`taskset -c 0,1 signoff run signoff/cmut_amp.toml` on 2026-12-24 ran every row at its conditions on the schematic of candidate 555 in 18 min 35 s. Every row holds on the schematic; each stays open in `signoff/pending` until it is met after extraction. The predicted column is `germid worst` on the predictions of the same sizing.
+`taskset -c 2-7 signoff run signoff/cmut_amp.toml` on 2026-12-24 ran every row at its conditions on the schematic of candidate 963; its spec step took 426 s and its faults 181 s on six cores. Every row holds on the schematic; each stays open in `signoff/pending` until it is met after extraction. The predicted column is `germid worst` on the predictions of the same sizing, the simulated column `germid worst` on the run's values.
 
 | Row | Limit | Predicted worst | Simulated worst |
 |---|---|---|---|
-| gain_10mhz | ≥ 20 dB | 24.05 dB, ff, 3.6 V, 125 °C | 23.82 dB, ff, 3.6 V, 125 °C |
-| f_upper | ≥ 25 MHz | 30.28 MHz, ss, 3.0 V, 125 °C | 42.54 MHz, ss, 3.0 V, 125 °C |
-| f_lower | ≤ 1 MHz | 0.311 MHz, ss, 3.0 V, −40 °C | 0.332 MHz, ss, 3.0 V, −40 °C |
-| noise | ≤ 40 µV | 31.76 µV, ss, 3.0 V, 125 °C | 26.45 µV, ss, 3.0 V, 125 °C |
-| hd3 | ≤ −30 dBc | −53.1 dBc, ff, 3.6 V, −40 °C | −47.7 dBc, ss, 3.0 V, −40 °C |
-| idd | ≤ 220 µA | 167.2 µA, ff, 3.6 V, 125 °C | 186.9 µA, ff, 3.6 V, −40 °C |
-| settle | ≤ 200 µs | not predicted | 21.49 µs, ss, 3.0 V, −40 °C |
+| gain_10mhz | ≥ 20 dB | 24.36 dB, ff, 3.6 V, 125 °C | 24.08 dB, ff, 3.6 V, 125 °C |
+| f_upper | ≥ 25 MHz | 32.27 MHz, ss, 3.0 V, 125 °C | 37.39 MHz, ss, 3.0 V, 125 °C |
+| f_lower | ≤ 1 MHz | 0.274 MHz, ss, 3.0 V, −40 °C | 0.283 MHz, ss, 3.0 V, −40 °C |
+| noise | ≤ 40 µV | 25.91 µV, ss, 3.3 V, 125 °C | 25.63 µV, ss, 3.0 V, 125 °C |
+| hd3 | ≤ −30 dBc | −51.8 dBc, ff, 3.6 V, −40 °C | −47.7 dBc, tt, 3.0 V, −40 °C |
+| idd | ≤ 220 µA | 165.1 µA, ff, 3.6 V, −40 °C | 164.8 µA, ff, 3.6 V, −40 °C |
+| settle | ≤ 200 µs | not predicted | 21.34 µs, ss, 3.0 V, −40 °C |
 | diode_vsg (own) | ≥ 0.0839 V | 0.168 V, ff, 3.0 V, 125 °C | 0.165 V, ff, 3.0 V, 125 °C |
-| offset (stretch) | σ ≤ 15 mV | not predicted | σ 3.10 mV, tt, 40 samples |
+| offset (stretch) | σ ≤ 15 mV | not predicted | σ 2.88 mV, tt, 40 samples |
 
-germid's noise is high and its upper corner, supply current and HD3 low or optimistic by the amounts that the design review's second simulation found; `germid predict` below gives the differences, and the model corrections are the next step.
+The upper corner is still predicted 13 to 18 % low, because germid adds 30 fF of output wiring and 2 × 3 fF of well before layout, which the schematic does not hold. Without them germid's cout at ss, 3.0 V, 125 °C falls from 259 to 223 fF and its corner rises from 32.27 to 37.47 MHz, against 37.39 MHz simulated. The HD3 prediction is the pair's term alone and reads 3 to 10 dB optimistic.
+
+## Model corrections (issue 11)
+
+An independent simulation at review traced germid's errors to four causes, which germid now corrects, each with a test against a second simulation:
+
+| Cause | Correction | Test |
+|---|---|---|
+| flicker exponent read from PSP's `ef`, unused by the geometrical model | the instance's `lp_ef` (hv PMOS 1.152, hv NMOS 1.000) | `tests/characterise.test`: slope of ngspice's noise of one finger from 10 to 100 Hz, and the density at 1 kHz |
+| noise referred through the signal divider with its Miller term | CIN over CIN plus the gate's own load (0.980 against 0.896 at tt, 3.3 V, 27 °C on candidate 555) | `tests/model.test`: a current beside M1 against the input at 10 MHz |
+| M5 taken at 0.5 V across its stack | tail current at the solved tail voltage, MB at its own drain | `tests/model.test`: supply current against ngspice's op |
+| output pole without the diode loops' conductance, with MR's whole gate and 3 fF for the diodes | conductance of the gate feedback (11.4 µS), MR's channel cgg/4, the diodes' gate, drain and well capacitance | `tests/model.test`: a test current into the outputs at 20 and 40 MHz |
+
+The referral test fails: the tables give M1 a gm 4.4 % under ngspice's at the same current, which the issue "germid's model: HD3 and the tables between grid points" corrects. It stands in `signoff/pending` as a failing test. The output test takes its capacitance from two frequencies, because the diode loops add an admittance that falls as 1/f² and read −7.9 fF at 20 MHz alone.
 
 ## Prediction check
 
@@ -95,20 +108,20 @@ The cases push gm3/gm1 up towards 2, where the load's share of the noise is larg
 | narrower_pair | 4 / 32 / 60 | 1.64 |
 | wide_load | 4 / 32 / 80 | 1.82 |
 
-The run on 2026-12-24 (`bin/germid predict cmut_amp` on the values of `.ci/run` on a clean clone the same day) found no miss in 345 comparisons. Prediction minus simulation, least and greatest over the conditions of each sizing:
+The run on 2026-12-24 (`taskset -c 2-7 bin/germid predict cmut_amp` on the values of the schematic sign-off of candidate 963 above) found no miss in 345 comparisons. Prediction minus simulation, least and greatest over the conditions of each sizing:
 
 | Figure | cmut_amp, 45 conditions | narrow_pair | narrower_pair | wide_load |
 |---|---|---|---|---|
-| gain_10mhz | −0.14 dB (ff, 3.3 V, −40 °C) to +0.47 dB (sf, 3.0 V, 27 °C) | +0.49 to +0.62 dB | +0.87 to +1.01 dB | +1.30 to +1.45 dB |
-| noise | +17.9 % (ff, 3.0 V, −40 °C) to +23.7 % (fs, 3.3 V, −40 °C) | +11.7 to +12.6 % | +9.2 to +9.8 % | +8.8 to +9.4 % |
-| f_lower | −11.1 % (ff, 3.6 V, −40 °C) to −3.9 % (ss, 3.0 V, 27 °C) | −10.2 to −8.7 % | −6.0 to −4.2 % | −0.7 to +1.6 % |
-| f_upper | −31.6 % (ss, 3.6 V, −40 °C) to −27.8 % (sf, 3.6 V, 125 °C) | −32.4 to −31.8 % | −33.4 to −33.0 % | −36.1 to −35.5 % |
-| hd3 | −11.8 dB (sf, 3.0 V, 125 °C) to −3.9 dB (ff, 3.6 V, −40 °C) | not run | not run | not run |
-| idd | −11.4 % (ff, 3.6 V, −40 °C) to −4.5 % (ss, 3.0 V, 125 °C) | −8.5 to −7.0 % | −8.3 to −6.7 % | −8.4 to −6.8 % |
+| gain_10mhz | −0.05 dB (sf, 3.3 V, −40 °C) to +0.40 dB (ff, 3.0 V, −40 °C) | +0.29 to +0.30 dB | +0.68 to +0.70 dB | +1.11 to +1.17 dB |
+| noise | +0.4 % (fs, 3.0 V, 125 °C) to +6.4 % (sf, 3.3 V, −40 °C) | +2.7 to +2.8 % | +3.3 to +3.4 % | +3.6 to +3.7 % |
+| f_lower | −6.4 % (ff, 3.6 V, −40 °C) to −2.5 % (ff, 3.0 V, 125 °C) | −10.6 to −10.3 % | −6.3 to −5.7 % | −0.9 to +0.2 % |
+| f_upper | −18.2 % (fs, 3.3 V, −40 °C) to −13.5 % (fs, 3.6 V, 125 °C) | −12.6 to −11.2 % | −11.1 to −9.1 % | −10.4 to −8.3 % |
+| hd3 | −10.2 dB (sf, 3.0 V, 125 °C) to −2.9 dB (ff, 3.6 V, −40 °C) | not run | not run | not run |
+| idd | −0.02 % (sf, 3.3 V, −40 °C) to +0.18 % (fs, 3.6 V, 125 °C) | −0.01 to +0.11 % | 0.00 to +0.10 % | 0.00 to +0.11 % |
 
-The committed noise sits 1.3 points under its 25 % tolerance at fs, 3.3 V, −40 °C. The sizing cases leave hd3 to the committed sizing, to keep CI inside its time.
+Before the corrections of issue 11, on candidate 555 (`bin/germid predict cmut_amp` on the values of `.ci/run` on a clean clone, 2026-12-24), the same comparison over the 45 conditions gave gain −0.14 to +0.47 dB, noise +17.9 to +23.7 %, f_lower −11.1 to −3.9 %, f_upper −31.6 to −27.8 %, hd3 −11.8 to −3.9 dB and idd −11.4 to −4.5 %. The sizing cases leave hd3 to the committed sizing, to keep CI inside its time.
 
 
 ## Driving the sample-and-hold
 
-The amplifier cannot drive bootstrap_sh directly. `tests/channel.test` loads each output with 1.1 pF (CH and its wiring) at tt, 3.3 V, 27 °C and finds a time constant of 13.9 ns where 2.7 ns settles a step to 1 % in the 12.5 ns track phase, at a common mode of 2.75 V where bootstrap_sh takes 1.25 to 2.05 V. A level-shifting buffer between the blocks, with its own supply budget, is not designed yet, and the case stands in `signoff/pending` as a failing test.
+The amplifier cannot drive bootstrap_sh directly. `tests/channel.test` loads each output with 1.1 pF (CH and its wiring) at tt, 3.3 V, 27 °C and finds, on candidate 963, a time constant of 14.9 ns where 2.7 ns settles a step to 1 % in the 12.5 ns track phase, at a common mode of 2.74 V where bootstrap_sh takes 1.25 to 2.05 V. A level-shifting buffer between the blocks, with its own supply budget, is not designed yet, and the case stands in `signoff/pending` as a failing test.

@@ -4,7 +4,7 @@ The hd3 bench (`benches/cmut_amp_hd3.sp`) drives node in of the fixture with a 1
 
 ## Periods and steps
 
-The reference is 100 periods at 200 steps a period, with the DFT over the last 10, at tt, 3.0 V, −40 °C. Each try is the bench with its tran line changed, run on 2026-12-24 with
+The reference is 100 periods at 200 steps a period, with the DFT over the last 10, at tt, 3.0 V, −40 °C. Each try is the bench with its tran line changed, run on the schematic of candidate 555 on 2026-12-24 with
 
     taskset -c 4,5 signoff sim CONFIG BENCH --schematic --corner tt --at vdd=3.0 --at temp=-40
 

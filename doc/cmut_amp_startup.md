@@ -23,27 +23,28 @@ The deck writes an empty figures.txt because the post script requires one. `tcls
 
 ## Results
 
-We ran `taskset -c 2,3 signoff sim signoff/cmut_amp.toml startup --schematic` on 2026-12-24 at 07:20 UTC, on the schematic of candidate 555. Every condition meets the row, and the worst is 21.49 µs at ss, 3.0 V, −40 °C.
+The table is from the startup step of `taskset -c 2-7 signoff run signoff/cmut_amp.toml` on 2026-12-24 at 15:07 UTC, on the schematic of candidate 963, with method=gear. Every condition meets the row, and the worst is 21.34 µs at ss, 3.0 V, −40 °C. On candidate 555 with trapezoidal integration (`taskset -c 2,3 signoff sim signoff/cmut_amp.toml startup --schematic`, 07:20 UTC) the worst was 21.49 µs at the same condition.
 
 | Corner | 3.0 V, −40 °C | 3.6 V, −40 °C | 3.0 V, 125 °C | 3.6 V, 125 °C |
 |---|---|---|---|---|
-| tt | 19.62 µs | 18.76 µs | 13.25 µs | 12.70 µs |
-| ss | 21.49 µs | 20.42 µs | 14.67 µs | 14.08 µs |
-| ff | 17.77 µs | 17.00 µs | 11.72 µs | 11.20 µs |
-| sf | 19.92 µs | 19.08 µs | 13.65 µs | 13.12 µs |
-| fs | 19.25 µs | 18.39 µs | 12.80 µs | 12.24 µs |
+| tt | 19.53 µs | 18.70 µs | 13.28 µs | 12.73 µs |
+| ss | 21.34 µs | 20.36 µs | 14.71 µs | 14.12 µs |
+| ff | 17.71 µs | 16.94 µs | 11.75 µs | 11.24 µs |
+| sf | 19.84 µs | 19.02 µs | 13.68 µs | 13.15 µs |
+| fs | 19.17 µs | 18.32 µs | 12.84 µs | 12.28 µs |
 
-The settle time includes the 10 µs ramp, so the common mode reaches its band 1.2 to 11.5 µs after VDD stops rising. In every run the record ends within 0.01 mV of vcm_dc, so the ramp reaches the point that the op finds with the nodesets.
+The settle time includes the 10 µs ramp, so the common mode reaches its band 1.2 to 11.3 µs after VDD stops rising. In every run the record ends within 0.04 mV of vcm_dc, so the ramp reaches the point that the op finds with the nodesets.
 
 ## Run time
 
-Each run is one ngspice thread and keeps about 2560 time points. We timed the commands below on cores 2 and 3 on 2026-12-24.
+Each run is one ngspice thread and keeps about 2560 time points. We timed the commands below on cores 6 and 7 on 2026-12-24, on candidate 963 with method=gear.
 
 | Command | Wall time |
 |---|---|
-| `taskset -c 2,3 signoff sim signoff/cmut_amp.toml startup --schematic --corner ss --at vdd=3.0 --at temp=-40` at 07:19 UTC | 18.0 s |
-| `taskset -c 2,3 signoff sim signoff/cmut_amp.toml startup --schematic --corner ff --at vdd=3.6 --at temp=125` at 07:20 UTC | 11.4 s |
-| `taskset -c 2,3 signoff sim signoff/cmut_amp.toml startup --schematic`, all 20 conditions, at 07:20 UTC | 135.5 s |
+| `taskset -c 6,7 signoff sim signoff/cmut_amp.toml startup --schematic --corner ss --at vdd=3.0 --at temp=-40` at 15:20 UTC | 14.9 s |
+| `taskset -c 6,7 signoff sim signoff/cmut_amp.toml startup --schematic --corner ff --at vdd=3.6 --at temp=125` at 15:21 UTC | 10.1 s |
+| `taskset -c 6,7 signoff sim signoff/cmut_amp.toml startup --schematic --corner tt --at vdd=3.0 --at temp=-40` at 15:21 UTC | 17.8 s |
+| `taskset -c 6,7 signoff sim signoff/cmut_amp.toml startup --schematic`, all 20 conditions, at 15:21 UTC | 152.0 s |
 
 ## Nodesets under uic
 
@@ -61,6 +62,18 @@ The first microseconds of the ramp end on "timestep too small" at many condition
 | 1e-4 | 100 ns | 100 ns | 5 of 20 |
 | 1e-4 | 10 ns | 500 ns | 10 of 20 |
 | 1e-4 | 100 ns | 1 µs | 11 of 20 |
+
+Those trials ran on candidate 555 with trapezoidal integration. On candidate 963, which issue 11 chose, the same deck failed at fs, 3.0 V, −40 °C on "timestep too small" at node ibias at 7.2 ns. We ran the 20 conditions of candidate 963 again on 2026-12-24 with full-length copies of the signoff deck, one ngspice thread each, with the kit's .spiceinit beside each deck:
+
+| Change to the deck | Conditions that failed | Settle time against the deck as it was, read as the last point outside 20 mV of the last value |
+|---|---|---|
+| none (trapezoidal, 10 ns, 100 ns) | 1 of 20: fs, 3.0 V, −40 °C | reference |
+| method=gear | none of 20 | within 0.08 µs at the 19 others |
+| tstep 5 ns, tmax 50 ns | none of 20 | within 0.08 µs; 26.6 s against 20.0 s for gear at fs, 3.0 V, −40 °C, six runs at once |
+| tstep 20 ns, tmax 200 ns | 1 of 20: sf, 3.6 V, −40 °C | within 0.2 µs |
+| IB ramped with VDD | fs, 3.0 V, −40 °C still failed | not run further |
+
+The deck now sets method=gear as well as reltol 1e-4. `taskset -c 4,5 signoff sim signoff/cmut_amp.toml startup --schematic` then met the row at all 20 conditions, worst 21.34 µs at ss, 3.0 V, −40 °C.
 
 Every failure named node ibias. In one failing trial, which also ramped VCM and IB, removing the MW1 stack from a copy of the netlist let the run through. We suspect the 16-finger stacks near zero bias, but the cause is not settled. The short steps do not limit the measurement. A rerun at ss, 3.0 V, −40 °C with tstep 5 ns and tmax 20 ns gave 21.475 µs against 21.493 µs.
 
