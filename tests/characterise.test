@@ -138,14 +138,53 @@ test tables-log "id between VGS points is interpolated in its logarithm" -body {
     format %.6e [germid::tables::value $small id 1 0.25 1.0 0]
 } -result 3.478505e-06
 
-test tables-linear "cgg between points on every axis is interpolated linearly" -body {
-    # 1e-15 * (1 + 0.75 + 0.5 * 0.5 + 0.25 * 0.6)
+test tables-linear "cgg is linear in VGS and VSB and, between two VDS points, in log VDS" -body {
+    # 1e-15 * (1 + 0.75 + 0.5 * (0.05 + 0.95 * ln(10) / ln(20)) + 0.25 * 0.6)
     format %.6e [germid::tables::value $small cgg 4 0.75 0.5 0.6]
-} -result 2.150000e-15
+} -result [format %.6e [expr {1e-15 * (1 + 0.75 + 0.5 * (0.05 + 0.95 * log(10) / log(20)) + 0.25 * 0.6)}]]
 
 test tables-composite "a composite reads its own rows" -body {
     format %.6e [germid::tables::value $small id 4 1.0 0.05 0]
 } -result [format %.6e [expr {1e-4 * 1.005 / 4}]]
+
+# shift.csv: vth = 0.3 + 0.2 (sqrt(vsb + 0.9) - sqrt(0.9)),
+# id = 1e-6 * 10^(2 (vgs - vth)) * vds
+set shift [germid::tables::load [file join $cases tables shift.csv] shift]
+proc shiftVth {vsb} {
+    expr {0.3 + 0.2 * (sqrt($vsb + 0.9) - sqrt(0.9))}
+}
+proc shiftId {vgs vds vsb} {
+    expr {1e-6 * pow(10, 2 * ($vgs - [shiftVth $vsb])) * $vds}
+}
+
+test tables-vsb-shift "between VSB points id is read at equal VGS - VTH" -body {
+    format %.6e [germid::tables::value $shift id 1 0.6 0.5 0.9]
+} -result [format %.6e [shiftId 0.6 0.5 0.9]]
+
+test tables-vsb-first "between the first two VSB points, where vth bends most" -body {
+    format %.6e [germid::tables::value $shift id 1 0.6 1.0 0.15]
+} -result [format %.6e [shiftId 0.6 1.0 0.15]]
+
+test tables-vds-triode "between VDS points a current linear in VDS is read exactly" -body {
+    format %.6e [germid::tables::value $shift id 1 0.5 0.1 0]
+} -result [format %.6e [shiftId 0.5 0.1 0]]
+
+test tables-off-every-axis "off the grid on every axis at once" -body {
+    format %.6e [germid::tables::value $shift id 1 0.61 0.3 1.5]
+} -result [format %.6e [shiftId 0.61 0.3 1.5]]
+
+test tables-cgg-bounded "a linear column between VDS points stays between its neighbours" -body {
+    set values {}
+    foreach vds {0.2 0.3 0.5} {
+        lappend values [germid::tables::value $shift cgg 1 0.5 $vds 0]
+    }
+    lassign $values low middle high
+    expr {$middle >= $low && $middle <= $high}
+} -result 1
+
+test tables-inverse-shift "VGS for a current at an off-grid VSB" -body {
+    format %.6f [germid::tables::vgs_for $shift id [shiftId 0.55 0.5 0.9] 1 0.5 0.9]
+} -result 0.550000
 
 foreach {name arguments message} {
     vgs-high {id 1 1.05 1.0 0} "VGS 1.05 V is off the grid (0.0 to 1.0 V)"
@@ -198,7 +237,7 @@ test characterise-garbled-sweep "a garbled ngspice sweep fails with its line" -b
 test characterise-short-sweep "a sweep that stops early fails" -body {
     germid::characterise::collect sg13_hv_nmos [file join $root tests fixtures characterise sweep_head.txt] \
         [file join $cases characterise model.out]
-} -returnCodes error -match glob -result "*sweep_head.txt: 3 lines, not the 40 times 97 of the sweep"
+} -returnCodes error -match glob -result "*sweep_head.txt: 3 lines, not the 65 times 97 of the sweep"
 
 test characterise-no-exponent "a log without the flicker exponent fails" -body {
     germid::characterise::collect sg13_hv_nmos [file join $root tests fixtures characterise sweep_head.txt] \
@@ -248,24 +287,24 @@ proc real_lines {} {
     return $lines
 }
 
-test characterise-whole-real "a written table is whole: 19400 rows ending on 16,3.600,3.6,2.4" -body {
+test characterise-whole-real "a written table is whole: 31525 rows ending on 16,3.600,3.6,2.4" -body {
     list [germid::characterise::grid_rows] [germid::characterise::last_key] \
         [germid::characterise::unwhole [germid::characterise::table_path $root sg13_hv_nmos tt 27]]
-} -result {19400 16,3.600,3.6,2.4 {}}
+} -result {31525 16,3.600,3.6,2.4 {}}
 
 test characterise-whole-cut "a table cut after 7760 rows is not whole" -body {
     set folder [file join $runs whole_cut]
     file delete -force $folder
     germid::characterise::unwhole [copy_table $folder [lrange [real_lines] 0 7761]]
-} -result "7760 rows, not the 19400 of a whole table"
+} -result "7760 rows, not the 31525 of a whole table"
 
 test characterise-whole-one-short "a table one row short is not whole" -body {
     set folder [file join $runs whole_short]
     file delete -force $folder
     germid::characterise::unwhole [copy_table $folder [lrange [real_lines] 0 end-1]]
-} -result "19399 rows, not the 19400 of a whole table"
+} -result "31524 rows, not the 31525 of a whole table"
 
-test characterise-whole-last "a table of 19400 rows that ends off the last grid point is not whole" -body {
+test characterise-whole-last "a table of 31525 rows that ends off the last grid point is not whole" -body {
     set folder [file join $runs whole_last]
     file delete -force $folder
     set lines [real_lines]
@@ -297,7 +336,7 @@ test tables-open-cut "opening a cut table names it and the step to rerun" -body 
     file delete -force $folder
     copy_table $folder [lrange [real_lines] 0 7761]
     germid::tables::open $folder sg13_hv_nmos tt 27
-} -returnCodes error -match glob -result "*open_cut/build/tables/sg13_hv_nmos/tt_27.csv: not a whole table: 7760 rows, not the 19400 of a whole table; rerun germid characterise (make characterise)"
+} -returnCodes error -match glob -result "*open_cut/build/tables/sg13_hv_nmos/tt_27.csv: not a whole table: 7760 rows, not the 31525 of a whole table; rerun germid characterise (make characterise)"
 
 test characterise-selection "tables are chosen by device or by DEVICE/CORNER_TEMP" -body {
     list [llength [germid::characterise::selection {}]] [llength [germid::characterise::selection sg13_hv_pmos]] \

@@ -78,7 +78,7 @@ test cli-truncated "a sizing on a truncated table names it and the step to rerun
     close $channel
     lassign [germid $folder size cmut_amp] status output
     list $status [lindex [split $output \n] end]
-} -result [list 1 "germid: [file join $root build tests scratch truncated build tables sg13_hv_nmos tt_-40.csv]: not a whole table: 7760 rows, not the 19400 of a whole table; rerun germid characterise (make characterise)"]
+} -result [list 1 "germid: [file join $root build tests scratch truncated build tables sg13_hv_nmos tt_-40.csv]: not a whole table: 7760 rows, not the 31525 of a whole table; rerun germid characterise (make characterise)"]
 
 # DESIGN DESCRIPTIONS
 test cli-brace "a design with a missing brace names the line that opens it" -body {

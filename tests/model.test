@@ -83,4 +83,32 @@ test model-referral "referral of the pair's noise to the input within 2 % of ngs
     within [expr {[dict get $point gm1] * [dict get $figures noise_divider] * 1e3}] [dict get $simulated referral_ms] 0.02
 } -result within
 
+# HD3
+# The hd3 bench's deck at three conditions, its DFT against germid's sum of
+# the pair's and the loads' third harmonics
+foreach name {tt_3.3_27 ss_3.0_-40 ff_3.6_125} {
+    test model-hd3-$name "hd3 within 3 dB of the hd3 bench at $name" -body {
+        foreach condition [germid::size::open_tables $root [germid::size::conditions $limits $rows $limitsPath]] {
+            if {[dict get $condition name] eq $name} {
+                set chosen $condition
+            }
+        }
+        lassign [split $name _] corner vdd temp
+        set channel [open [file join $cases hd3.sp] r]
+        set template [read $channel]
+        close $channel
+        set folder [file join $runs hd3_$name]
+        file mkdir $folder
+        set deck [file join $folder hd3_$name.sp]
+        set channel [open $deck w]
+        puts -nonewline $channel [string map [list @CORNER@ $corner @VDD@ $vdd @TEMP@ $temp] $template]
+        close $channel
+        germid::bench::run $deck [list $netlistPath $nodesetPath] $folder {}
+        regexp -line {^hd3_dbc = (\S+)$} [germid::bench::post $folder hd3 10e6] -> simulated
+        set predicted [dict get [germid::cmut_amp::figures $design \
+            [germid::cmut_amp::point $design $candidate $chosen] {*}$caps] hd3_dbc]
+        expr {abs($predicted - $simulated) <= 3 ? "within" : "$predicted dBc against $simulated dBc"}
+    } -result within
+}
+
 cleanupTests

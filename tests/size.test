@@ -55,6 +55,28 @@ test size-dc-refused-score "a candidate refused at one condition scores below ze
     expr {[lindex $result 0] < 0}
 } -result 1
 
+test size-figures-refused "a candidate whose figures are refused at one condition scores below zero" -setup {
+    rename germid::cmut_amp::figures germid::cmut_amp::figures_kept
+    proc germid::cmut_amp::figures {design point args} {
+        if {[dict get $point vdd] < 3.1} {
+            ::germid::fail cmut_amp "refused here"
+        }
+        return [germid::cmut_amp::figures_kept $design $point {*}$args]
+    }
+    rename germid::cmut_amp::point germid::cmut_amp::point_kept
+    proc germid::cmut_amp::point {design candidate condition} {
+        return [dict replace [germid::cmut_amp::point_kept $design $candidate $condition] vdd [dict get $condition vdd]]
+    }
+} -body {
+    set result [germid::size::evaluate $design $rows [list [condition ss_3.0_-40] [condition tt_3.3_27]] $candidate]
+    list [lindex $result 0] [lindex $result 3]
+} -cleanup {
+    rename germid::cmut_amp::figures {}
+    rename germid::cmut_amp::figures_kept germid::cmut_amp::figures
+    rename germid::cmut_amp::point {}
+    rename germid::cmut_amp::point_kept germid::cmut_amp::point
+} -result {-1000000000.0 {ss_3.0_-40 {cmut_amp: refused here}}}
+
 # EQUATIONS AGAINST HAND CALCULATIONS
 # A made-up operating point, so that each figure can be worked out on paper
 set point [dict create a0 20.0 rout 20e3 cout 200e-15 gateRest 1e-12 loadGateRest 0.5e-12 \
@@ -64,6 +86,16 @@ set point [dict create a0 20.0 rout 20e3 cout 200e-15 gateRest 1e-12 loadGateRes
     headroom_tail 0.5 headroom_load 0.1 headroom_pair 0.9 headroom_diode 0.2 vout 2.6 vtail 0.9 vgate 1.8 \
     sinkInput 10e-9 tail 150e-6 resistor 60e3 vsgInputDiode 0.42 vsgLoadDiode 0.41 \
     gateOwn 0.6e-12 miller 0.02e-12 loadCouple 0.03e-12]
+# load current 100 uA + 30 uS x - 20 uA/V^3 x^3 at x volts from its bias
+proc cubicLoad {} {
+    set curve {}
+    for {set step -6} {$step <= 12} {incr step} {
+        set x [expr {$step * 0.05}]
+        lappend curve $x [expr {100e-6 + 30e-6 * $x - 20e-6 * $x * $x * $x}]
+    }
+    return $curve
+}
+dict set point loadCurve [cubicLoad]
 set units [expr {int(9e-12 / [dict get $design unit_cap])}]
 set cin [expr {$units * [dict get $design unit_cap]}]
 set figures [germid::cmut_amp::figures $design $point $units 10]
@@ -79,6 +111,18 @@ test size-hand-fh "upper corner (1 / Rout + gm1 Cm / (CIN + own) + gm3 Cl / (2 C
     list [within [dict get $figures feedback_us] [expr {$feedback * 1e6}] 1e-9] \
         [within [dict get $figures f_upper_mhz] [expr {(1 / 20e3 + $feedback) / (2 * $pi * 200e-15) / 1e6}] 1e-9]
 } -result {1 1}
+
+test size-hand-gain "gain at 10 MHz: A0 times the divider over 1 + Rout gm3 Cl / (2 CC + load gate), through both sections and the pole" -body {
+    set divider [expr {$cin / ($cin + 1e-12)}]
+    set cc [expr {2 * 10 * [dict get $design unit_cap]}]
+    set loadFeedback [expr {0.6e-3 * 0.03e-12 / (2 * $cc + 0.5e-12)}]
+    set fin [expr {[dict get $figures fin_mhz] * 1e6}]
+    set fload [expr {[dict get $figures fload_mhz] * 1e6}]
+    set fh [expr {[dict get $figures f_upper_mhz] * 1e6}]
+    set low [germid::cmut_amp::low_response 10e6 $fin [expr {$fload / 13.0}] $fload]
+    set at10 [expr {20.0 * $divider / (1 + 20e3 * $loadFeedback) * $low / sqrt(1 + pow(10e6 / $fh, 2))}]
+    within [dict get $figures gain_10mhz_db] [expr {20 * log10($at10)}] 1e-9
+} -result 1
 
 test size-hand-fin "input loop corner (gmf3 (1 + A0) + gds) / (2 pi (CIN + gate load))" -body {
     within [dict get $figures fin_mhz] [expr {(0.25e-6 * 21 + 1e-9) / (2 * $pi * ($cin + 1e-12)) / 1e6}] 1e-9
@@ -111,6 +155,27 @@ test size-hand-diode "the least feedback-diode drop is the lesser of the two, in
     set swapped [germid::cmut_amp::figures $design [dict replace $point vsgInputDiode 0.40] $units 10]
     list [dict get $figures diode_vsg_v] [dict get $swapped diode_vsg_v]
 } -result {0.41 0.4}
+
+test size-hand-harmonic "a load current cubic in its drain voltage gives -k a^3 / 4 at the third harmonic" -body {
+    # x = 0.1 - 0.2 cos t, so k x^3 holds -k 0.2^3 / 4 of cos 3t
+    within [germid::cmut_amp::third_harmonic [cubicLoad] 0.1 0.2] [expr {20e-6 * 0.008 / 4}] 0.01
+} -result 1
+
+test size-hand-harmonic-range "a swing past the load's curve fails" -body {
+    germid::cmut_amp::third_harmonic [cubicLoad] 0.45 0.2
+} -returnCodes error -result "cmut_amp: an output swing of 0.200 V runs past the load's curve"
+
+test size-hand-hd3 "hd3 sums the pair's and the loads' third-harmonic currents into the output at 30 MHz" -body {
+    set divider [expr {$cin / ($cin + 1e-12)}]
+    set at10 [expr {pow(10, [dict get $figures gain_10mhz_db] / 20)}]
+    set amplitude [expr {0.02 * $at10 / 2}]
+    set shift [expr {0.04 * [germid::cmut_amp::log_bessel_i0 [expr {$amplitude / 0.04}]]}]
+    set conductance [expr {1 / 20e3 + [dict get $figures feedback_us] * 1e-6}]
+    set pair [expr {-pow(0.02 * $divider * 15, 2) / 96 * $amplitude * hypot($conductance, 2 * $pi * 10e6 * 200e-15)}]
+    set load [germid::cmut_amp::third_harmonic [cubicLoad] $shift $amplitude]
+    set expected [expr {20 * log10(abs($pair + $load) / hypot($conductance, 2 * $pi * 30e6 * 200e-15) / $amplitude)}]
+    list [within [dict get $figures hd3_dbc] $expected 1e-9] [expr {abs($pair) > 0 && abs($load) > 0}]
+} -result {1 1}
 
 test size-hand-idd "supply current passes through in microamps" -body {
     within [dict get $figures idd_ua] 160.0 1e-12

@@ -6,7 +6,7 @@ namespace eval ::germid::characterise {
     variable corners {tt ss ff sf fs}
     variable temps {-40 27 125}
     variable nser {1 2 4 8 16}
-    variable vds {0.05 0.2 0.5 1.0 1.65 2.5 3.0 3.6}
+    variable vds {0.05 0.1 0.2 0.35 0.5 0.7 1.0 1.3 1.65 2.0 2.5 3.0 3.6}
     variable vsb {0 0.6 1.2 1.8 2.4}
     variable steps {vgs 0.001 vds 0.01 vsb 0.001}   ;# forward-difference steps of the composites
 

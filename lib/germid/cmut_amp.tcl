@@ -32,7 +32,9 @@ proc ::germid::cmut_amp::forget {} {
 proc ::germid::cmut_amp::diode {handle nser current vsb} {
     set vgs 1.0
     for {set pass 0} {$pass < 4} {incr pass} {
+        set last $vgs
         set vgs [inverse $handle id $current $nser [expr {max($vgs, 0.05)}] $vsb]
+        if {abs($vgs - $last) < 1e-6} break
     }
     return $vgs
 }
@@ -94,6 +96,7 @@ proc ::germid::cmut_amp::point {design candidate condition} {
     # loads and the gates, which in turn set the tail voltage
     set vtail 0.5
     for {set outer 0} {$outer < 5} {incr outer} {
+        set lastTail $vtail
         set tail [expr {$tail_fingers * [at $n id 2 $vgsBias [expr {min(max($vtail, 0.05), 3.6)}] 0]}]
         set pair [expr {$tail / 2.0}]
 
@@ -118,13 +121,16 @@ proc ::germid::cmut_amp::point {design candidate condition} {
 
         # input pair on the tail node, with its body effect
         for {set pass 0} {$pass < 4} {incr pass} {
+            set previous $vtail
             set vgs1 [inverse $n id [expr {$pair / $input_fingers}] 1 \
                 [expr {max($vout - $vtail, 0.05)}] [expr {max($vtail, 0)}]]
             set vtail [expr {$vgate - $vgs1}]
             if {$vtail < 0.05} {
                 ::germid::fail [dict get $condition name] "the tail node falls to [format %.3f $vtail] V, so M5 cannot carry [format %.1f [expr {$tail * 1e6}]] uA"
             }
+            if {abs($vtail - $previous) < 1e-6} break
         }
+        if {abs($vtail - $lastTail) < 1e-6} break
     }
     set vds1 [expr {$vout - $vtail}]
     foreach name {vgsBias vgsSink vsgReference firstCurrent referenceCurrent sinkInput sinkLoad
@@ -189,6 +195,14 @@ proc ::germid::cmut_amp::point {design candidate condition} {
             loadGateRest cout gateOwn loadCouple cWellInput cWellLoad} {
         dict set result $name [set $name]
     }
+
+    # load current around its bias, for the outputs' third harmonic
+    set loadCurve {}
+    foreach offset {-0.4 -0.3 -0.25 -0.2 -0.15 -0.1 -0.05 0 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.45 0.5 0.55 0.6 0.7 0.8} {
+        set vsd [expr {min(max($vsd3 + $offset, 0.05), 3.6)}]
+        lappend loadCurve $offset [expr {$load_fingers * [at $p id $load_nser $vsg3 $vsd 0]}]
+    }
+    dict set result loadCurve $loadCurve
 
     # noise densities that do not depend on the capacitors, at the gates
     variable boltzmann
@@ -257,10 +271,13 @@ proc ::germid::cmut_amp::figures {design point cinUnits ccUnits} {
     # the Miller feedback divides noise at the gate as it divides the signal,
     # so noise at the gate reaches the input through the gate's own load
     set noiseDivide [expr {$cin / ($cin + $gateOwn)}]
-    set mid [expr {$a0 * $divide}]
     # above the lower corner the gates follow the outputs through their
-    # coupling capacitance, and the pair and loads answer with a conductance
-    set feedback [expr {$gm1 * $miller / ($cin + $gateOwn) + $gm3 * $loadCouple / (2 * $cc + $loadGateRest)}]
+    # coupling capacitance, and the pair and loads answer with a conductance;
+    # the divider holds the pair's share as its Miller term, so the gain
+    # takes only the loads' share
+    set loadFeedback [expr {$gm3 * $loadCouple / (2 * $cc + $loadGateRest)}]
+    set feedback [expr {$gm1 * $miller / ($cin + $gateOwn) + $loadFeedback}]
+    set mid [expr {$a0 * $divide / (1 + $rout * $loadFeedback)}]
     set fh [expr {(1.0 / $rout + $feedback) / (2 * $pi * $cout)}]
     set fin [expr {($gmInputDiode * (1 + $a0) + $gdsSink) / (2 * $pi * $gateTotal)}]
     set loadGate [expr {2 * $cc + $loadGateRest}]
@@ -295,18 +312,25 @@ proc ::germid::cmut_amp::figures {design point cinUnits ccUnits} {
     }
     set noise [expr {sqrt($total) * 1e6}]
 
-    # HD3: the pair's third-order term, and the rectified headroom of the outputs
+    # HD3: third-harmonic currents of the pair and of the loads, whose drains
+    # swing towards the knee, into the output at 30 MHz
     set amplitude [expr {$swing * $at10 / 2.0}]
     set gateSwing [expr {$swing * $divide}]
-    set hd3Ratio [expr {pow($gateSwing * $gmId1, 2) / 96.0}]
-    set hd3 [expr {20 * log10($hd3Ratio)}]
     set x [expr {$amplitude / $nutLoadDiode}]
     set shift [expr {$nutLoadDiode * [log_bessel_i0 $x]}]
+    set conductance [expr {1.0 / $rout + $feedback}]
+    set fundamental [expr {$amplitude * hypot($conductance, 2 * $pi * 10e6 * $cout)}]
+    set pairHarmonic [expr {-pow($gateSwing * $gmId1, 2) / 96.0 * $fundamental}]
+    set loadHarmonic [third_harmonic $loadCurve $shift $amplitude]
+    set toOutput [expr {1.0 / hypot($conductance, 2 * $pi * 30e6 * $cout) / $amplitude}]
+    set hd3 [expr {20 * log10(abs($pairHarmonic + $loadHarmonic) * $toOutput)}]
     set roomUp [expr {$vsd3 - $vdsat3 - ($amplitude - $shift)}]
     set roomDown [expr {$vds1 - $shift - $vdsat1 - $amplitude}]
 
     return [dict create gain_10mhz_db $gainDb f_upper_mhz [expr {$fh / 1e6}] f_lower_mhz [expr {$fl / 1e6}] \
         noise_uv $noise hd3_dbc $hd3 idd_ua [expr {$idd * 1e6}] \
+        hd3_pair_dbc [expr {20 * log10(abs($pairHarmonic) * $toOutput)}] \
+        hd3_load_dbc [expr {20 * log10(max(abs($loadHarmonic), 1e-30) * $toOutput)}] \
         a0 $a0 divider $divide noise_divider $noiseDivide feedback_us [expr {$feedback * 1e6}] fin_mhz [expr {$fin / 1e6}] fload_mhz [expr {$fload / 1e6}] \
         cin_pf [expr {$cin * 1e12}] cc_pf [expr {$cc * 1e12}] \
         swing_v $amplitude shift_v $shift room_up_v $roomUp room_down_v $roomDown \
@@ -315,6 +339,43 @@ proc ::germid::cmut_amp::figures {design point cinUnits ccUnits} {
         sink_na [expr {$sinkInput * 1e9}] tail_ua [expr {$tail * 1e6}] gm1_ms [expr {$gm1 * 1e3}] \
         rout_kohm [expr {$rout / 1e3}] resistor_kohm [expr {$resistor / 1e3}] \
         diode_vsg_v [expr {min($vsgInputDiode, $vsgLoadDiode)}]]
+}
+
+# Third-harmonic current of a load whose current follows a curve of
+# {offset current} pairs in its drain voltage, when the diodes' rectification
+# has moved the drain voltage by shift and the output swings by amplitude
+proc ::germid::cmut_amp::third_harmonic {curve shift amplitude} {
+    variable pi
+    set offsets {}
+    set currents {}
+    foreach {offset current} $curve {
+        lappend offsets $offset
+        lappend currents $current
+    }
+    set last [expr {[llength $offsets] - 1}]
+    if {$shift + $amplitude > [lindex $offsets end] || $shift - $amplitude < [lindex $offsets 0]} {
+        ::germid::fail cmut_amp "an output swing of [format %.3f $amplitude] V runs past the load's curve"
+    }
+    set steps 32
+    set sum 0.0
+    for {set step 0} {$step < $steps} {incr step} {
+        set angle [expr {2 * $pi * $step / $steps}]
+        set x [expr {$shift - $amplitude * cos($angle)}]
+        set position 0
+        while {$position < $last - 1 && [lindex $offsets $position+1] <= $x} {
+            incr position
+        }
+        set points {}
+        foreach at [list [expr {$position - 1}] $position [expr {$position + 1}] [expr {$position + 2}]] {
+            if {$at < 0 || $at > $last} {
+                lappend points {} {}
+            } else {
+                lappend points [lindex $offsets $at] [lindex $currents $at]
+            }
+        }
+        set sum [expr {$sum + [::germid::tables::cubic {*}$points $x] * cos(3 * $angle)}]
+    }
+    return [expr {2.0 * $sum / $steps}]
 }
 
 # Response of both high-pass sections, relative to mid-band

@@ -190,7 +190,14 @@ proc ::germid::size::evaluate {design rows conditions candidate} {
             set score -1e9
             continue
         }
-        set values [::germid::${block}::figures $design $point {*}$caps]
+        if {[catch {::germid::${block}::figures $design $point {*}$caps} values options]} {
+            if {[dict get $options -errorcode] ne "GERMID"} {
+                return -options $options $values
+            }
+            lappend failed $name $values
+            set score -1e9
+            continue
+        }
         foreach row $rows {
             if {![dict exists $values [dict get $row short]]} {
                 ::germid::fail $block "the figures give no [dict get $row short] for row [dict get $row name], and ::germid::${block}::unpredicted does not name it"

@@ -41,3 +41,31 @@ foreach nser {1 4} {
     }
 }
 close $channel
+
+# Writes shift.csv, n_ser 1 on a 5 x 4 x 4 grid, whose threshold rises with
+# VSB as the lookup assumes and whose current is linear in VDS, so that a
+# lookup between grid points on any axis has an exact value:
+#   vth = 0.3 + 0.2 (sqrt(vsb + 0.9) - sqrt(0.9))
+#   id = 1e-6 * 10^(2 (vgs - vth)) * vds,  cgg = 1e-15 * (1 + vgs)
+set channel [open [file join [file dirname [info script]] shift.csv] w]
+puts $channel "# written by tests/cases/tables/small.tcl"
+puts $channel [join $header ,]
+foreach vgs {0.000 0.250 0.500 0.750 1.000} {
+    foreach vds {0.05 0.2 0.5 1.0} {
+        foreach vsb {0 0.6 1.2 1.8} {
+            set vth [expr {0.3 + 0.2 * (sqrt($vsb + 0.9) - sqrt(0.9))}]
+            set id [expr {1e-6 * pow(10, 2 * ($vgs - $vth)) * $vds}]
+            set cgg [expr {1e-15 * (1 + $vgs)}]
+            set gm [expr {2 * log(10) * $id}]
+            set fields [list 1 $vgs $vds $vsb]
+            foreach value [list $id $gm [expr {$id / $vds}] [expr {$gm * 0.2}] $cgg \
+                    [expr {$cgg * 0.7}] [expr {$cgg * 0.2}] 5e-16 $vth [expr {1e-24 * $id / 1e-6}] \
+                    [expr {1e-24 * $id / 1e-6}] 1.0 [expr {2 * log(10)}] 100 \
+                    [expr {$gm / (2 * acos(-1) * $cgg)}] [expr {$id / 2e-6}]] {
+                lappend fields [format %.9e $value]
+            }
+            puts $channel [join $fields ,]
+        }
+    }
+}
+close $channel

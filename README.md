@@ -25,9 +25,9 @@ make test     # runs the tests, ending with "N passed, N failed"
 | `bin/germid worst FILE LIMITS` | predictions or signoff's `spec/values.csv` | the worst condition of each row and its margin |
 | `bin/germid help` | | the usage |
 
-The tables span VGS from 0 to 3.6 V (25 mV steps to 1.2 V, 50 mV above), VDS at 0.05, 0.2, 0.5, 1.0, 1.65, 2.5, 3.0 and 3.6 V and VSB at 0, 0.6, 1.2, 1.8 and 2.4 V, for the single finger and for chains of 2, 4, 8 and 16 fingers. A lookup between grid points is interpolated along each axis in turn, in the logarithm for id, id_w, gm, gds, gmb, sid and sfl and linearly for the rest, and a lookup off the grid stops with an error that names the device, the condition and the value.
+The tables span VGS from 0 to 3.6 V (25 mV steps to 1.2 V, 50 mV above), VDS at 0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 1.0, 1.3, 1.65, 2.0, 2.5, 3.0 and 3.6 V and VSB at 0, 0.6, 1.2, 1.8 and 2.4 V, for the single finger and for chains of 2, 4, 8 and 16 fingers. A lookup between grid points is linear along VGS, a monotone cubic in log VDS through the four nearest VDS points, and along VSB it compares the two neighbours at equal VGS − VTH, with vth a monotone cubic in sqrt(VSB + 0.9 V). id, id_w, gm, gds, gmb, sid and sfl are interpolated in their logarithm. A lookup off the grid stops with an error that names the device, the condition and the value. `tests/offgrid.test` compares 30 off-grid points of a fixed seed with direct ngspice runs (doc/germid.md).
 
-A table counts as current only when it is whole: 19400 rows, the last at n_ser 16, VGS 3.6 V, VDS 3.6 V, VSB 2.4 V. `characterise` builds again any table that is not, and `size` stops on one with its path and the step to rerun. An interrupt (Ctrl-C, or SIGTERM to germid) stops make and every ngspice job under it, keeps each whole table and leaves no part file; the next `characterise` builds the rest.
+A table counts as current only when it is whole: 31525 rows, the last at n_ser 16, VGS 3.6 V, VDS 3.6 V, VSB 2.4 V. `characterise` builds again any table that is not, and `size` stops on one with its path and the step to rerun. An interrupt (Ctrl-C, or SIGTERM to germid) stops make and every ngspice job under it, keeps each whole table and leaves no part file; the next `characterise` builds the rest.
 
 `doc/germid.md` says how to add a block.
 

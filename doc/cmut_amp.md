@@ -18,7 +18,7 @@ INP and INN must never carry the CMUT bias. CIN is a MIM capacitor whose breakdo
 
 ## Sizing
 
-`germid size cmut_amp` on 2026-12-24 searched 1120 candidates at the 45 conditions and chose candidate 963, with the model corrections of issue 11 (below). Every device is built of the leaf fingers, npar chains of nser fingers.
+`germid size cmut_amp` on 2026-12-24 searched 1120 candidates at the 45 conditions and chose candidate 963, with the model corrections of issues 11 and 12 (below). Issue 11 chose the same candidate with 92 units in CIN; issue 12's tables and HD3 raise CIN to 95. Every device is built of the leaf fingers, npar chains of nser fingers.
 
 | Device | Cell | npar × nser | W/L (µm) |
 |---|---|---|---|
@@ -31,23 +31,23 @@ INP and INN must never carry the CMUT bias. CIN is a MIM capacitor whose breakdo
 | MWQ | hvp_finger | 1 × 16 | 2/8 |
 | MF3 to MF6 | hvp_finger | 4 × 1 | 8/0.5, each well on its output |
 | MR | hvp_finger | 1 × 16 | 2/8, gate on VSS, well on VDD |
-| CIN1, CIN2 | cmim_unit | 92 units | 13.95 pF |
+| CIN1, CIN2 | cmim_unit | 95 units | 14.40 pF |
 | CC | cmim_unit | two halves of 2 units | 0.61 pF |
 
 The predicted worst condition of each row, from `germid worst` on that run's predictions, is given below. These are schematic predictions with estimated wiring, not signed-off figures.
 
 | Row | Limit | Worst | Condition |
 |---|---|---|---|
-| gain_10mhz | ≥ 20 dB | 24.36 dB | ff, 3.6 V, 125 °C |
-| f_upper | ≥ 25 MHz | 32.27 MHz | ss, 3.0 V, 125 °C |
-| f_lower | ≤ 1 MHz | 0.274 MHz | ss, 3.0 V, −40 °C |
-| noise | ≤ 40 µV | 25.91 µV | ss, 3.3 V, 125 °C |
-| hd3 | ≤ −30 dBc | −51.8 dBc | ff, 3.6 V, −40 °C |
-| idd | ≤ 220 µA | 165.1 µA | ff, 3.6 V, −40 °C |
+| gain_10mhz | ≥ 20 dB | 24.20 dB | ff, 3.6 V, 125 °C |
+| f_upper | ≥ 25 MHz | 31.42 MHz | ss, 3.0 V, 125 °C |
+| f_lower | ≤ 1 MHz | 0.269 MHz | ss, 3.0 V, −40 °C |
+| noise | ≤ 40 µV | 25.60 µV | ss, 3.0 V, 125 °C |
+| hd3 | ≤ −30 dBc | −47.2 dBc | fs, 3.0 V, −40 °C |
+| idd | ≤ 220 µA | 164.8 µA | ff, 3.6 V, −40 °C |
 
-The tightest headroom is that of the loads, 27 mV beyond Vdsat3 plus 100 mV at sf, 3.0 V, −40 °C. The HD3 figure is the input pair's third-order term alone. The output swing is held separately by the rectified headroom of MF5, which leaves 71 mV at ss, 3.0 V, −40 °C. The hd3 bench reads 3 to 10 dB worse than this prediction (below), so the pair's term alone is optimistic; the issue "germid's model: HD3 and the tables between grid points" models the loads' term. germid does not predict the settle row; the start-up bench measures it.
+The tightest headroom is that of the loads, 29 mV beyond Vdsat3 plus 100 mV at fs, 3.6 V, −40 °C. The HD3 figure sums the input pair's third-order term and the loads' third harmonic, whose drains swing towards the knee (Model corrections, issue 12). The output swing is held separately by the rectified headroom of MF5, which leaves 72 mV at ss, 3.0 V, −40 °C. germid does not predict the settle row; the start-up bench measures it.
 
-Quartering the input pair leaves 22.00 dB at ff, 3.6 V, 125 °C, over the gain row, because the Miller load on CIN falls with the width. signoff's run of the input_pair fault (`tests/faults/input_pair.patch`, 15 of 60 fingers in M1 and M2) gave 21.64 dB there on the schematic on 2026-12-24, so the fault passes, and it stands in `signoff/pending` with that analysis. The noise_square fault passes `germid predict` too: dropping the square leaves the prediction of wide_load 22.5 to 23.0 % under ngspice, inside the 25 % tolerance.
+Quartering the input pair leaves 21.75 dB at ff, 3.6 V, 125 °C, over the gain row, because the Miller load on CIN falls with the width. signoff's run of the input_pair fault (`tests/faults/input_pair.patch`, 15 of 60 fingers in M1 and M2) gave 21.65 dB there on the schematic on 2026-12-24, so the fault passes, and it stands in `signoff/pending` with that analysis. The noise_square fault passes `germid predict` too: dropping the square leaves the prediction of wide_load 22.9 to 23.4 % under ngspice, inside the 25 % tolerance.
 
 ## Benches
 
@@ -67,21 +67,21 @@ The times are `taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schemati
 
 ## Schematic sign-off
 
-`taskset -c 2-7 signoff run signoff/cmut_amp.toml` on 2026-12-24 ran every row at its conditions on the schematic of candidate 963; its spec step took 426 s and its faults 181 s on six cores. Every row holds on the schematic; each stays open in `signoff/pending` until it is met after extraction. The predicted column is `germid worst` on the predictions of the same sizing, the simulated column `germid worst` on the run's values.
+`taskset -c 2-7 signoff run signoff/cmut_amp.toml` on 2026-12-24 at 17:14 UTC ran every row at its conditions on the schematic of candidate 963 with 95 CIN units; its spec step took 380 s and its faults 193 s on six cores. Every row holds on the schematic; each stays open in `signoff/pending` until it is met after extraction. The predicted column is `germid worst` on the predictions of the same sizing, the simulated column `germid worst` on the run's values.
 
 | Row | Limit | Predicted worst | Simulated worst |
 |---|---|---|---|
-| gain_10mhz | ≥ 20 dB | 24.36 dB, ff, 3.6 V, 125 °C | 24.08 dB, ff, 3.6 V, 125 °C |
-| f_upper | ≥ 25 MHz | 32.27 MHz, ss, 3.0 V, 125 °C | 37.39 MHz, ss, 3.0 V, 125 °C |
-| f_lower | ≤ 1 MHz | 0.274 MHz, ss, 3.0 V, −40 °C | 0.283 MHz, ss, 3.0 V, −40 °C |
-| noise | ≤ 40 µV | 25.91 µV, ss, 3.3 V, 125 °C | 25.63 µV, ss, 3.0 V, 125 °C |
-| hd3 | ≤ −30 dBc | −51.8 dBc, ff, 3.6 V, −40 °C | −47.7 dBc, tt, 3.0 V, −40 °C |
-| idd | ≤ 220 µA | 165.1 µA, ff, 3.6 V, −40 °C | 164.8 µA, ff, 3.6 V, −40 °C |
+| gain_10mhz | ≥ 20 dB | 24.20 dB, ff, 3.6 V, 125 °C | 24.11 dB, ff, 3.6 V, 125 °C |
+| f_upper | ≥ 25 MHz | 31.42 MHz, ss, 3.0 V, 125 °C | 37.30 MHz, ss, 3.0 V, 125 °C |
+| f_lower | ≤ 1 MHz | 0.269 MHz, ss, 3.0 V, −40 °C | 0.281 MHz, ss, 3.0 V, −40 °C |
+| noise | ≤ 40 µV | 25.60 µV, ss, 3.0 V, 125 °C | 25.62 µV, ss, 3.0 V, 125 °C |
+| hd3 | ≤ −30 dBc | −47.2 dBc, fs, 3.0 V, −40 °C | −47.8 dBc, sf, 3.0 V, −40 °C |
+| idd | ≤ 220 µA | 164.8 µA, ff, 3.6 V, −40 °C | 164.8 µA, ff, 3.6 V, −40 °C |
 | settle | ≤ 200 µs | not predicted | 21.34 µs, ss, 3.0 V, −40 °C |
 | diode_vsg (own) | ≥ 0.0839 V | 0.168 V, ff, 3.0 V, 125 °C | 0.165 V, ff, 3.0 V, 125 °C |
 | offset (stretch) | σ ≤ 15 mV | not predicted | σ 2.88 mV, tt, 40 samples |
 
-The upper corner is still predicted 13 to 18 % low, because germid adds 30 fF of output wiring and 2 × 3 fF of well before layout, which the schematic does not hold. Without them germid's cout at ss, 3.0 V, 125 °C falls from 259 to 223 fF and its corner rises from 32.27 to 37.47 MHz, against 37.39 MHz simulated. The HD3 prediction is the pair's term alone and reads 3 to 10 dB optimistic.
+The upper corner is still predicted 14.5 to 16.2 % low, because germid adds 30 fF of output wiring and 2 × 3 fF of well before layout, which the schematic does not hold. Without them germid's cout at ss, 3.0 V, 125 °C falls from 259 to 223 fF and its corner rises from 31.42 to 36.50 MHz, against 37.30 MHz simulated. The HD3 prediction reads −4.1 to +1.3 dB from the bench over the 45 conditions.
 
 ## Model corrections (issue 11)
 
@@ -96,6 +96,23 @@ An independent simulation at review traced germid's errors to four causes, which
 
 The referral test fails: the tables give M1 a gm 4.4 % under ngspice's at the same current, which the issue "germid's model: HD3 and the tables between grid points" corrects. It stands in `signoff/pending` as a failing test. The output test takes its capacitance from two frequencies, because the diode loops add an admittance that falls as 1/f² and read −7.9 fF at 20 MHz alone.
 
+## Model corrections (issue 12)
+
+- **Tables between grid points.** The VDS grid gained 0.1, 0.35, 0.7, 1.3 and 2.0 V, a lookup is a monotone cubic in log VDS, and between VSB points it compares the two neighbours at equal VGS − VTH (doc/germid.md, Device tables). Of 30 off-grid points against ngspice, 8 missed 5 % in id or gm or 10 % in gds before and none after. The referral test of issue 11 now passes: the pair's gm came 4.4 % low between VSB points.
+- **HD3.** germid adds the loads' third harmonic to the pair's. It samples the load's current over its drain voltage from the tables, centres the swing where the diodes' rectification moves the outputs, takes the third harmonic with a 32-point DFT, and sums both harmonic currents into the output's impedance at 30 MHz. Branch currents in the hd3 deck at tt, 3.0 V, −40 °C on candidate 963 showed why the centre matters: under signal the outputs sit 0.16 V under their rest point, so the loads swing about 0.64 V rather than 0.48 V. Taken at the rest point, the loads' term read −37 dBc against −47.7 dBc simulated.
+
+- **Mid-band gain.** With gm1 corrected, the sizing cases of `germid predict` read 1.0 to 2.1 dB high in gain (wide_load, gm3/gm1 1.82, the most). A test current at wide_load's outputs in ngspice gave 89.3 µS against germid's 88.1 µS, and gm1, gds1, gm3 and gds3 agreed within 1.2 %, so the output node was right and the gain formula was not: it left out the conductance of the load loop, whose gates follow the outputs through their coupling capacitance (19 µS of the 24 µS at wide_load). The pair's share is the Miller term of the divider already, so the gain now divides by 1 + Rout times the loads' share only. The cases then read −0.39 to −0.14 dB.
+
+`tests/model.test` runs the hd3 deck at three conditions on candidate 555 (2026-12-24):
+
+| Condition | germid (pair, loads) | hd3 deck |
+|---|---|---|
+| tt, 3.3 V, 27 °C | −51.3 dBc (−59.7, −55.5) | −50.0 dBc |
+| ss, 3.0 V, −40 °C | −47.4 dBc (−55.8, −51.5) | −47.7 dBc |
+| ff, 3.6 V, 125 °C | −56.7 dBc (−64.3, −61.4) | −53.4 dBc |
+
+The last misses the test's 3 dB and stands in `signoff/pending`. Sizing takes longer with the new lookups: `germid size cmut_amp` ran 8 min 30 s on one core, where it ran 5 min 38 s before (both 2026-12-24).
+
 ## Prediction check
 
 `germid predict cmut_amp` (`make predict`) evaluates germid's equations on the committed sizing at the 45 conditions and compares them with the values of signoff's run of the same netlist. It also sizes each case in `tests/cases/predict/` into a root of its own under `build/predict/` and runs the gain, band, noise and op benches on it with `signoff sim` at the five corners, 3.3 V and 27 °C. Gain must lie within 1.5 dB, noise within 25 % and f_lower within a factor of 1.5; f_upper, HD3 and IDD are printed without a tolerance. A miss prints as `germid:predict:SIZING:FIGURE:CONDITION` with both values, and one not in `signoff/pending` fails the run. The comparisons go to `build/cmut_amp/prediction.csv`.
@@ -108,16 +125,18 @@ The cases push gm3/gm1 up towards 2, where the load's share of the noise is larg
 | narrower_pair | 4 / 32 / 60 | 1.64 |
 | wide_load | 4 / 32 / 80 | 1.82 |
 
-The run on 2026-12-24 (`taskset -c 2-7 bin/germid predict cmut_amp` on the values of the schematic sign-off of candidate 963 above) found no miss in 345 comparisons. Prediction minus simulation, least and greatest over the conditions of each sizing:
+The run on 2026-12-24 (`taskset -c 2-7 bin/germid predict cmut_amp` on the values of the schematic sign-off of candidate 963 above, with issue 12's tables and model) found no miss in 345 comparisons. Prediction minus simulation, least and greatest over the conditions of each sizing:
 
 | Figure | cmut_amp, 45 conditions | narrow_pair | narrower_pair | wide_load |
 |---|---|---|---|---|
-| gain_10mhz | −0.05 dB (sf, 3.3 V, −40 °C) to +0.40 dB (ff, 3.0 V, −40 °C) | +0.29 to +0.30 dB | +0.68 to +0.70 dB | +1.11 to +1.17 dB |
-| noise | +0.4 % (fs, 3.0 V, 125 °C) to +6.4 % (sf, 3.3 V, −40 °C) | +2.7 to +2.8 % | +3.3 to +3.4 % | +3.6 to +3.7 % |
-| f_lower | −6.4 % (ff, 3.6 V, −40 °C) to −2.5 % (ff, 3.0 V, 125 °C) | −10.6 to −10.3 % | −6.3 to −5.7 % | −0.9 to +0.2 % |
-| f_upper | −18.2 % (fs, 3.3 V, −40 °C) to −13.5 % (fs, 3.6 V, 125 °C) | −12.6 to −11.2 % | −11.1 to −9.1 % | −10.4 to −8.3 % |
-| hd3 | −10.2 dB (sf, 3.0 V, 125 °C) to −2.9 dB (ff, 3.6 V, −40 °C) | not run | not run | not run |
-| idd | −0.02 % (sf, 3.3 V, −40 °C) to +0.18 % (fs, 3.6 V, 125 °C) | −0.01 to +0.11 % | 0.00 to +0.10 % | 0.00 to +0.11 % |
+| gain_10mhz | −0.01 dB (ss, 3.3 V, 125 °C) to +0.16 dB (ff, 3.6 V, −40 °C) | −0.25 to −0.14 dB | −0.32 to −0.23 dB | −0.39 to −0.29 dB |
+| noise | −0.97 % (ss, 3.3 V, −40 °C) to +0.16 % (tt, 3.0 V, −40 °C) | +1.8 to +1.9 % | +2.4 to +2.7 % | +2.7 to +3.0 % |
+| f_lower | −6.3 % (ff, 3.6 V, −40 °C) to −0.5 % (ss, 3.0 V, 125 °C) | −3.2 to −1.6 % | +2.3 to +5.1 % | +7.4 to +11.0 % |
+| f_upper | −16.2 % (ff, 3.0 V, −40 °C) to −14.5 % (ss, 3.3 V, −40 °C) | −18.0 to −17.3 % | −17.2 to −16.3 % | −15.9 to −14.9 % |
+| hd3 | −4.1 dB (ff, 3.0 V, 125 °C) to +1.3 dB (ff, 3.6 V, −40 °C) | not run | not run | not run |
+| idd | −0.02 % (fs, 3.0 V, −40 °C) to −0.01 % (ff, 3.0 V, 125 °C) | −0.01 % | −0.02 to −0.01 % | −0.02 to −0.01 % |
+
+After issue 11 alone (candidate 963 with 92 CIN units, same day), the comparison over the 45 conditions gave gain −0.05 to +0.40 dB, noise +0.4 to +6.4 %, f_lower −6.4 to −2.5 %, f_upper −18.2 to −13.5 %, hd3 −10.2 to −2.9 dB and idd −0.02 to +0.18 %, and the sizing cases' gain read +0.29 to +1.17 dB.
 
 Before the corrections of issue 11, on candidate 555 (`bin/germid predict cmut_amp` on the values of `.ci/run` on a clean clone, 2026-12-24), the same comparison over the 45 conditions gave gain −0.14 to +0.47 dB, noise +17.9 to +23.7 %, f_lower −11.1 to −3.9 %, f_upper −31.6 to −27.8 %, hd3 −11.8 to −3.9 dB and idd −11.4 to −4.5 %. The sizing cases leave hd3 to the committed sizing, to keep CI inside its time.
 

@@ -8,6 +8,19 @@ germid takes a block through three steps.
 
 `germid predict BLOCK` then compares the predictions with signoff's simulations of the same sizes (`doc/cmut_amp.md`, Prediction check). The layout script writer is not built yet. We add a block in four pieces: a design description, design equations, a limits file and make targets. Only cmut_amp has them today, and the generic sizing code still holds some of its names, which are listed below.
 
+## Device tables
+
+Each table holds one row for each chain length, VGS, VDS and VSB of the grid (README, Tools). Between grid points `::germid::tables::value` reads VGS linearly, VDS as a monotone cubic in log VDS through the four nearest points, and VSB at equal VGS − VTH, with vth a monotone cubic in sqrt(VSB + 0.9 V); id, id_w, gm, gds, gmb, sid and sfl go in their logarithm. `::germid::tables::vgs_for` finds the pair of grid VGS points that holds a target current on a quick trilinear reading and then reads the pair as `value` does.
+
+`tests/offgrid.test` draws 40 points with seed 12 (device, chain, corner, temperature, VGS 0.5 to 3.6 V, VDS 0.05 to 3.6 V, VSB 0 to 2.4 V), keeps the first 30 that carry over 1 nA in ngspice, and compares id from an op and gm and gds from a 1 Hz AC run of the same chain with the table. A point over 5 % in id or gm or over 10 % in gds is a miss.
+
+| Lookup and grid | Points over the limits | Largest errors |
+|---|---|---|
+| trilinear, VDS at 8 points (before issue 12) | 8 of 30 | id −22.0 %, gm −29.4 %, gds +47.4 % |
+| cubic in log VDS, VSB at equal VGS − VTH, VDS at 13 points (0.1, 0.35, 0.7, 1.3 and 2.0 V added) | 0 of 30 | id +2.0 %, gm +1.7 %, gds −3.8 % |
+
+The first row is the test run on a copy of the project before the change (its tables and lookups, with the test files added), the second `tests/offgrid.test` itself, both on 2026-12-24. With the new grid and the old lookups, two points still missed (id −22.0 % and −15.2 %, both PMOS between VSB points at 125 °C).
+
 ## Design description
 
 `designs/BLOCK.tcl` is a Tcl script. germid sources it in a separate interpreter and keeps the scalar variables it sets. An error in it is reported with the file and line, and a missing required variable stops the run with `no NAME`.
