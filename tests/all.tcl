@@ -50,8 +50,11 @@ foreach name $failed {
         puts "listed miss: $name"
     }
 }
+# a filtered run (-file, -match) judges only the listed tests that it ran
+set ran [regexp -all -inline -line {^\+\+\+\+ (\S+) PASSED} $text]
 foreach name $listed {
-    if {$name ni $failed} {
+    if {$name in $failed} continue
+    if {[lsearch -exact $ran $name] >= 0 || ![llength $argv]} {
         puts "listed in signoff/pending but not failing: germid:test:$name"
         set status 1
     }

@@ -126,6 +126,26 @@ print s10 s100 s1k
     } -result {within within}
 }
 
+# OPERATING POINTS OF THE SWEEPS
+# ngspice goes on with its transient op where gmin and source stepping both
+# fail, and germid::ngspice::run does not stop it; no sweep should need it
+test characterise-no-transient-op "no characterisation sweep starts from a transient op after gmin and source stepping failed" -body {
+    set logs [lsort [glob -nocomplain [file join $root build characterise * * characterise.log]]]
+    if {[llength $logs] != 30} {
+        error "[llength $logs] characterisation logs, not 30"
+    }
+    set found {}
+    foreach log $logs {
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        if {[string match "*source stepping failed*" $text]} {
+            lappend found [file tail [file dirname [file dirname $log]]]/[file tail [file dirname $log]]
+        }
+    }
+    return $found
+} -result {}
+
 # LOOKUPS ON A SMALL TABLE
 set small [germid::tables::load [file join $cases tables small.csv] small]
 

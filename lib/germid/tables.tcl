@@ -127,10 +127,9 @@ proc ::germid::tables::value {handle column nser vgs vds vsb} {
 }
 
 # VGS moves that bring the two VSB neighbours to the point's VGS - VTH. The
-# step of vth between VSB grid points changes by under 4 mV for 1 V of VGS or
-# of VDS, so vth is read at the VGS grid point nearest the point's, in steps
-# of 0.5 V, and at the VDS grid point nearest in log VDS, and the moves are
-# kept for reuse.
+# step of vth between VSB grid points changes by under 4 mV for 1 V of VGS,
+# so vth is read at the point's VGS rounded to 0.5 V and at the nearer of the
+# two VDS grid points around it, and the moves are kept for reuse.
 proc ::germid::tables::shifts {handle nser vgs vds stencil vsb} {
     upvar #0 $handle table
     set near [expr {min(max(round($vgs * 2) / 2.0, 0.5), 3.5)}]
@@ -148,13 +147,10 @@ proc ::germid::tables::shifts {handle nser vgs vds stencil vsb} {
     set index [column_index $handle vth $nser]
     set grid $table(grid,vsb)
     set last [expr {[llength $grid] - 1}]
-    set position 0
-    while {$position < $last - 1 && [lindex $grid $position+1] <= $vsb} {
-        incr position
-    }
+    set below [locate $grid $vsb]
     set points {}
     foreach offset {-1 0 1 2} {
-        set at [expr {$position + $offset}]
+        set at [expr {$below + $offset}]
         if {$at < 0 || $at > $last} {
             lappend points {} {}
         } else {
