@@ -39,7 +39,7 @@ Most of the specification is still open, so a good run does not end in SIGNOFF P
 - `make test` ends with a line like `148 passed, 1 failed` and exit 0: each failure is a listed miss, a `germid:test:NAME` row of `signoff/pending`.
 - `.ci/run` installs the Debian packages it uses, runs both, prints the pending list and ends with the test line.
 
-Only a last line of SIGNOFF PASS is signed off. On two cores (`taskset -c 0,1`, a clean clone on 2026-12-24) the whole `.ci/run` took 37 min 47 s: `make characterise` about 4 min 30 s, the tests about 2 min, the cmut_amp sign-off's rows 18 min 29 s and its two faults 8 min 40 s; sizing, the leaf-cell sign-off and `make predict` with its three sizing cases took the rest.
+Only a last line of SIGNOFF PASS is signed off. On two cores (`taskset -c 2,3`, a clean clone of commit 0d9fac1 on 2026-12-24) the whole `.ci/run` took 48 min 4 s, with 297 tests passed and 3 listed misses: the cmut_amp sign-off's rows 18 min 15 s and its two faults 7 min 54 s by signoff's own count; `make characterise` alone took 4 min 43 s from scratch on two cores and `germid size cmut_amp` 8 min 12 s on one core; the tests, the leaf-cell sign-off and `make predict` took the rest.
 
 ## Tools
 

@@ -18,7 +18,7 @@ INP and INN must never carry the CMUT bias. CIN is a MIM capacitor whose breakdo
 
 ## Sizing
 
-`germid size cmut_amp` on 2026-12-24 searched 1120 candidates at the 45 conditions and chose candidate 963, with the model corrections of issues 11 and 12 (below). Issue 11 chose the same candidate with 92 units in CIN; issue 12's tables and HD3 raise CIN to 95. Every device is built of the leaf fingers, npar chains of nser fingers.
+`germid size cmut_amp` on 2026-12-24 searched 1120 candidates at the 45 conditions and chose candidate 963, with the model corrections below. Before the HD3 and grid-point corrections it chose the same candidate with 92 units in CIN; the new tables raise CIN to 95. Every device is built of the leaf fingers, npar chains of nser fingers.
 
 | Device | Cell | npar × nser | W/L (µm) |
 |---|---|---|---|
@@ -45,7 +45,7 @@ The predicted worst condition of each row, from `germid worst` on that run's pre
 | hd3 | ≤ −30 dBc | −47.2 dBc | fs, 3.0 V, −40 °C |
 | idd | ≤ 220 µA | 164.8 µA | ff, 3.6 V, −40 °C |
 
-The tightest headroom is that of the loads, 29 mV beyond Vdsat3 plus 100 mV at fs, 3.6 V, −40 °C. The HD3 figure sums the input pair's third-order term and the loads' third harmonic, whose drains swing towards the knee (Model corrections, issue 12). The output swing is held separately by the rectified headroom of MF5, which leaves 72 mV at ss, 3.0 V, −40 °C. germid does not predict the settle row; the start-up bench measures it.
+The tightest headroom is that of the loads, 29 mV beyond Vdsat3 plus 100 mV at fs, 3.6 V, −40 °C. The HD3 figure sums the input pair's third-order term and the loads' third harmonic, whose drains swing towards the knee (Model corrections: HD3 and the tables between grid points). The output swing is held separately by the rectified headroom of MF5, which leaves 72 mV at ss, 3.0 V, −40 °C. germid does not predict the settle row; the start-up bench measures it.
 
 Quartering the input pair leaves 21.75 dB at ff, 3.6 V, 125 °C, over the gain row, because the Miller load on CIN falls with the width. signoff's run of the input_pair fault (`tests/faults/input_pair.patch`, 15 of 60 fingers in M1 and M2) gave 21.65 dB there on the schematic on 2026-12-24, so the fault passes, and it stands in `signoff/pending` with that analysis. The noise_square fault passes `germid predict` too: dropping the square leaves the prediction of wide_load 22.9 to 23.4 % under ngspice, inside the 25 % tolerance.
 
@@ -83,7 +83,7 @@ The times are `taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schemati
 
 The upper corner is still predicted 14.5 to 16.2 % low, because germid adds 30 fF of output wiring and 2 × 3 fF of well before layout, which the schematic does not hold. Without them germid's cout at ss, 3.0 V, 125 °C falls from 259 to 223 fF and its corner rises from 31.42 to 36.50 MHz, against 37.30 MHz simulated. The HD3 prediction reads −4.1 to +1.3 dB from the bench over the 45 conditions.
 
-## Model corrections (issue 11)
+## Model corrections: noise, tail current and output pole
 
 An independent simulation at review traced germid's errors to four causes, which germid now corrects, each with a test against a second simulation:
 
@@ -94,13 +94,12 @@ An independent simulation at review traced germid's errors to four causes, which
 | M5 taken at 0.5 V across its stack | tail current at the solved tail voltage, MB at its own drain | `tests/model.test`: supply current against ngspice's op |
 | output pole without the diode loops' conductance, with MR's whole gate and 3 fF for the diodes | conductance of the gate feedback (11.4 µS), MR's channel cgg/4, the diodes' gate, drain and well capacitance | `tests/model.test`: a test current into the outputs at 20 and 40 MHz |
 
-The referral test fails: the tables give M1 a gm 4.4 % under ngspice's at the same current, which the issue "germid's model: HD3 and the tables between grid points" corrects. It stands in `signoff/pending` as a failing test. The output test takes its capacitance from two frequencies, because the diode loops add an admittance that falls as 1/f² and read −7.9 fF at 20 MHz alone.
+The referral test first failed: the old tables gave M1 a gm 4.4 % under ngspice's at the same current. It passes with the grid-point corrections below. The output test takes its capacitance from two frequencies, because the diode loops add an admittance that falls as 1/f² and read −7.9 fF at 20 MHz alone.
 
-## Model corrections (issue 12)
+## Model corrections: HD3 and the tables between grid points
 
-- **Tables between grid points.** The VDS grid gained 0.1, 0.35, 0.7, 1.3 and 2.0 V, a lookup is a monotone cubic in log VDS, and between VSB points it compares the two neighbours at equal VGS − VTH (doc/germid.md, Device tables). Of 30 off-grid points against ngspice, 8 missed 5 % in id or gm or 10 % in gds before and none after. The referral test of issue 11 now passes: the pair's gm came 4.4 % low between VSB points.
+- **Tables between grid points.** The VDS grid gained 0.1, 0.35, 0.7, 1.3 and 2.0 V, a lookup is a monotone cubic in log VDS, and between VSB points it compares the two neighbours at equal VGS − VTH (doc/germid.md, Device tables). Of 30 off-grid points against ngspice, 8 missed 5 % in id or gm or 10 % in gds before and none after. The referral test of the noise corrections now passes: the pair's gm came 4.4 % low between VSB points.
 - **HD3.** germid adds the loads' third harmonic to the pair's. It samples the load's current over its drain voltage from the tables, centres the swing where the diodes' rectification moves the outputs, takes the third harmonic with a 32-point DFT, and sums both harmonic currents into the output's impedance at 30 MHz. Branch currents in the hd3 deck at tt, 3.0 V, −40 °C on candidate 963 showed why the centre matters: under signal the outputs sit 0.16 V under their rest point, so the loads swing about 0.64 V rather than 0.48 V. Taken at the rest point, the loads' term read −37 dBc against −47.7 dBc simulated.
-
 - **Mid-band gain.** With gm1 corrected, the sizing cases of `germid predict` read 1.0 to 2.1 dB high in gain (wide_load, gm3/gm1 1.82, the most). A test current at wide_load's outputs in ngspice gave 89.3 µS against germid's 88.1 µS, and gm1, gds1, gm3 and gds3 agreed within 1.2 %, so the output node was right and the gain formula was not: it left out the conductance of the load loop, whose gates follow the outputs through their coupling capacitance (19 µS of the 24 µS at wide_load). The pair's share is the Miller term of the divider already, so the gain now divides by 1 + Rout times the loads' share only. The cases then read −0.39 to −0.14 dB.
 
 `tests/model.test` runs the hd3 deck at three conditions on candidate 555 (2026-12-24):
@@ -111,7 +110,7 @@ The referral test fails: the tables give M1 a gm 4.4 % under ngspice's at the sa
 | ss, 3.0 V, −40 °C | −47.4 dBc (−55.8, −51.5) | −47.7 dBc |
 | ff, 3.6 V, 125 °C | −56.7 dBc (−64.3, −61.4) | −53.4 dBc |
 
-The last misses the test's 3 dB and stands in `signoff/pending`. Sizing takes longer with the new lookups: `germid size cmut_amp` ran 8 min 30 s on one core, where it ran 5 min 38 s before (both 2026-12-24).
+The last misses the test's 3 dB and stands in `signoff/pending`. Sizing takes longer with the new lookups: `germid size cmut_amp` ran 8 min 12 s on one core, where it ran 5 min 38 s before (both 2026-12-24).
 
 ## Prediction check
 
@@ -125,7 +124,7 @@ The cases push gm3/gm1 up towards 2, where the load's share of the noise is larg
 | narrower_pair | 4 / 32 / 60 | 1.64 |
 | wide_load | 4 / 32 / 80 | 1.82 |
 
-The run on 2026-12-24 (`taskset -c 2-7 bin/germid predict cmut_amp` on the values of the schematic sign-off of candidate 963 above, with issue 12's tables and model) found no miss in 345 comparisons. Prediction minus simulation, least and greatest over the conditions of each sizing:
+The run on 2026-12-24 (`taskset -c 2-7 bin/germid predict cmut_amp` on the values of the schematic sign-off of candidate 963 above, with the HD3 and grid-point corrections) found no miss in 345 comparisons. Prediction minus simulation, least and greatest over the conditions of each sizing:
 
 | Figure | cmut_amp, 45 conditions | narrow_pair | narrower_pair | wide_load |
 |---|---|---|---|---|
@@ -136,9 +135,9 @@ The run on 2026-12-24 (`taskset -c 2-7 bin/germid predict cmut_amp` on the value
 | hd3 | −4.1 dB (ff, 3.0 V, 125 °C) to +1.3 dB (ff, 3.6 V, −40 °C) | not run | not run | not run |
 | idd | −0.02 % (fs, 3.0 V, −40 °C) to −0.01 % (ff, 3.0 V, 125 °C) | −0.01 % | −0.02 to −0.01 % | −0.02 to −0.01 % |
 
-After issue 11 alone (candidate 963 with 92 CIN units, same day), the comparison over the 45 conditions gave gain −0.05 to +0.40 dB, noise +0.4 to +6.4 %, f_lower −6.4 to −2.5 %, f_upper −18.2 to −13.5 %, hd3 −10.2 to −2.9 dB and idd −0.02 to +0.18 %, and the sizing cases' gain read +0.29 to +1.17 dB.
+After the noise, tail current and output pole corrections alone (candidate 963 with 92 CIN units, same day), the comparison over the 45 conditions gave gain −0.05 to +0.40 dB, noise +0.4 to +6.4 %, f_lower −6.4 to −2.5 %, f_upper −18.2 to −13.5 %, hd3 −10.2 to −2.9 dB and idd −0.02 to +0.18 %, and the sizing cases' gain read +0.29 to +1.17 dB.
 
-Before the corrections of issue 11, on candidate 555 (`bin/germid predict cmut_amp` on the values of `.ci/run` on a clean clone, 2026-12-24), the same comparison over the 45 conditions gave gain −0.14 to +0.47 dB, noise +17.9 to +23.7 %, f_lower −11.1 to −3.9 %, f_upper −31.6 to −27.8 %, hd3 −11.8 to −3.9 dB and idd −11.4 to −4.5 %. The sizing cases leave hd3 to the committed sizing, to keep CI inside its time.
+Before any of these corrections, on candidate 555 (`bin/germid predict cmut_amp` on the values of `.ci/run` on a clean clone, 2026-12-24), the same comparison over the 45 conditions gave gain −0.14 to +0.47 dB, noise +17.9 to +23.7 %, f_lower −11.1 to −3.9 %, f_upper −31.6 to −27.8 %, hd3 −11.8 to −3.9 dB and idd −11.4 to −4.5 %. The sizing cases leave hd3 to the committed sizing, to keep CI inside its time.
 
 
 ## Driving the sample-and-hold

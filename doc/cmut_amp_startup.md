@@ -63,7 +63,7 @@ The first microseconds of the ramp end on "timestep too small" at many condition
 | 1e-4 | 10 ns | 500 ns | 10 of 20 |
 | 1e-4 | 100 ns | 1 µs | 11 of 20 |
 
-Those trials ran on candidate 555 with trapezoidal integration. On candidate 963, which issue 11 chose, the same deck failed at fs, 3.0 V, −40 °C on "timestep too small" at node ibias at 7.2 ns. We ran the 20 conditions of candidate 963 again on 2026-12-24 with full-length copies of the signoff deck, one ngspice thread each, with the kit's .spiceinit beside each deck:
+Those trials ran on candidate 555 with trapezoidal integration. On candidate 963, chosen after the model's noise, tail current and output pole corrections, the same deck failed at fs, 3.0 V, −40 °C on "timestep too small" at node ibias at 7.2 ns. We ran the 20 conditions of candidate 963 again on 2026-12-24 with full-length copies of the signoff deck, one ngspice thread each, with the kit's .spiceinit beside each deck:
 
 | Change to the deck | Conditions that failed | Settle time against the deck as it was, read as the last point outside 20 mV of the last value |
 |---|---|---|

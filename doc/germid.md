@@ -16,7 +16,7 @@ Each table holds one row for each chain length, VGS, VDS and VSB of the grid (RE
 
 | Lookup and grid | Points over the limits | Largest errors |
 |---|---|---|
-| trilinear, VDS at 8 points (before issue 12) | 8 of 30 | id −22.0 %, gm −29.4 %, gds +47.4 % |
+| trilinear, VDS at 8 points (before) | 8 of 30 | id −22.0 %, gm −29.4 %, gds +47.4 % |
 | cubic in log VDS, VSB at equal VGS − VTH, VDS at 13 points (0.1, 0.35, 0.7, 1.3 and 2.0 V added) | 0 of 30 | id +2.0 %, gm +1.7 %, gds −3.8 % |
 
 The first row is the test run on a copy of the project before the change (its tables and lookups, with the test files added), the second `tests/offgrid.test` itself, both on 2026-12-24. With the new grid and the old lookups, two points still missed (id −22.0 % and −15.2 %, both PMOS between VSB points at 125 °C).
