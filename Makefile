@@ -4,9 +4,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LEAVES := hvn_finger hvp_finger hvn_dummy hvp_dummy ptap_ring ntap_ring cmim_unit
 ARRAYS := hvn_finger_2x2 hvp_finger_2x2 hvn_dummy_2x2 hvp_dummy_2x2 cmim_unit_2x2 ptap_ring_loop ntap_ring_loop
 
-.PHONY: all cells characterise size netlist signoff-leaf signoff-amp predict test clean
+.PHONY: all cells characterise size netlist layout-script layout mag views layout-png signoff-leaf signoff-amp predict test clean
 
-all: netlist signoff-leaf signoff-amp
+all: netlist layout signoff-leaf signoff-amp
 
 # DEVICE TABLES
 characterise:
@@ -16,8 +16,32 @@ characterise:
 size: characterise
 	bin/germid size cmut_amp
 
+# Fresh views go to build/cmut_amp/views, where signoff holds the committed
+# ones equal to them; `make views` copies them over the committed ones.
 netlist: size
-	bin/germid netlist cmut_amp
+	bin/germid netlist cmut_amp --out build/cmut_amp/views
+
+layout-script: size
+	bin/germid layout cmut_amp --out build/cmut_amp/views
+
+layout: layout-script mag
+
+# Magic tiles the leaf cells by the committed script
+mag: cells
+	mkdir -p build/cmut_amp
+	$(MAGIC) layout/cmut_amp.tcl > build/cmut_amp/magic.out
+	test -s build/cmut_amp/cmut_amp.mag
+
+# LAYOUT PICTURE
+layout-png: mag
+	printf '%s\n' 'drc off' 'addpath cells' 'load build/cmut_amp/cmut_amp -silent' \
+		'gds write build/cmut_amp/cmut_amp.gds' 'quit -noprompt' | $(MAGIC) > build/cmut_amp/gds.out 2>&1
+	test -s build/cmut_amp/cmut_amp.gds
+	$(PYTHON_EXE) doc/layout_png.py build/cmut_amp/cmut_amp.gds doc/cmut_amp_layout.png
+
+views: netlist layout-script
+	cp build/cmut_amp/views/cmut_amp.spice build/cmut_amp/views/cmut_amp.nodeset build/cmut_amp/views/cmut_amp.ic netlists/
+	cp build/cmut_amp/views/cmut_amp.tcl layout/
 
 # LEAF CELLS
 cells: $(LEAVES:%=cells/%.mag) $(ARRAYS:%=cells/%.mag)
@@ -26,14 +50,14 @@ cells/%.mag: cells/%.tcl cells/paint.tcl cells/fingers.tcl
 	cd cells && $(MAGIC) $*.tcl > /dev/null
 
 
-$(ARRAYS:%=cells/%.mag) &: cells/arrays.tcl cells/paint.tcl cells/pitch.tcl $(LEAVES:%=cells/%.mag)
+$(ARRAYS:%=cells/%.mag) &: cells/arrays.tcl cells/paint.tcl cells/pitch.tcl cells/pins.tcl $(LEAVES:%=cells/%.mag)
 	cd cells && $(MAGIC) arrays.tcl > /dev/null
 
 
 signoff-leaf: cells
 	signoff run signoff/leaf_cells.toml
 
-signoff-amp: netlist
+signoff-amp: netlist layout
 	signoff run signoff/cmut_amp.toml
 
 # PREDICTION CHECK

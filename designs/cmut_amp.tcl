@@ -64,3 +64,27 @@ set capacitors {
     CC1  {cell cmim_unit units cc_units top G3 bottom G4}
     CC2  {cell cmim_unit units cc_units top G4 bottom G3}
 }
+
+# FLOORPLAN
+# Transistor groups from the bottom up, each in its own guard ring; CC below
+# them, the channel of Metal4 lines to their right and CIN beyond it. A device
+# named twice in a chains group has its chains split between both places.
+# The channel keeps a quiet line between the two lines of each differential
+# pair, and VSS last for the ring ties of the capacitor arrays.
+set floorplan {
+    below {mim {CC1 CC2} rows 2}
+    column {
+        {chains {M5 MB M5} rows 3}
+        {pair M1 M2 rows 6}
+        {chains {MW1 MW MF1 MF2 MF7 MF8} rows 6}
+        {pair M3 M4 rows 2}
+        {chains {MF3} rows 1}
+        {chains {MF5} rows 1}
+        {chains {MF4} rows 1}
+        {chains {MF6} rows 1}
+        {chains {MR MWQ} rows 2}
+        {chains {MWP} rows 1}
+    }
+    right {mim {CIN1 CIN2} rows 19}
+    channel {OUTN TAIL OUTP IBIAS G1 NW G2 VDD G3 NP G4 VSS}
+}

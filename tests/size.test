@@ -272,4 +272,29 @@ test size-unnamed-figure "a binding row whose figure the block neither gives nor
     germid::size::evaluate $design [list {*}$rows $extra] [list [condition tt_3.3_27]] $candidate
 } -returnCodes error -result "cmut_amp: the figures give no stray_v for row stray, and ::germid::cmut_amp::unpredicted does not name it"
 
+# WORKERS' SCORES
+test size-best-later "the greater score wins when it comes later" -body {
+    germid::size::best {1 0.25 2 0.5}
+} -result 2
+
+test size-best-earlier "the greater score wins when it comes first" -body {
+    germid::size::best {1 0.5 2 0.25}
+} -result 1
+
+test size-best-tie "of equal scores the earliest candidate wins, in whatever order the workers wrote" -body {
+    germid::size::best {3 0.5 1 0.25 2 0.5}
+} -result 2
+
+test size-scores "scores of two workers, interleaved, read back by candidate" -body {
+    germid::size::scores cmut_amp [list "1 0.5\n3 -1e9\n" "2 0.25\n"] 3
+} -result {1 0.5 3 -1e9 2 0.25}
+
+test size-scores-garbled "a garbled worker line fails" -body {
+    germid::size::scores cmut_amp [list "1 0.5\n3 O.25\n" "2 0.25\n"] 3
+} -returnCodes error -result "cmut_amp: unparsed line from a sizing worker: 3 O.25"
+
+test size-scores-missing "a candidate that no worker scored fails" -body {
+    germid::size::scores cmut_amp [list "1 0.5\n" "2 0.25\n"] 3
+} -returnCodes error -result "cmut_amp: no sizing worker scored candidate 3 of 3"
+
 cleanupTests

@@ -231,7 +231,58 @@ proc ::germid::size::open_tables {root conditions} {
 }
 
 # SIZING
-proc ::germid::size::run {root block} {
+# Scores of every jobs-th candidate from the first-th, one "index score" a
+# line; a worker process of run
+proc ::germid::size::part {root block first jobs} {
+    set design [design $root $block]
+    set limitsPath [file join $root [dict get $design limits]]
+    set limits [::germid::limits::read $limitsPath]
+    lassign [split_rows $block [rows $limits $limitsPath]] rows unpredicted
+    set conditions [open_tables $root [conditions $limits $rows $limitsPath]]
+    set candidates [candidates [dict get $design space]]
+    for {set index $first} {$index <= [llength $candidates]} {incr index $jobs} {
+        set result [evaluate $design $rows $conditions [lindex $candidates [expr {$index - 1}]]]
+        puts "$index [lindex $result 0]"
+    }
+    flush stdout
+}
+
+# Scores of all candidates from the workers' outputs
+proc ::germid::size::scores {block outputs total} {
+    set scores {}
+    foreach output $outputs {
+        foreach line [split [string trim $output] \n] {
+            if {[llength $line] != 2 || ![string is integer -strict [lindex $line 0]]
+                    || ![string is double -strict [lindex $line 1]]} {
+                ::germid::fail $block "unparsed line from a sizing worker: $line"
+            }
+            dict set scores {*}$line
+        }
+    }
+    for {set index 1} {$index <= $total} {incr index} {
+        if {![dict exists $scores $index]} {
+            ::germid::fail $block "no sizing worker scored candidate $index of $total"
+        }
+    }
+    return $scores
+}
+
+# The index of the greatest score, the earliest of equal ones
+proc ::germid::size::best {scores} {
+    set chosen 0
+    set bestScore -1e99
+    foreach index [lsort -integer [dict keys $scores]] {
+        if {[dict get $scores $index] > $bestScore} {
+            set bestScore [dict get $scores $index]
+            set chosen $index
+        }
+    }
+    return $chosen
+}
+
+# The candidates are scored by jobs worker processes; the best score wins,
+# the earliest candidate among equal ones, whatever the job count
+proc ::germid::size::run {root block {jobs 1}} {
     set design [design $root $block]
     set limitsPath [file join $root [dict get $design limits]]
     set limits [::germid::limits::read $limitsPath]
@@ -239,23 +290,36 @@ proc ::germid::size::run {root block} {
     set conditions [open_tables $root [conditions $limits $rows $limitsPath]]
     set candidates [candidates [dict get $design space]]
     set total [llength $candidates]
-    puts "size $block: $total candidates at [llength $conditions] conditions"
-
-    set best {}
-    set bestScore -1e99
-    set index 0
-    foreach candidate $candidates {
-        incr index
-        set result [evaluate $design $rows $conditions $candidate]
-        if {[lindex $result 0] > $bestScore} {
-            set bestScore [lindex $result 0]
-            set best [list $index $candidate {*}$result]
-        }
-        if {$index % 250 == 0 || $index == $total} {
-            puts "size $block: $index of $total candidates"
-            flush stdout
-        }
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        ::germid::fail $jobs "not a job count"
     }
+    set jobs [expr {min($jobs, $total)}]
+    puts "size $block: $total candidates at [llength $conditions] conditions, $jobs jobs"
+    flush stdout
+
+    # workers
+    set command [file join $root bin germid]
+    set pipes {}
+    for {set first 1} {$first <= $jobs} {incr first} {
+        lappend pipes [open |[list [info nameofexecutable] $command size-part $block $first $jobs 2>@1] r]
+    }
+    set outputs {}
+    set problems {}
+    foreach pipe $pipes {
+        set output [read $pipe]
+        if {[catch {close $pipe} message]} {
+            lappend problems [string trim "$output $message"]
+            continue
+        }
+        lappend outputs $output
+    }
+    if {[llength $problems]} {
+        ::germid::fail $block [join $problems "; "]
+    }
+    set chosen [best [scores $block $outputs $total]]
+    set candidate [lindex $candidates [expr {$chosen - 1}]]
+    set best [list $chosen $candidate {*}[evaluate $design $rows $conditions $candidate]]
+    puts "size $block: candidate $chosen of $total chosen"
     lassign $best chosen candidate score figures caps failed
     foreach {name message} $failed {
         ::germid::fail $name "the chosen candidate has no DC point: $message"

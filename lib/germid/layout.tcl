@@ -1,0 +1,805 @@
+namespace eval ::germid::layout {
+    # Coordinates are integer nanometres until the script is written.
+    variable tracks {T0 800 T1 1230 T2 1660 T3 2090 T4 2520 TG 2950}
+    variable track_half 110
+    variable bridge_y {1550 1750}
+    variable finger_height 3100
+    variable ring_gap 1000        ;# rows to the inner edge of their ring
+    variable group_gap 4000       ;# ring to ring, wells included
+    variable channel_gap 6000     ;# room for the CC ring tie
+    variable line_width {VDD 1000 VSS 1000}
+    variable line_default 500
+    variable line_space 1000
+    variable mim_gap 8000         ;# channel to the MIM array's dummy ring
+    variable mim_lift 12000       ;# keeps the two arrays' buses at different heights
+
+    variable uses {}
+    variable shapes {}
+    variable labels {}
+}
+
+proc ::germid::layout::nm {microns} {
+    return [expr {round($microns * 1000.0)}]
+}
+
+proc ::germid::layout::um {nanometres} {
+    return [format %.3f [expr {$nanometres / 1000.0}]]
+}
+
+# LEAF CELLS
+# Pitches from cells/pitch.tcl and pin shapes from cells/pins.tcl, in nm
+proc ::germid::layout::leaves {root} {
+    set folder [file join $root cells]
+    set child [interp create -safe]
+    try {
+        foreach name {pitch pins} {
+            set path [file join $folder $name.tcl]
+            if {![file readable $path]} {
+                ::germid::fail $path "no such file"
+            }
+            set channel [open $path r]
+            set script [read $channel]
+            close $channel
+            if {[catch {interp eval $child $script} message]} {
+                ::germid::fail $path $message
+            }
+        }
+        set pitch [interp eval $child {set pitch}]
+        set pins [interp eval $child {set pins}]
+    } finally {
+        interp delete $child
+    }
+
+    set leaves {}
+    dict for {cell step} $pitch {
+        if {![dict exists $pins $cell]} {
+            ::germid::fail [file join $folder pins.tcl] "no pins of $cell"
+        }
+        set shapes {}
+        dict for {name shape} [dict get $pins $cell] {
+            lassign $shape layer x0 y0 x1 y1
+            dict set shapes $name [list $layer [nm $x0] [nm $y0] [nm $x1] [nm $y1]]
+        }
+        dict set leaves $cell [dict create \
+            pitch [list [nm [lindex $step 0]] [nm [lindex $step 1]]] pins $shapes \
+            mag [file exists [file join $folder $cell.mag]]]
+    }
+    return $leaves
+}
+
+proc ::germid::layout::leaf {leaves cell where} {
+    if {![dict exists $leaves $cell] || ![dict get $leaves $cell mag]} {
+        ::germid::fail $where "no leaf cell $cell in cells/ (needs $cell.mag, a pitch and its pins)"
+    }
+    return [dict get $leaves $cell]
+}
+
+proc ::germid::layout::dummy_of {cell} {
+    return [string map {_finger _dummy} $cell]
+}
+
+# DRAWING
+proc ::germid::layout::clear {} {
+    variable uses {}
+    variable shapes {}
+    variable labels {}
+}
+
+proc ::germid::layout::use {cell x y name} {
+    variable uses
+    lappend uses [list $cell $x $y $name]
+}
+
+proc ::germid::layout::rect {layer x0 y0 x1 y1} {
+    variable shapes
+    lappend shapes [list $layer $x0 $y0 $x1 $y1]
+}
+
+# A square contact of the given size centred on x y
+proc ::germid::layout::cut {layer x y size} {
+    set half [expr {$size / 2}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc ::germid::layout::label {name layer x0 y0 x1 y1 port} {
+    variable labels
+    lappend labels [list $name $layer $x0 $y0 $x1 $y1 $port]
+}
+
+# PLACEMENT PATTERNS
+# Rows of an interdigitated pair, bottom first: ABBA units, each row the
+# mirror of the one below, with a dummy at each end
+proc ::germid::layout::pair_rows {count rows width height} {
+    if {$count < 4 || $count % 4} {
+        ::germid::fail pair "ABBA units need a finger count divisible by 4, not $count"
+    }
+    set units [expr {$count / 4}]
+    if {$rows eq ""} {
+        set best ""
+        for {set candidate 1} {$candidate <= $units} {incr candidate} {
+            if {$units % $candidate} continue
+            set across [expr {(4 * $units / $candidate + 2) * $width}]
+            set up [expr {$candidate * $height}]
+            set skew [expr {abs(log(double($across) / $up))}]
+            if {$best eq "" || $skew < $best} {
+                set best $skew
+                set rows $candidate
+            }
+        }
+    }
+    if {$units % $rows} {
+        ::germid::fail pair "$units ABBA units do not fill $rows rows"
+    }
+    set pattern {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set unit [expr {$row % 2 ? {B A A B} : {A B B A}}]
+        set line D
+        for {set index 0} {$index < $units / $rows} {incr index} {
+            lappend line {*}$unit
+        }
+        lappend line D
+        lappend pattern $line
+    }
+    return $pattern
+}
+
+# Chains of the listed devices, split evenly over the rows; a device named
+# twice has its chains split between its places
+proc ::germid::layout::chain_rows {names npars rows} {
+    set places {}
+    foreach name $names {
+        dict incr places $name
+    }
+    set sequence {}
+    set given {}
+    foreach name $names {
+        set npar [dict get $npars $name]
+        set share [expr {$npar / [dict get $places $name]}]
+        if {$share * [dict get $places $name] != $npar} {
+            ::germid::fail $name "$npar chains do not split over [dict get $places $name] places"
+        }
+        for {set index 0} {$index < $share} {incr index} {
+            lappend sequence $name
+        }
+    }
+    set total [llength $sequence]
+    if {$rows < 1 || $total % $rows} {
+        ::germid::fail [join $names] "$total chains do not fill $rows rows evenly"
+    }
+    set per [expr {$total / $rows}]
+    set pattern {}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend pattern [lrange $sequence [expr {$row * $per}] [expr {($row + 1) * $per - 1}]]
+    }
+    return $pattern
+}
+
+# SLOTS
+# One slot per finger: its cell and nets, and whether its drain joins the
+# next finger's source. A chain's inner nets are empty, never routed.
+proc ::germid::layout::chain_slots {name device chain} {
+    set nser [dict get $device nser]
+    set slots {}
+    for {set index 1} {$index <= $nser} {incr index} {
+        set source [expr {$index == 1 ? [dict get $device s] : ""}]
+        set drain [expr {$index == $nser ? [dict get $device d] : ""}]
+        lappend slots [dict create cell [dict get $device cell] name ${name}_${chain}_$index \
+            s $source d $drain g [dict get $device g] bridge [expr {$index < $nser}]]
+    }
+    return $slots
+}
+
+proc ::germid::layout::dummy_slot {cell} {
+    return [dict create cell [dummy_of $cell]]
+}
+
+proc ::germid::layout::device {sizing name} {
+    if {![dict exists $sizing devices $name]} {
+        ::germid::fail floorplan "no device $name in the sizing"
+    }
+    return [dict get $sizing devices $name]
+}
+
+# Rows of slots of one group, with its cell and bulk net
+proc ::germid::layout::group_rows {sizing leaves group} {
+    set kind [lindex $group 0]
+    set options [lrange $group 1 end]
+    switch -- $kind {
+        pair {
+            lassign $options first second
+            set rows [expr {[dict exists [lrange $options 2 end] rows] ? [dict get [lrange $options 2 end] rows] : ""}]
+            set names [list $first $second]
+        }
+        chains {
+            set names [lindex $options 0]
+            set rows [dict get [lrange $options 1 end] rows]
+        }
+        default {
+            ::germid::fail floorplan "unknown group kind $kind"
+        }
+    }
+
+    set cell ""
+    set bulk ""
+    set npars {}
+    foreach name $names {
+        set device [device $sizing $name]
+        if {$cell ne "" && [dict get $device cell] ne $cell} {
+            ::germid::fail floorplan "$name is a [dict get $device cell], not a $cell as the rest of its group"
+        }
+        if {$bulk ne "" && [dict get $device b] ne $bulk} {
+            ::germid::fail floorplan "$name has its bulk on [dict get $device b], not on $bulk as the rest of its group"
+        }
+        set cell [dict get $device cell]
+        set bulk [dict get $device b]
+        leaf $leaves $cell $name
+        leaf $leaves [dummy_of $cell] $name
+        dict set npars $name [dict get $device npar]
+    }
+    lassign [dict get $leaves $cell pitch] width height
+
+    set result {}
+    if {$kind eq "pair"} {
+        lassign $names first second
+        set one [device $sizing $first]
+        set two [device $sizing $second]
+        if {[dict get $one npar] != [dict get $two npar] || [dict get $one nser] != 1 || [dict get $two nser] != 1} {
+            ::germid::fail floorplan "$first and $second must be equal parallel fingers to interdigitate"
+        }
+        set chains {A 0 B 0}
+        foreach line [pair_rows [expr {2 * [dict get $one npar]}] $rows $width $height] {
+            set row {}
+            foreach letter $line {
+                if {$letter eq "D"} {
+                    lappend row [dummy_slot $cell]
+                    continue
+                }
+                dict incr chains $letter
+                set chain [dict get $chains $letter]
+                set name [expr {$letter eq "A" ? $first : $second}]
+                lappend row {*}[chain_slots $name [device $sizing $name] $chain]
+            }
+            lappend result $row
+        }
+    } else {
+        set chains {}
+        foreach line [chain_rows $names $npars $rows] {
+            set row [list [dummy_slot $cell]]
+            foreach name $line {
+                dict incr chains $name
+                lappend row {*}[chain_slots $name [device $sizing $name] [dict get $chains $name]]
+            }
+            lappend row [dummy_slot $cell]
+            lappend result $row
+        }
+    }
+    return [dict create cell $cell bulk $bulk rows $result width $width height $height]
+}
+
+# ROUTING TRACKS OF A ROW
+# Gates take TG, or T4 when a second gate net or a diode needs it. Drains
+# take T0 and T2 first and sources T3 and T1, so that the two outputs of a
+# pair keep a free track between them and off the gate tracks.
+proc ::germid::layout::row_tracks {row bulk} {
+    set gates {}
+    set drains {}
+    set sources {}
+    foreach slot $row {
+        if {![dict exists $slot g]} continue
+        foreach key {d s} list {drains sources} {
+            set net [dict get $slot $key]
+            if {$net ne "" && $net ne $bulk && $net ni $drains && $net ni $sources} {
+                lappend $list $net
+            }
+        }
+        set net [dict get $slot g]
+        if {$net ni $gates} {
+            lappend gates $net
+        }
+    }
+    set ends [concat $drains $sources]
+    set map {}
+    if {[llength $gates] > 2} {
+        ::germid::fail row "three gate nets in one row: $gates"
+    }
+    if {[llength $gates] == 2} {
+        foreach net $gates {
+            if {$net in $ends} {
+                ::germid::fail row "gate net $net of a two-gate row on a source or drain"
+            }
+        }
+        dict set map [lindex $gates 0] TG
+        dict set map [lindex $gates 1] T4
+    } elseif {[llength $gates] == 1} {
+        set net [lindex $gates 0]
+        dict set map $net [expr {$net in $ends ? "T4" : "TG"}]
+    }
+    set free {T0 T1 T2 T3}
+    foreach list [list $drains $sources] order {{T0 T2 T1 T3} {T3 T1 T2 T0}} {
+        foreach net $list {
+            if {[dict exists $map $net]} continue
+            set track ""
+            foreach candidate $order {
+                if {$candidate in $free} {
+                    set track $candidate
+                    break
+                }
+            }
+            if {$track eq ""} {
+                ::germid::fail row "more than four source and drain nets in one row"
+            }
+            dict set map $net $track
+            set free [lsearch -all -inline -not -exact $free $track]
+        }
+    }
+    return $map
+}
+
+# ONE ROW
+# Returns each net's track: {track y, leftmost via x}
+proc ::germid::layout::row {leaves cell bulk slots width x0 y0} {
+    variable tracks
+    variable bridge_y
+    set map [row_tracks $slots $bulk]
+    set pins [dict get $leaves $cell pins]
+    set gate [dict get $pins G]
+    set gate_x [expr {([lindex $gate 1] + [lindex $gate 3]) / 2}]
+    set gate_y [expr {([lindex $gate 2] + [lindex $gate 4]) / 2}]
+    set rail [lindex [dict get $pins B] 4]
+
+    set reach {}
+    set x $x0
+    set index 0
+    foreach slot $slots {
+        use [dict get $slot cell] $x $y0 [expr {[dict exists $slot name] ? [dict get $slot name] : ""}]
+        if {[dict exists $slot g]} {
+            foreach key {s d} {
+                set net [dict get $slot $key]
+                if {$net eq ""} continue
+                lassign [dict get $pins [string toupper $key]] layer left bottom right
+                set centre [expr {$x + ($left + $right) / 2}]
+                if {$net eq $bulk} {
+                    rect m1 [expr {$x + $left}] [expr {$y0 + $rail - 50}] [expr {$x + $right}] [expr {$y0 + $bottom + 50}]
+                    continue
+                }
+                set y [expr {$y0 + [dict get $tracks [dict get $map $net]]}]
+                rect m1 [expr {$centre - 105}] [expr {$y - 150}] [expr {$centre + 105}] [expr {$y + 150}]
+                rect m2 [expr {$centre - 105}] [expr {$y - 350}] [expr {$centre + 105}] [expr {$y + 350}]
+                cut via1 $centre $y 200
+                cut via2 $centre $y 200
+                lappend reach $net $centre
+            }
+
+            set net [dict get $slot g]
+            set centre [expr {$x + $gate_x}]
+            set pad [expr {$y0 + $gate_y}]
+            set y [expr {$y0 + [dict get $tracks [dict get $map $net]]}]
+            cut via1 $centre $pad 200
+            rect m2 [expr {$centre - 105}] [expr {min($pad - 550, $y - 150)}] [expr {$centre + 105}] [expr {$pad + 150}]
+            cut via2 $centre $y 200
+            lappend reach $net $centre
+
+            if {[dict get $slot bridge]} {
+                set drain [dict get $pins D]
+                set source [dict get $pins S]
+                rect m1 [expr {$x + [lindex $drain 1]}] [expr {$y0 + [lindex $bridge_y 0]}] \
+                    [expr {$x + $width + [lindex $source 3]}] [expr {$y0 + [lindex $bridge_y 1]}]
+            }
+        }
+        set x [expr {$x + $width}]
+        incr index
+    }
+
+    set result {}
+    foreach {net centre} $reach {
+        set y [expr {$y0 + [dict get $tracks [dict get $map $net]]}]
+        if {![dict exists $result $net] || $centre < [lindex [dict get $result $net] 1]} {
+            dict set result $net [list $y $centre]
+        }
+    }
+    return [list $result $x]
+}
+
+# ONE GROUP IN ITS GUARD RING
+# Returns the track requests {net y x} and the ring's outer box
+proc ::germid::layout::group {leaves spec x0 y0} {
+    variable ring_gap
+    variable finger_height
+    set cell [dict get $spec cell]
+    set bulk [dict get $spec bulk]
+    set rows [dict get $spec rows]
+    set width [dict get $spec width]
+    set height [dict get $spec height]
+    set tap [expr {[string match hvp* $cell] ? "ntap_ring" : "ptap_ring"}]
+    lassign [dict get [leaf $leaves $tap group] pitch] step
+
+    set most 0
+    foreach row $rows {
+        set most [expr {max($most, [llength $row])}]
+    }
+    set inner_x [expr {$x0 + $step}]
+    set inner_y [expr {$y0 + $step}]
+    set rows_x [expr {$inner_x + $ring_gap}]
+    set rows_y [expr {$inner_y + $ring_gap}]
+    set across [expr {$most * $width + 2 * $ring_gap}]
+    set up [expr {([llength $rows] - 1) * $height + $finger_height + 2 * $ring_gap}]
+    set columns [expr {int(ceil(double($across) / $step)) + 2}]
+    set levels [expr {int(ceil(double($up) / $step)) + 2}]
+    set x1 [expr {$x0 + $columns * $step}]
+    set y1 [expr {$y0 + $levels * $step}]
+
+    # ring
+    for {set column 0} {$column < $columns} {incr column} {
+        use $tap [expr {$x0 + $column * $step}] $y0 ""
+        use $tap [expr {$x0 + $column * $step}] [expr {$y1 - $step}] ""
+    }
+    for {set level 1} {$level < $levels - 1} {incr level} {
+        use $tap $x0 [expr {$y0 + $level * $step}] ""
+        use $tap [expr {$x1 - $step}] [expr {$y0 + $level * $step}] ""
+    }
+    if {$tap eq "ntap_ring"} {
+        rect nwell [expr {$x0 - 620}] [expr {$y0 - 620}] [expr {$x1 + 620}] [expr {$y1 + 620}]
+    }
+
+    # rows, their rails joined to the ring
+    set requests {}
+    set y $rows_y
+    foreach row $rows {
+        lassign [row $leaves $cell $bulk $row $width $rows_x $y] reach end
+        dict for {net place} $reach {
+            lappend requests [list $net {*}$place]
+        }
+        rect m1 [expr {$x0 + $step - 50}] $y $rows_x [expr {$y + 300}]
+        rect m1 $end $y [expr {$x1 - $step + 50}] [expr {$y + 300}]
+        set y [expr {$y + $height}]
+    }
+
+    # ring tie on the bottom row
+    set tie_y [expr {$y0 + $step / 2}]
+    set first [expr {$x1 - 5 * $step}]
+    rect m2 $first [expr {$tie_y - 220}] [expr {$x1 - $step}] [expr {$tie_y + 220}]
+    for {set column 0} {$column < 4} {incr column} {
+        set centre [expr {$first + $column * $step + $step / 2}]
+        cut via1 $centre $tie_y 200
+        cut via2 $centre $tie_y 200
+    }
+    lappend requests [list $bulk $tie_y [expr {$first + $step / 2}] 400]
+    return [list $requests [list $x0 $y0 $x1 $y1]]
+}
+
+# MIM ARRAY WITH ITS DUMMY RING
+# Columns of units of two capacitors, interleaved ABBA. Under each column a
+# Metal4 line takes the bottom plates and over it a TopMetal2 line the top
+# plates, so that no line passes a plate of the other capacitor. The first
+# capacitor's bottom plates leave downwards and its top plates upwards, the
+# second's the other way. The dummy plates are strapped into one ring on
+# Metal5 and TopMetal1 and tied to VSS.
+proc ::germid::layout::column_pattern {columns} {
+    set pattern {}
+    for {set column 0} {$column < $columns} {incr column} {
+        lappend pattern [lindex {A B B A} [expr {$column % 4}]]
+    }
+    return $pattern
+}
+
+proc ::germid::layout::mim {sizing leaves names rows x0 y0 side} {
+    lassign [dict get [leaf $leaves cmim_unit mim] pitch] step
+    set units {}
+    foreach name $names {
+        if {![dict exists $sizing capacitors $name]} {
+            ::germid::fail floorplan "no capacitor $name in the sizing"
+        }
+        set capacitor [dict get $sizing capacitors $name]
+        leaf $leaves [dict get $capacitor cell] $name
+        lappend units [dict get $capacitor units]
+    }
+    lassign $names first second
+    lassign $units count other
+    if {$count != $other} {
+        ::germid::fail floorplan "$first and $second have $count and $other units; interleaved columns need equal counts"
+    }
+    if {$count % $rows} {
+        ::germid::fail floorplan "$count units of $first do not fill columns of $rows rows"
+    }
+    set columns [expr {2 * $count / $rows}]
+    set pattern [column_pattern $columns]
+
+    set top_y [expr {$y0 + ($rows + 2) * $step}]
+    set right_x [expr {$x0 + ($columns + 2) * $step}]
+    set below_m3 [expr {$y0 - 1750}]
+    set below_tm1 [expr {$y0 - 4000}]
+    set above_m3 [expr {$top_y + 1750}]
+    set above_tm1 [expr {$top_y + 4000}]
+
+    # dummy units and ring straps
+    for {set column 0} {$column < $columns + 2} {incr column} {
+        for {set level 0} {$level < $rows + 2} {incr level} {
+            set x [expr {$x0 + $column * $step}]
+            set y [expr {$y0 + $level * $step}]
+            set ring [expr {$column == 0 || $level == 0 || $column == $columns + 1 || $level == $rows + 1}]
+            if {!$ring} continue
+            use cmim_unit $x $y ""
+            if {($level == 0 || $level == $rows + 1) && $column < $columns + 1} {
+                rect m5 [expr {$x + 11500}] [expr {$y + 300}] [expr {$x + $step + 300}] [expr {$y + 11500}]
+                rect m6 [expr {$x + 10900}] [expr {$y + 900}] [expr {$x + $step + 900}] [expr {$y + 10900}]
+            }
+            if {($column == 0 || $column == $columns + 1) && $level < $rows + 1} {
+                rect m5 [expr {$x + 300}] [expr {$y + 11500}] [expr {$x + 11500}] [expr {$y + $step + 300}]
+                rect m6 [expr {$x + 900}] [expr {$y + 10900}] [expr {$x + 10900}] [expr {$y + $step + 900}]
+            }
+        }
+    }
+
+    # active columns, their lines and vias
+    set buses {}
+    set numbers {}
+    for {set column 1} {$column <= $columns} {incr column} {
+        set x [expr {$x0 + $column * $step}]
+        set which [expr {[lindex $pattern [expr {$column - 1}]] eq "A" ? 0 : 1}]
+        set name [lindex $names $which]
+        set capacitor [dict get $sizing capacitors $name]
+        for {set level 1} {$level <= $rows} {incr level} {
+            set y [expr {$y0 + $level * $step}]
+            dict incr numbers $name
+            use cmim_unit $x $y ${name}_[dict get $numbers $name]
+            cut via4 [expr {$x + 600}] [expr {$y + 5900}] 200
+            cut via6 [expr {$x + 5900}] [expr {$y + 5900}] 1900
+        }
+        set low [expr {$y0 + $step + 5900}]
+        set high [expr {$y0 + $rows * $step + 5900}]
+        if {$which == 0} {
+            set bottom [list down $below_m3]
+            set top [list up $above_tm1]
+        } else {
+            set bottom [list up $above_m3]
+            set top [list down $below_tm1]
+        }
+
+        lassign $bottom way bus
+        set centre [expr {$x + 600}]
+        if {$way eq "down"} {
+            rect m4 [expr {$x + 350}] [expr {$bus - 250}] [expr {$x + 850}] [expr {$high + 150}]
+        } else {
+            rect m4 [expr {$x + 350}] [expr {$low - 150}] [expr {$x + 850}] [expr {$bus + 250}]
+        }
+        cut via3 $centre $bus 200
+        dict set buses ${way}m4 [list [dict get $capacitor bottom] $bus]
+
+        lassign $top way bus
+        set centre [expr {$x + 5900}]
+        if {$way eq "down"} {
+            rect m7 [expr {$x + 4900}] [expr {$bus - 1000}] [expr {$x + 6900}] [expr {$high + 1000}]
+        } else {
+            rect m7 [expr {$x + 4900}] [expr {$low - 1000}] [expr {$x + 6900}] [expr {$bus + 1000}]
+        }
+        cut via6 $centre $bus 1900
+        dict set buses ${way}m7 [list [dict get $capacitor top] $bus]
+    }
+
+    # buses across the array
+    set bus_left [expr {$x0 + $step}]
+    set bus_right [expr {$right_x - $step}]
+    set result {}
+    dict for {key bus} $buses {
+        lassign $bus net y
+        if {[string match *m4 $key]} {
+            rect m3 $bus_left [expr {$y - 250}] $bus_right [expr {$y + 250}]
+            lappend result [list $net m3 $y $bus_left $bus_right]
+        } else {
+            rect m6 $bus_left [expr {$y - 1000}] $bus_right [expr {$y + 1000}]
+            lappend result [list $net m6 $y $bus_left $bus_right]
+        }
+    }
+
+    # ring tie to VSS beside the bottom corner nearest the channel
+    set tie_y [expr {$y0 + 4000}]
+    if {$side eq "left"} {
+        set edge $x0
+        set far [expr {$x0 - 3500}]
+        set plate_m5 [expr {$x0 + 300}]
+        set plate_m6 [expr {$x0 + 900}]
+        set via [expr {$x0 - 2000}]
+        set pad [expr {$x0 - 3000}]
+    } else {
+        set edge $right_x
+        set far [expr {$right_x + 3500}]
+        set plate_m5 [expr {$right_x - 300}]
+        set plate_m6 [expr {$right_x - 900}]
+        set via [expr {$right_x + 2000}]
+        set pad [expr {$right_x + 3000}]
+    }
+    rect m5 [expr {min($far, $plate_m5)}] [expr {$tie_y - 1000}] [expr {max($far, $plate_m5)}] [expr {$tie_y + 1000}]
+    rect m6 [expr {min($via - 1000, $plate_m6)}] [expr {$tie_y - 1000}] [expr {max($via + 1000, $plate_m6)}] [expr {$tie_y + 1000}]
+    cut via5 $via $tie_y 620
+    cut via4 $pad $tie_y 200
+    rect m4 [expr {$pad - 300}] [expr {$tie_y - 300}] [expr {$pad + 300}] [expr {$tie_y + 300}]
+    cut via3 $pad $tie_y 200
+    lappend result [list VSS m3tie $tie_y $pad $pad]
+    return [list $result [list $x0 [expr {$below_tm1 - 1000}] $right_x [expr {$above_tm1 + 1000}]]]
+}
+
+# WHOLE BLOCK
+proc ::germid::layout::build {sizing design leaves} {
+    variable group_gap
+    variable channel_gap
+    variable line_width
+    variable line_default
+    variable line_space
+    variable mim_gap
+    variable mim_lift
+    variable labels
+    clear
+
+    if {![dict exists $design floorplan]} {
+        ::germid::fail [dict get $design path] "no floorplan"
+    }
+    set plan [dict get $design floorplan]
+    foreach key {column below right channel} {
+        if {![dict exists $plan $key]} {
+            ::germid::fail [dict get $design path] "the floorplan has no $key"
+        }
+    }
+
+    # every device and capacitor placed exactly once
+    set placed {}
+    foreach group [dict get $plan column] {
+        switch -- [lindex $group 0] {
+            pair {lappend placed {*}[lrange $group 1 2]}
+            chains {lappend placed {*}[lsort -unique [lindex $group 1]]}
+        }
+    }
+    foreach key {below right} {
+        lappend placed {*}[lindex [dict get $plan $key] 1]
+    }
+    foreach name [concat [dict keys [dict get $sizing devices]] [dict keys [dict get $sizing capacitors]]] {
+        set times [llength [lsearch -all -exact $placed $name]]
+        if {$times != 1} {
+            ::germid::fail [dict get $design path] "the floorplan places $name $times times"
+        }
+    }
+
+    # capacitor array below the column
+    set requests {}
+    set below [dict get $plan below]
+    lassign [mim $sizing $leaves [lindex $below 1] [dict get [lrange $below 2 end] rows] 0 6000 right] buses box
+    set mim_buses $buses
+    set y [expr {[lindex $box 3] + $group_gap}]
+    set column_right [lindex $box 2]
+
+    # transistor groups, bottom first
+    foreach group [dict get $plan column] {
+        set spec [group_rows $sizing $leaves $group]
+        lassign [group $leaves $spec 0 $y] found box
+        lappend requests {*}$found
+        set column_right [expr {max($column_right, [lindex $box 2])}]
+        set y [expr {[lindex $box 3] + $group_gap}]
+    }
+    set column_top $y
+
+    # channel lines
+    set lines {}
+    set x [expr {$column_right + $channel_gap}]
+    foreach net [dict get $plan channel] {
+        set width [expr {[dict exists $line_width $net] ? [dict get $line_width $net] : $line_default}]
+        dict set lines $net [list $x [expr {$x + $width}]]
+        set x [expr {$x + $width + $line_space}]
+    }
+    set channel_right [expr {$x - $line_space}]
+
+    # capacitor array right of the channel
+    set right [dict get $plan right]
+    lassign [mim $sizing $leaves [lindex $right 1] [dict get [lrange $right 2 end] rows] \
+        [expr {$channel_right + $mim_gap}] $mim_lift left] buses box
+    lappend mim_buses {*}$buses
+
+    # tracks into the channel
+    set spans {}
+    foreach request $requests {
+        lassign $request net y start size
+        if {$size eq ""} {set size 220}
+        if {![dict exists $lines $net]} {
+            ::germid::fail [dict get $design path] "net $net has no channel line"
+        }
+        lassign [dict get $lines $net] left right
+        set half [expr {$size / 2}]
+        rect m3 [expr {$start - 200}] [expr {$y - $half}] $right [expr {$y + $half}]
+        cut via3 [expr {($left + $right) / 2}] $y 200
+        dict lappend spans $net $y
+    }
+
+    # capacitor buses to the channel
+    set ports [dict get $sizing ports]
+    foreach bus $mim_buses {
+        lassign $bus net layer y left right
+        if {![dict exists $lines $net]} {
+            if {$net in $ports && $layer eq "m3"} {
+                label $net m3 $left [expr {$y - 250}] [expr {$left + 1000}] [expr {$y + 250}] 1
+                continue
+            }
+            ::germid::fail [dict get $design path] "net $net of a capacitor array has no channel line"
+        }
+        lassign [dict get $lines $net] line_left line_right
+        set centre [expr {($line_left + $line_right) / 2}]
+        switch -- $layer {
+            m3 {
+                rect m3 [expr {min($centre, $left)}] [expr {$y - 250}] [expr {max($line_right, $right)}] [expr {$y + 250}]
+                cut via3 $centre $y 200
+            }
+            m3tie {
+                rect m3 [expr {min($centre - 250, $left - 300)}] [expr {$y - 300}] [expr {max($line_right, $left + 300)}] [expr {$y + 300}]
+                cut via3 $centre $y 200
+            }
+            m6 {
+                rect m6 [expr {min($centre - 1000, $left)}] [expr {$y - 1000}] [expr {max($centre + 1000, $right)}] [expr {$y + 1000}]
+                cut via5 $centre $y 620
+                cut via4 $centre $y 200
+            }
+        }
+        dict lappend spans $net $y
+    }
+
+    # lines and their labels
+    dict for {net span} $lines {
+        lassign $span left right
+        if {![dict exists $spans $net]} {
+            ::germid::fail [dict get $design path] "channel line $net has no connection"
+        }
+        set low [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] - 1000}]
+        set high [expr {[tcl::mathfunc::max {*}[dict get $spans $net]] + 1000}]
+        rect m4 $left $low $right $high
+        label $net m4 $left [expr {$high - 1000}] $right $high [expr {$net in $ports}]
+    }
+    foreach net $ports {
+        set found 0
+        foreach item $labels {
+            if {[lindex $item 0] eq $net} {set found 1}
+        }
+        if {!$found} {
+            ::germid::fail [dict get $design path] "port $net is on no channel line or bus"
+        }
+    }
+}
+
+# MAGIC SCRIPT
+proc ::germid::layout::script {sizing} {
+    variable uses
+    variable shapes
+    variable labels
+    set block [dict get $sizing block]
+    set text "# Generated by germid layout $block from [dict get $sizing source]; do not edit\n"
+    append text "drc off\nsnap internal\naddpath cells\nload $block -silent\n\n"
+    append text "proc place {cell x y {name {}}} {\n    box values \$x \$y \$x \$y\n    getcell \$cell child 0 0 parent \$x \$y\n"
+    append text "    if {\$name ne {}} {\n        identify \$name\n    }\n}\n\n"
+    append text "proc rect {layer x0 y0 x1 y1} {\n    box values \$x0 \$y0 \$x1 \$y1\n    paint \$layer\n}\n\n"
+    append text "proc pin {name layer x0 y0 x1 y1 index} {\n    box values \$x0 \$y0 \$x1 \$y1\n    label \$name c \$layer\n"
+    append text "    if {\$index > 0} {\n        port make \$index\n    }\n}\n\n"
+
+    append text "# LEAF CELLS\n"
+    foreach item $uses {
+        lassign $item cell x y name
+        append text [string trimright "place $cell [um $x] [um $y] $name"]\n
+    }
+    append text "\n# WIRING\n"
+    foreach item $shapes {
+        lassign $item layer x0 y0 x1 y1
+        append text "rect $layer [um $x0] [um $y0] [um $x1] [um $y1]\n"
+    }
+    append text "\n# LABELS\n"
+    set ports [dict get $sizing ports]
+    foreach item $labels {
+        lassign $item name layer x0 y0 x1 y1 port
+        set index [expr {$port ? [lsearch -exact $ports $name] + 1 : 0}]
+        append text "pin $name $layer [um $x0] [um $y0] [um $x1] [um $y1] $index\n"
+    }
+    append text "\nproperty generated \"by layout/$block.tcl, do not edit\"\n"
+    append text "select top cell\ncellname timestamp $block 1\nsave build/$block/$block\nquit -noprompt\n"
+    return $text
+}
+
+proc ::germid::layout::write {root block folder} {
+    set sizing [::germid::netlist::read_sizing [file join $root build $block sizing.tcl] $block]
+    set design [::germid::size::design $root $block]
+    set leaves [leaves $root]
+    build $sizing $design $leaves
+    return [::germid::netlist::write_file [file join $folder $block.tcl] [script $sizing]]
+}

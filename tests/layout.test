@@ -1,0 +1,319 @@
+package require tcltest
+namespace import ::tcltest::*
+package require germid
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases layout]
+set leaves [germid::layout::leaves $root]
+
+proc readFile {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Variables of a sizing case, without the checks of read_sizing
+proc caseSizing {path} {
+    set child [interp create -safe]
+    try {
+        interp eval $child [readFile $path]
+        set sizing {}
+        foreach name {block source ports devices capacitors} {
+            dict set sizing $name [interp eval $child [list set $name]]
+        }
+    } finally {
+        interp delete $child
+    }
+    return $sizing
+}
+
+# Tiling pitch of a leaf cell in microns, x then y
+proc leafPitch {cell} {
+    global root
+    set child [interp create -safe]
+    try {
+        interp eval $child [readFile [file join $root cells pitch.tcl]]
+        set pitch [interp eval $child {set pitch}]
+    } finally {
+        interp delete $child
+    }
+    return [dict get $pitch $cell]
+}
+
+# PLACEMENT PATTERN
+# Rows of letters, bottom first: A for a finger of the first device, B for
+# one of the second, D for a dummy
+proc slotLetters {spec first second} {
+    set rows {}
+    foreach row [dict get $spec rows] {
+        set line {}
+        foreach slot $row {
+            if {![dict exists $slot name]} {
+                lappend line [expr {[string match *_dummy [dict get $slot cell]] ? "D" : "?"}]
+                continue
+            }
+            regexp {^(.+)_\d+_\d+$} [dict get $slot name] -> device
+            if {$device eq $first} {
+                lappend line A
+            } elseif {$device eq $second} {
+                lappend line B
+            } else {
+                lappend line ?$device
+            }
+        }
+        lappend rows $line
+    }
+    return $rows
+}
+
+proc readPattern {path} {
+    set rows {}
+    foreach line [split [readFile $path] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend rows $line
+    }
+    return $rows
+}
+
+# First place where two patterns differ, or same
+proc patternDifference {rows expected} {
+    for {set index 0} {$index < min([llength $rows], [llength $expected])} {incr index} {
+        set row [lindex $rows $index]
+        set wanted [lindex $expected $index]
+        set number [expr {$index + 1}]
+        if {[llength $row] != [llength $wanted]} {
+            return "row $number has [llength $row] slots, not [llength $wanted]"
+        }
+        for {set slot 0} {$slot < [llength $row]} {incr slot} {
+            if {[lindex $row $slot] ne [lindex $wanted $slot]} {
+                return "row $number slot [expr {$slot + 1}] is [lindex $row $slot], not [lindex $wanted $slot]"
+            }
+        }
+    }
+    if {[llength $rows] != [llength $expected]} {
+        return "row count [llength $rows], not [llength $expected]"
+    }
+    return same
+}
+
+set pair4 [germid::netlist::read_sizing [file join $cases pair4.tcl]]
+set expected [readPattern [file join $cases pair4.expected]]
+
+# Two rows of 6 slots (8.9 by 6.5 um) are squarer than one row of 10
+# (14.9 by 3.3 um), so pair_rows picks two when no row count is given.
+test layout-pair4 "a pair of 4 and 4 fingers is placed as its typed pattern" -body {
+    set spec [germid::layout::group_rows $pair4 $leaves {pair MA MB}]
+    patternDifference [slotLetters $spec MA MB] $expected
+} -result same
+
+test layout-pair4-nets "every finger of the pair carries its own device's nets" -body {
+    set spec [germid::layout::group_rows $pair4 $leaves {pair MA MB}]
+    set found {}
+    foreach row [dict get $spec rows] {
+        foreach slot $row {
+            if {[dict exists $slot name]} {
+                regexp {^(.+)_\d+_\d+$} [dict get $slot name] -> device
+                set nets {}
+                foreach key {s d g bridge} {
+                    lappend nets [dict get $slot $key]
+                }
+                lappend found [list $device {*}$nets]
+            }
+        }
+    }
+    lsort -unique $found
+} -result {{MA TAIL OUTA INA 0} {MB TAIL OUTB INB 0}}
+
+test layout-pair4-reversed "the pair named the other way round is caught as a swap" -body {
+    set spec [germid::layout::group_rows $pair4 $leaves {pair MB MA}]
+    patternDifference [slotLetters $spec MA MB] $expected
+} -result "row 1 slot 2 is B, not A"
+
+# COMPARISON
+test layout-pattern-same "the typed pattern equals itself" -body {
+    patternDifference $expected $expected
+} -result same
+
+test layout-pattern-swapped "an A and a B swapped in the top row are caught" -body {
+    patternDifference {{D A B B A D} {D B A B A D}} $expected
+} -result "row 2 slot 4 is B, not A"
+
+test layout-pattern-dummy "a row without its right dummy is caught" -body {
+    patternDifference {{D A B B A} {D B A A B D}} $expected
+} -result "row 1 has 5 slots, not 6"
+
+test layout-pattern-row "a missing row is caught" -body {
+    patternDifference [lrange $expected 0 0] $expected
+} -result "row count 1, not 2"
+
+# CENTROID
+# Every place line as {cell x y name}, name empty for dummies, taps and dummy MIM units
+proc placements {path} {
+    set places {}
+    set number 0
+    foreach line [split [readFile $path] \n] {
+        incr number
+        if {![regexp {^place\M} $line]} continue
+        if {![regexp {^place (\S+) (-?\d+\.\d+) (-?\d+\.\d+)(?: (\S+))?$} $line -> cell x y name]} {
+            error "$path:$number: not a place line of cell, x, y and name: $line"
+        }
+        lappend places [list $cell $x $y $name]
+    }
+    return $places
+}
+
+# Cell, mean x and mean y of the fingers of one device
+proc centroid {places device} {
+    set cells {}
+    set xs {}
+    set ys {}
+    foreach place $places {
+        lassign $place cell x y name
+        if {[regexp "^${device}_\\d+_\\d+\$" $name]} {
+            lappend cells $cell
+            lappend xs $x
+            lappend ys $y
+        }
+    }
+    if {![llength $xs]} {
+        error "no fingers of $device"
+    }
+    if {[llength [lsort -unique $cells]] != 1} {
+        error "fingers of $device on [join [lsort -unique $cells] { and }]"
+    }
+    set count [llength $xs]
+    return [list [lindex $cells 0] [expr {[tcl::mathop::+ {*}$xs] / $count}] [expr {[tcl::mathop::+ {*}$ys] / $count}]]
+}
+
+# Distances between the M1 and M2 centroids that exceed the finger pitch
+proc centroidProblems {path} {
+    set places [placements $path]
+    lassign [centroid $places M1] cell x1 y1
+    lassign [centroid $places M2] other x2 y2
+    if {$other ne $cell} {
+        error "M1 is on $cell, M2 on $other"
+    }
+    set problems {}
+    foreach axis {x y} apart [list [expr {abs($x1 - $x2)}] [expr {abs($y1 - $y2)}]] pitch [leafPitch $cell] {
+        if {$apart > $pitch} {
+            lappend problems [format "%s centroids %.3f um apart, over the %s um pitch" $axis $apart $pitch]
+        }
+    }
+    return $problems
+}
+
+test layout-centroid "M1 and M2 have their centroids within one finger pitch in x and y" -body {
+    centroidProblems [file join $root layout cmut_amp.tcl]
+} -result {}
+
+test layout-centroid-shifted "M2 two rows above M1 is caught" -body {
+    centroidProblems [file join $cases shifted_pair.tcl]
+} -result {{y centroids 6.520 um apart, over the 3.26 um pitch}}
+
+test layout-places-garbled "a place line with a garbled number fails with its line" -body {
+    placements [file join $cases garbled_place.tcl]
+} -returnCodes error -match glob -result "*/garbled_place.tcl:4: not a place line of cell, x, y and name: place hvn_finger 4.66O 81.480 M2_1_1"
+
+test layout-centroid-absent "a script without M1 fingers has no M1 centroid" -body {
+    centroid [placements [file join $cases without_m1.tcl]] M1
+} -returnCodes error -result "no fingers of M1"
+
+test layout-centroid-found "the same script has an M2 centroid" -body {
+    centroid [placements [file join $cases without_m1.tcl]] M2
+} -result {hvn_finger 5.405 81.48}
+
+# MISSING LEAF CELL
+# read_sizing refuses a cell outside its own list before the layout sees it,
+# so the case goes to the build without those checks.
+set nocellDesign {
+    path nocell
+    floorplan {
+        below {mim {C1 C2} rows 2}
+        column {{chains {MW} rows 1}}
+        right {mim {C3 C4} rows 2}
+        channel {VSS IN OUT}
+    }
+}
+
+proc buildError {sizing design} {
+    global leaves
+    if {![catch {germid::layout::build $sizing $design $leaves} message options]} {
+        return "no error"
+    }
+    if {[dict get $options -errorcode] ne "GERMID"} {
+        return "not a germid error: $message"
+    }
+    return $message
+}
+
+test layout-nocell "a device on a cell that cells/ lacks fails, naming the cell and cells/" -body {
+    buildError [caseSizing [file join $cases nocell.tcl]] $nocellDesign
+} -result "MW: no leaf cell hvn_wide in cells/ (needs hvn_wide.mag, a pitch and its pins)"
+
+test layout-nocell-control "the same case on hvn_finger passes read_sizing's checks and builds" -body {
+    set sizing [string map {hvn_wide hvn_finger} [caseSizing [file join $cases nocell.tcl]]]
+    germid::netlist::check $sizing nocell
+    buildError $sizing $nocellDesign
+} -result "no error"
+
+test layout-nocell-sizing "read_sizing refuses the case first, naming the cell" -body {
+    catch {germid::netlist::read_sizing [file join $cases nocell.tcl]} message options
+    list [dict get $options -errorcode] [string map [list $cases/ {}] $message]
+} -result {GERMID {nocell.tcl: device MW: unknown cell {hvn_wide}, not one of hvn_finger, hvp_finger}}
+
+# WRITTEN SCRIPT
+# Differences between the fingers placed per device and npar * nser
+proc fingerCounts {text sizing} {
+    set counts {}
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp {^place \S+ \S+ \S+ ((\S+)_\d+_\d+)$} $line -> name device]} {
+            dict incr counts $device
+            lappend names $name
+        }
+    }
+    set problems {}
+    dict for {device description} [dict get $sizing devices] {
+        set wanted [expr {[dict get $description npar] * [dict get $description nser]}]
+        set found [expr {[dict exists $counts $device] ? [dict get $counts $device] : 0}]
+        if {$found != $wanted} {
+            lappend problems "$device has $found fingers, not $wanted"
+        }
+    }
+    dict for {device found} $counts {
+        if {![dict exists $sizing devices $device]} {
+            lappend problems "$device is placed but not in the sizing"
+        }
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        lappend problems "[expr {[llength $names] - [llength [lsort -unique $names]]}] finger names placed twice"
+    }
+    return $problems
+}
+
+# A missing build/cmut_amp/sizing.tcl fails this test, as germid layout does
+test layout-script "germid layout writes a generated script with npar * nser fingers of every device" -body {
+    set folder [file join [temporaryDirectory] layout_script]
+    file delete -force $folder
+    exec [file join $root bin germid] layout cmut_amp --out $folder 2>@1
+    set text [readFile [file join $folder cmut_amp.tcl]]
+    set sizing [germid::netlist::read_sizing [file join $root build cmut_amp sizing.tcl] cmut_amp]
+    set first [lindex [split $text \n] 0]
+    list [expr {[regexp {^# Generated by germid layout cmut_amp .*; do not edit$} $first] ? "generated" : $first}] \
+        [fingerCounts $text $sizing]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] layout_script]
+} -result {generated {}}
+
+test layout-script-counts "the finger count check catches a missing, a foreign and a repeated finger" -body {
+    set sizing [germid::netlist::read_sizing [file join $cases pair4.tcl]]
+    set text ""
+    foreach name {MA_1_1 MA_2_1 MA_2_1 MB_1_1 MB_2_1 MB_3_1 MB_4_1 MC_1_1} {
+        append text "place hvn_finger 0.000 0.000 $name\n"
+    }
+    fingerCounts $text $sizing
+} -result {{MA has 3 fingers, not 4} {MC is placed but not in the sizing} {1 finger names placed twice}}
+
+cleanupTests
