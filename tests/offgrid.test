@@ -65,7 +65,7 @@ test offgrid-errors-absent "a table without gds fails" -body {
 
 # values.txt: id 12.5 uA, gm 200 uS, gds 4 uS; against the table's 12.0 uA,
 # 208 uS and 4.6 uS that is -0.5/12.5, +8/200 and +0.6/4
-test offgrid-hand "errors of a values file worked by hand: id -4 %, gm +4 %, gds +15 %" -body {
+test offgrid-hand "errors of a values file against those computed in the comment above: id -4 %, gm +4 %, gds +15 %" -body {
     set direct [germid::offgrid::values [file join $cases values.txt]]
     set errors [germid::offgrid::errors $direct {id 1.2e-5 gm 2.08e-4 gds 4.6e-6}]
     list $direct [germid::offgrid::percent $errors] [germid::offgrid::misses $errors]

@@ -231,8 +231,9 @@ proc ::germid::size::open_tables {root conditions} {
 }
 
 # SIZING
-# Scores of every jobs-th candidate from the first-th, one "index score" a
-# line; a worker process of run
+# Scores of the first-th of jobs equal runs of candidates, one "index score"
+# a line; a worker process of run. Neighbouring candidates share most of
+# their lookups, so each worker takes a run rather than every jobs-th.
 proc ::germid::size::part {root block first jobs} {
     set design [design $root $block]
     set limitsPath [file join $root [dict get $design limits]]
@@ -240,7 +241,9 @@ proc ::germid::size::part {root block first jobs} {
     lassign [split_rows $block [rows $limits $limitsPath]] rows unpredicted
     set conditions [open_tables $root [conditions $limits $rows $limitsPath]]
     set candidates [candidates [dict get $design space]]
-    for {set index $first} {$index <= [llength $candidates]} {incr index $jobs} {
+    set total [llength $candidates]
+    set last [expr {$first * $total / $jobs}]
+    for {set index [expr {($first - 1) * $total / $jobs + 1}]} {$index <= $last} {incr index} {
         set result [evaluate $design $rows $conditions [lindex $candidates [expr {$index - 1}]]]
         puts "$index [lindex $result 0]"
     }

@@ -1,15 +1,15 @@
 # germid
 
-germid sizes analog front ends on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). It characterises the devices with ngspice, sizes a block from its design equations, writes the netlist, and hands the block to sign-off. The Magic Tcl script that tiles our hand-drawn leaf cells into a block is not written yet. We prove it on a CMUT front-end amplifier (cmut_amp) and the bootstrapped sample-and-hold after it (bootstrap_sh).
+germid sizes analog front ends on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). It characterises the devices with ngspice, sizes a block from its design equations, writes the netlist and a Magic Tcl script that tiles our hand-drawn leaf cells into the layout, and hands the block to sign-off. We prove it on a CMUT front-end amplifier (cmut_amp) and the bootstrapped sample-and-hold after it (bootstrap_sh).
 
-So far the leaf cells (`cells/README.md`), the device tables, and the sizing, netlist, benches and schematic sign-off of cmut_amp (`doc/cmut_amp.md`) are built. The open items stand in `signoff/pending`.
+So far the leaf cells (`cells/README.md`), the device tables, and the sizing, netlist, layout, benches and sign-off of cmut_amp (`doc/cmut_amp.md`) are built. The open items stand in `signoff/pending`.
 
 ## Set-up and use
 
 Set `PDK_ROOT` to the folder that holds the kit (`$PDK_ROOT/ihp-sg13g2`); germid stops at once without it. Then two commands do all the work:
 
 ```
-make          # characterises the devices, sizes cmut_amp, writes its netlist, signs off the leaf cells and cmut_amp
+make          # characterises the devices, sizes cmut_amp, writes its netlist and layout, signs off the leaf cells and cmut_amp
 make test     # runs the tests, ending with "N passed, N failed"
 ```
 
@@ -18,9 +18,12 @@ make test     # runs the tests, ending with "N passed, N failed"
 | Command | Reads | Writes |
 |---|---|---|
 | `make characterise` (`bin/germid characterise [-j JOBS] [DEVICE/CORNER_TEMP ...]`) | the kit's models | `build/tables/DEVICE/CORNER_TEMP.csv` |
-| `make size` (`bin/germid size cmut_amp`) | the tables, `designs/cmut_amp.tcl`, `signoff/cmut_amp.limits.toml` | `build/cmut_amp/sizing.tcl`, `predicted.csv` |
-| `make netlist` (`bin/germid netlist cmut_amp`) | the sizing | `netlists/cmut_amp.spice` |
-| `make signoff-amp` (`signoff run signoff/cmut_amp.toml`) | the netlist, its nodeset, `benches/cmut_amp_*` | `build/signoff/cmut_amp/` |
+| `make size` (`bin/germid size [-j JOBS] cmut_amp`) | the tables, `designs/cmut_amp.tcl`, `signoff/cmut_amp.limits.toml` | `build/cmut_amp/sizing.tcl`, `predicted.csv` |
+| `make netlist` (`bin/germid netlist cmut_amp [--out FOLDER]`) | the sizing | `build/cmut_amp/views/cmut_amp.spice`, `.nodeset`, `.ic` (`netlists/` without `--out`) |
+| `make layout` (`bin/germid layout cmut_amp [--out FOLDER]`, then Magic) | the sizing, the floorplan in `designs/cmut_amp.tcl`, `cells/` | `build/cmut_amp/views/cmut_amp.tcl` (`layout/` without `--out`), and `build/cmut_amp/cmut_amp.mag` from the committed `layout/cmut_amp.tcl` |
+| `make views` | the fresh views | the committed `netlists/cmut_amp.*` and `layout/cmut_amp.tcl` |
+| `make layout-png` | the layout | `doc/cmut_amp_layout.png`, through `$PYTHON_EXE doc/layout_png.py` |
+| `make signoff-amp` (`signoff run signoff/cmut_amp.toml`) | the netlist, its nodeset, the layout, `benches/cmut_amp_*` | `build/signoff/cmut_amp/` |
 | `make predict` (`bin/germid predict cmut_amp [--cases]`) | the sizing, signoff's values of it, `tests/cases/predict/` | `build/cmut_amp/prediction.csv`, the sizing cases under `build/predict/`, and each miss |
 | `bin/germid worst FILE LIMITS` | predictions or signoff's `spec/values.csv` | the worst condition of each row and its margin |
 | `bin/germid help` | | the usage |
@@ -28,6 +31,8 @@ make test     # runs the tests, ending with "N passed, N failed"
 The tables span VGS from 0 to 3.6 V (25 mV steps to 1.2 V, 50 mV above), VDS at 0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 1.0, 1.3, 1.65, 2.0, 2.5, 3.0 and 3.6 V and VSB at 0, 0.6, 1.2, 1.8 and 2.4 V, for the single finger and for chains of 2, 4, 8 and 16 fingers. A lookup between grid points is linear along VGS, a monotone cubic in log VDS through the four nearest VDS points, and along VSB it compares the two neighbours at equal VGS − VTH, with vth a monotone cubic in sqrt(VSB + 0.9 V). id, id_w, gm, gds, gmb, sid and sfl are interpolated in their logarithm. A lookup off the grid stops with an error that names the device, the condition and the value. `tests/offgrid.test` compares 30 off-grid points of a fixed seed with direct ngspice runs (doc/germid.md).
 
 A table counts as current only when it is whole: 31525 rows, the last at n_ser 16, VGS 3.6 V, VDS 3.6 V, VSB 2.4 V. `characterise` builds again any table that is not, and `size` stops on one with its path and the step to rerun. An interrupt (Ctrl-C, or SIGTERM to germid) stops make and every ngspice job under it, keeps each whole table and leaves no part file; the next `characterise` builds the rest.
+
+`germid size` scores the candidates in as many worker processes as `nproc` gives, or JOBS; the chosen candidate does not depend on the count. The committed netlist and layout script are generated views: signoff's rebuilt check holds them equal to the fresh ones in `build/cmut_amp/views`, and `make views` commits a new sizing's views.
 
 `doc/germid.md` says how to add a block.
 
@@ -47,8 +52,8 @@ Only a last line of SIGNOFF PASS is signed off. On two cores (`taskset -c 2,3`, 
 |---|---|---|
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off | on PATH, installed with the machine |
 | ngspice 45 | device runs and benches, with the kit's OSDI models | installed with the machine (`/usr/local/bin`); Debian 13 serves only 44.2 (package ngspice), which we do not use |
-| Magic 8.3 | leaf-cell drawing and extraction | installed with the machine; Debian 13 serves no Magic |
-| Netgen 1.5, KLayout | LVS and the kit's DRC deck, both run by signoff | installed with the machine; Debian's LVS package is netgen-lvs (its netgen is a mesh generator), which we do not use |
+| Magic 8.3 | leaf-cell drawing, the amplifier's tiling and extraction | installed with the machine; Debian 13 serves no Magic |
+| Netgen 1.5, KLayout | LVS and the kit's DRC deck, both run by signoff; KLayout's Python module (`$PYTHON_EXE`) draws the layout picture | installed with the machine; Debian's LVS package is netgen-lvs (its netgen is a mesh generator), which we do not use |
 | IHP SG13G2 kit | models, `.spiceinit`, Magic tech and rule decks | under `$PDK_ROOT/ihp-sg13g2`; `PDK_ROOT` must be set |
 | tclsh 8.6, tcllib, TclX | germid and its tests; TclX passes an interrupt to the jobs | Debian packages tcl, tcllib and tclx8.4 |
 | python3 3.11 or newer | reading the limits files through tomllib | Debian package python3 |
@@ -63,6 +68,7 @@ Every ngspice run gets PDK=ihp-sg13g2, a copy of the kit's `.spiceinit` in its o
 | `bin/`, `lib/germid/` | the germid command and its Tcl package |
 | `designs/` | the sizing description of each block |
 | `netlists/` | netlists written by `germid netlist`, committed |
+| `layout/` | Magic Tcl scripts written by `germid layout`, committed |
 | `cells/` | leaf-cell drawing scripts, the `.mag` files they write, schematics and pitches |
 | `benches/` | ngspice benches: `leaf_unit.sp` compares the extracted fingers and MIM unit with the kit devices, `cmut_amp_*` are the amplifier's, with their post script |
 | `signoff/` | sign-off configurations, exact copies of the locked limits, and the pending list |

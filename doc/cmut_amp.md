@@ -83,6 +83,63 @@ The times are `taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schemati
 
 The upper corner is still predicted 14.5 to 16.2 % low, because germid adds 30 fF of output wiring and 2 × 3 fF of well before layout, which the schematic does not hold. Without them germid's cout at ss, 3.0 V, 125 °C falls from 259 to 223 fF and its corner rises from 31.42 to 36.50 MHz, against 37.30 MHz simulated. The HD3 prediction reads −4.1 to +1.3 dB from the bench over the 45 conditions.
 
+## Layout
+
+![cmut_amp layout](cmut_amp_layout.png)
+
+`germid layout cmut_amp` writes `layout/cmut_amp.tcl` from the sizing and the floorplan in `designs/cmut_amp.tcl`, and `make layout` has Magic run it to tile the leaf cells of `cells/` into `build/cmut_amp/cmut_amp.mag`. Every instance is a finger, a dummy, a ring segment or a MIM unit, and each finger carries the name of its schematic instance (M1_12_1). The picture is `make layout-png` (`doc/layout_png.py`, KLayout). signoff gives the area as 58,331 µm² (221.1 × 263.8 µm).
+
+| Group, bottom up | Devices | Rows | Ring and well |
+|---|---|---|---|
+| CC array | CC1, CC2 | 2 columns of 2 units, AB, 12 dummy units | dummies on VSS |
+| tail | M5, MB | 3 rows of 10 chains of 2, MB's chains in the middle of the middle row | p+ on VSS |
+| input pair | M1, M2 | 6 rows of 20, ABBA and BAAB in turn | p+ on VSS |
+| sinks | MW1, MW, MF1, MF2, MF7, MF8 | one chain of 16 a row | p+ on VSS |
+| loads | M3, M4 | 2 rows of 8, ABBA and BAAB | n+, well on VDD |
+| diodes | MF3, MF5, MF4, MF6 | 1 row of 4 each | n+, each its own well, on OUTN or OUTP |
+| resistor and mirror | MR, MWQ | one chain of 16 a row | n+, well on VDD |
+| mirror diode | MWP | 1 row of 4 | n+, well on VDD |
+| CIN array | CIN1, CIN2 | 10 columns of 19 units, ABBAABBAAB, 62 dummy units | dummies on VSS |
+
+Every row has a dummy at each end, and every group sits in a closed ring of tap segments at 0.68 µm. The fingers stand at the pitch of `cells/pitch.tcl` (1.49 or 1.39 µm by 3.26 µm), the MIM units at 11.8 µm. The centroids of M1 and M2 coincide, and the fault `pitch_cmut_amp` moves the pair's fingers one grid step closer.
+
+- **Rows.** Six Metal3 tracks run over each row. The gate takes the top one, and a second gate net or a diode's gate the one below it. Drains take the lowest and the third and sources the fourth, so that the two outputs of a pair keep an empty track between them and stay off the gate tracks. A finger reaches its track through stacked Via1 and Via2 on its strip or gate pad. A source on the bulk net goes straight down to the row's rail on Metal1, the fingers of a chain join drain to source on Metal1, and each rail joins the ring at both ends.
+- **Channel.** The tracks run right into a channel of vertical Metal4 lines, one a net, in the order OUTN TAIL OUTP IBIAS G1 NW G2 VDD G3 NP G4 VSS. A quiet line stands between the two lines of each differential pair, and each line spans only its own connections. Each ring joins its line through four via stacks on its bottom row.
+- **Capacitors.** Each column holds units of one capacitor only. A Metal4 line under the column's left margin takes the bottom plates through Via4, and a TopMetal2 line over its middle takes the top plates through TopVia2, so that no line passes a plate of the other capacitor. The first capacitor's bottom plates leave downwards to a Metal3 bus and its top plates upwards to a TopMetal1 bus, the second's the other way. The top-plate buses drop to their channel lines through TopVia1 and Via4 on a small Metal5 pad. The dummy plates are strapped into one ring on Metal5 and TopMetal1 and tied to VSS at the corner next to the channel.
+- **Pins.** VDD, VSS, OUTP, OUTN and IBIAS, and the probed nets G1 to G4, TAIL, NW and NP, are labelled on their Metal4 lines, and INP and INN on the bottom-plate buses of CIN.
+
+The top plates need the two layers above Metal5, so TopMetal1 and TopMetal2 carry their lines and buses, and Metal3 also serves the tracks inside the rows.
+
+A first tiling interleaved CIN1 and CIN2 in a checkerboard, with two lines of each kind a column. Its extraction put 606 fF between G1 and G2 and 609 fF between INP and INN, where each line crossed the other capacitor's plates, and 115 fF between the outputs, whose tracks and channel lines ran side by side. At ss, 3.0 V, −40 °C its upper corner fell from 60.0 MHz on the schematic to 23.6 MHz. The column tiling, the spread tracks and the quiet lines between the pairs leave the wiring below.
+
+### Sign-off of the layout
+
+`taskset -c 2-5 signoff run signoff/cmut_amp.toml` on 2026-12-24 at 20:42 UTC passed DRC (the kit's KLayout deck), LVS and the C extraction. Its rows ran on the extracted netlist, without wire resistance. The largest wiring capacitances of that extraction were these:
+
+| Net | Wiring | Largest parts |
+|---|---|---|
+| G1, G2 | 472, 471 fF | 159 fF between G1 and G2, 132 fF to VSS, 105 fF to the own input |
+| INP, INN | 441, 436 fF | 212 fF to VSS, 112 fF between them |
+| TAIL | 217 fF | 53 fF to each output |
+| OUTN, OUTP | 131, 133 fF | 53 fF to TAIL, 29 fF between them, 21 fF to VSS |
+| G3, G4 | 91, 101 fF | 37 fF between them |
+
+| Row | Limit | Worst, extracted | Condition |
+|---|---|---|---|
+| gain_10mhz | ≥ 20 dB | 23.82 dB | ff, 3.6 V, 125 °C |
+| f_upper | ≥ 25 MHz | 22.83 MHz, missed at 3 of 45 | ss, 3.0 V, 125 °C |
+| f_lower | ≤ 1 MHz | 0.268 MHz | ss, 3.0 V, −40 °C |
+| noise | ≤ 40 µV | 26.48 µV | ss, 3.0 V, 125 °C |
+| hd3 | ≤ −30 dBc | −49.5 dBc | sf, 3.0 V, −40 °C |
+| idd | ≤ 220 µA | 164.9 µA | ff, 3.6 V, −40 °C |
+| settle | ≤ 200 µs | 15.99 µs | ss, 3.0 V, −40 °C |
+| diode_vsg (own) | ≥ 0.0839 V | 0.165 V | ff, 3.0 V, 125 °C |
+| offset (stretch) | σ ≤ 15 mV | σ 3.74 mV | tt, 40 samples |
+
+The upper corner misses because each output carries about 130 fF of wiring where the sizing assumed 30 fF, on top of the 100 fF load. The sizing is not yet redone with the extracted wiring, so the row stays in `signoff/pending` with that figure.
+
+FAULTS_PLACEHOLDER
+
 ## Model corrections: noise, tail current and output pole
 
 An independent simulation at review traced germid's errors to four causes, which germid now corrects, each with a test against a second simulation:
