@@ -139,4 +139,52 @@ foreach name {noise_square input_pair} {
     } -result {1 0 {}}
 }
 
+# FRESHNESS OF SIGNOFF'S RUN
+# A root of its own with a netlist, a layout and signoff's report of them
+proc freshRoot {report} {
+    set folder [file join [temporaryDirectory] fresh]
+    file delete -force $folder
+    file mkdir [file join $folder netlists] [file join $folder build cmut_amp] [file join $folder build signoff cmut_amp]
+    foreach {name text} {netlists/cmut_amp.spice "XM1 D G S B hvn_finger\n" build/cmut_amp/cmut_amp.mag "magic\n"} {
+        set channel [open [file join $folder $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    set channel [open [file join $folder build signoff cmut_amp report.json] w]
+    puts $channel $report
+    close $channel
+    return $folder
+}
+
+# sha256 of "XM1 D G S B hvn_finger\n" and of "magic\n", from sha256sum
+set netlistHash [string trim [exec sh -c {printf 'XM1 D G S B hvn_finger\n' | sha256sum | cut -d' ' -f1}]]
+set magHash [string trim [exec sh -c {printf 'magic\n' | sha256sum | cut -d' ' -f1}]]
+
+test predict-fresh "a run of the netlist and layout in place is fresh" -body {
+    germid::predict::fresh [freshRoot "{\"inputs\": {\"netlists/cmut_amp.spice\": \"$netlistHash\", \"build/cmut_amp/cmut_amp.mag\": \"$magHash\"}}"] cmut_amp
+} -result {}
+
+test predict-fresh-netlist "a run of another netlist fails" -body {
+    germid::predict::fresh [freshRoot "{\"inputs\": {\"netlists/cmut_amp.spice\": \"$magHash\", \"build/cmut_amp/cmut_amp.mag\": \"$magHash\"}}"] cmut_amp
+} -returnCodes error -match glob -result "*report.json: signoff ran another netlists/cmut_amp.spice than the one now in place*"
+
+test predict-fresh-layout "a run of another layout fails" -body {
+    germid::predict::fresh [freshRoot "{\"inputs\": {\"netlists/cmut_amp.spice\": \"$netlistHash\", \"build/cmut_amp/cmut_amp.mag\": \"$netlistHash\"}}"] cmut_amp
+} -returnCodes error -match glob -result "*report.json: signoff ran another build/cmut_amp/cmut_amp.mag than the one now in place*"
+
+test predict-fresh-unread "a run that read no netlist fails" -body {
+    germid::predict::fresh [freshRoot "{\"inputs\": {\"build/cmut_amp/cmut_amp.mag\": \"$magHash\"}}"] cmut_amp
+} -returnCodes error -match glob -result "*report.json: signoff's run read no netlists/cmut_amp.spice"
+
+set garbled "\{\"inputs\": \{\"netlists"
+test predict-fresh-garbled "a report that is not JSON fails" -body {
+    germid::predict::fresh [freshRoot $garbled] cmut_amp
+} -returnCodes error -match glob -result "*report.json: no inputs in signoff's report"
+
+test predict-fresh-missing "a missing report fails" -body {
+    set folder [freshRoot {}]
+    file delete [file join $folder build signoff cmut_amp report.json]
+    germid::predict::fresh $folder cmut_amp
+} -returnCodes error -match glob -result "*report.json: no report of signoff's run*"
+
 cleanupTests

@@ -289,28 +289,32 @@ proc ::germid::predict::run {root block {scope all}} {
     return $results
 }
 
-# signoff's run must be of the committed netlist. Its copy orders the
-# subcircuits its own way, so the lines are compared as sets.
+# signoff's run must be of the committed netlist, nodeset and layout now in
+# place: its report holds the sha256 of every file it read
 proc ::germid::predict::fresh {root block} {
-    set ran [file join $root build signoff $block netlists $block.schematic.spice]
-    set committed [file join $root netlists $block.spice]
-    if {![file exists $ran]} {
-        ::germid::fail $ran "no copy of the netlist that signoff ran; run signoff run signoff/$block.toml again"
+    package require json
+    package require sha256
+    set report [file join $root build signoff $block report.json]
+    if {![file readable $report]} {
+        ::germid::fail $report "no report of signoff's run; run signoff run signoff/$block.toml again"
     }
-    set sets {}
-    foreach path [list $ran $committed] {
-        set channel [open $path r]
-        set lines {}
-        foreach line [split [read $channel] \n] {
-            if {[string trim $line] ne "" && ![string match {\**} $line]} {
-                lappend lines [string trim $line]
-            }
+    set channel [open $report r]
+    set text [read $channel]
+    close $channel
+    if {[catch {::json::json2dict $text} parsed] || ![dict exists $parsed inputs]} {
+        ::germid::fail $report "no inputs in signoff's report"
+    }
+    set inputs [dict get $parsed inputs]
+    set netlist netlists/$block.spice
+    if {![dict exists $inputs $netlist]} {
+        ::germid::fail $report "signoff's run read no $netlist"
+    }
+    foreach name [list $netlist netlists/$block.nodeset build/$block/$block.mag] {
+        if {![dict exists $inputs $name]} continue
+        set path [file join $root $name]
+        if {![file exists $path] || [::sha2::sha256 -hex -file $path] ne [dict get $inputs $name]} {
+            ::germid::fail $report "signoff ran another $name than the one now in place; run signoff run signoff/$block.toml again"
         }
-        close $channel
-        lappend sets [lsort $lines]
-    }
-    if {[lindex $sets 0] ne [lindex $sets 1]} {
-        ::germid::fail $ran "signoff ran another netlist than $committed; run signoff run signoff/$block.toml again"
     }
 }
 

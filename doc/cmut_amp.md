@@ -167,11 +167,11 @@ The referral test first failed: the old tables gave M1 a gm 4.4 % under ngspice'
 | ss, 3.0 V, −40 °C | −47.4 dBc (−55.8, −51.5) | −47.7 dBc |
 | ff, 3.6 V, 125 °C | −56.7 dBc (−64.3, −61.4) | −53.4 dBc |
 
-The last misses the test's 3 dB and stands in `signoff/pending`. Sizing takes longer with the new lookups: `germid size cmut_amp` ran 8 min 12 s on one core, where it ran 5 min 38 s before (both 2026-12-24).
+The last misses the test's 3 dB and stands in `signoff/pending`. Sizing takes longer with the new lookups: `germid size cmut_amp` ran 8 min 12 s on one core, where it ran 5 min 38 s before (both 2026-12-24). It now scores the candidates in worker processes, each a run of neighbouring candidates, which share most of their table lookups. `taskset -c 6,7 bin/germid size -j 2 cmut_amp` took 5 min 13 s and chose candidate 963 again. Workers that took every second candidate took 9 min 41 s, because each then repeated nearly all of the other's lookups.
 
 ## Prediction check
 
-`germid predict cmut_amp` (`make predict`) evaluates germid's equations on the committed sizing at the 45 conditions and compares them with the values of signoff's run of the same netlist. It also sizes each case in `tests/cases/predict/` into a root of its own under `build/predict/` and runs the gain, band, noise and op benches on it with `signoff sim` at the five corners, 3.3 V and 27 °C. Gain must lie within 1.5 dB, noise within 25 % and f_lower within a factor of 1.5; f_upper, HD3 and IDD are printed without a tolerance. A miss prints as `germid:predict:SIZING:FIGURE:CONDITION` with both values, and one not in `signoff/pending` fails the run. The comparisons go to `build/cmut_amp/prediction.csv`.
+`germid predict cmut_amp` (`make predict`) evaluates germid's equations on the committed sizing at the 45 conditions and compares them with the values of signoff's run of the same netlist, on the extracted layout since the layout exists. It takes the run as current only where the sha256 of the netlist, nodeset and layout in signoff's report equal those of the files in place. It also sizes each case in `tests/cases/predict/` into a root of its own under `build/predict/` and runs the gain, band, noise and op benches on it with `signoff sim` at the five corners, 3.3 V and 27 °C. Gain must lie within 1.5 dB, noise within 25 % and f_lower within a factor of 1.5; f_upper, HD3 and IDD are printed without a tolerance. A miss prints as `germid:predict:SIZING:FIGURE:CONDITION` with both values, and one not in `signoff/pending` fails the run. The comparisons go to `build/cmut_amp/prediction.csv`.
 
 The cases push gm3/gm1 up towards 2, where the load's share of the noise is large:
 

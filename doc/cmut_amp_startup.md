@@ -52,7 +52,7 @@ ngspice loads the .nodeset values as the starting state of a uic transient. A 1 
 
 ## Convergence of the ramp
 
-The first microseconds of the ramp end on "timestep too small" at many conditions unless reltol is tightened and the steps are held short. The deck sets reltol to 1e-4 and runs `tran 10n 250u 0 100n uic`. We found these settings with copies of the signoff deck cut to 20 µs and run at all 20 conditions on 2026-12-24.
+The first microseconds of the ramp end on "timestep too small" at many conditions unless reltol is tightened and the steps are held short. The deck sets reltol to 1e-4 and runs `tran 10n 250u 0 200n uic`. We found these settings with copies of the signoff deck cut to 20 µs and run at all 20 conditions on 2026-12-24.
 
 | reltol | tstep | tmax | Conditions that failed |
 |---|---|---|---|
@@ -74,6 +74,8 @@ Those trials ran on candidate 555 with trapezoidal integration. On candidate 963
 | IB ramped with VDD | fs, 3.0 V, −40 °C still failed | not run further |
 
 The deck now sets method=gear as well as reltol 1e-4. `taskset -c 4,5 signoff sim signoff/cmut_amp.toml startup --schematic` then met the row at all 20 conditions, worst 21.34 µs at ss, 3.0 V, −40 °C.
+
+Once the rows ran on the extracted layout, `taskset -c 6,7 signoff sim` of a copy of the deck with tmax 200 ns ran all 20 conditions of candidate 963 on 2026-12-24 and settled within 0.03 µs of the sign-off run with 100 ns (worst 16.01 µs against 15.99 µs at ss, 3.0 V, −40 °C). One condition took 17.5 s against 22.6 s, so the deck now runs with tmax 200 ns.
 
 Every failure named node ibias. In one failing trial, which also ramped VCM and IB, removing the MW1 stack from a copy of the netlist let the run through. We suspect the 16-finger stacks near zero bias, but the cause is not settled. The short steps do not limit the measurement. A rerun at ss, 3.0 V, −40 °C with tstep 5 ns and tmax 20 ns gave 21.475 µs against 21.493 µs.
 
