@@ -192,6 +192,8 @@ The run on 2026-12-24 (`taskset -c 2-7 bin/germid predict cmut_amp` on the value
 | hd3 | −4.1 dB (ff, 3.0 V, 125 °C) to +1.3 dB (ff, 3.6 V, −40 °C) | not run | not run | not run |
 | idd | −0.02 % (fs, 3.0 V, −40 °C) to −0.01 % (ff, 3.0 V, 125 °C) | −0.01 % | −0.02 to −0.01 % | −0.02 to −0.01 % |
 
+On the values of the sign-off of the layout (2026-12-24 at 20:42 UTC, C extraction), `taskset -c 6,7 bin/germid predict cmut_amp` again found no miss in 345 comparisons. Over the 45 conditions the committed sizing read gain +0.19 to +0.46 dB, noise −4.0 to −2.9 %, f_lower −1.0 to +5.2 %, f_upper +36.6 to +40.6 % and hd3 −1.5 to +2.8 dB from the extracted netlist. The upper corner is over-predicted by the output wiring that the sizing underestimates (Layout).
+
 After the noise, tail current and output pole corrections alone (candidate 963 with 92 CIN units, same day), the comparison over the 45 conditions gave gain −0.05 to +0.40 dB, noise +0.4 to +6.4 %, f_lower −6.4 to −2.5 %, f_upper −18.2 to −13.5 %, hd3 −10.2 to −2.9 dB and idd −0.02 to +0.18 %, and the sizing cases' gain read +0.29 to +1.17 dB.
 
 Before any of these corrections, on candidate 555 (`bin/germid predict cmut_amp` on the values of `.ci/run` on a clean clone, 2026-12-24), the same comparison over the 45 conditions gave gain −0.14 to +0.47 dB, noise +17.9 to +23.7 %, f_lower −11.1 to −3.9 %, f_upper −31.6 to −27.8 %, hd3 −11.8 to −3.9 dB and idd −11.4 to −4.5 %. The sizing cases leave hd3 to the committed sizing, to keep CI inside its time.
