@@ -102,4 +102,67 @@ test bench-startup-ic-file "the committed .ic file zeroes every node of the comm
     list [llength [lindex $nodes 0]] [expr {[lindex $nodes 0] eq [lindex $nodes 1]}]
 } -result {10 1}
 
+# SHORTED OUTPUTS ON THE SCHEMATIC
+# signoff will not extract a layout whose ports OUTP and OUTN are shorted, so
+# the outputs_shorted_gain fault finds no gain to fail. Here the gain deck
+# runs under signoff sim on the committed netlist with OUTN joined to OUTP
+# inside the block, and on the netlist as it is. A run without a gain fails
+# the row as a low gain does.
+proc gainOf {name shorted} {
+    global root runs
+    set folder [file join $runs gain_$name]
+    file delete -force $folder
+    file mkdir [file join $folder netlists]
+    foreach part {benches cells signoff} {
+        file link -symbolic [file join $folder $part] [file join $root $part]
+    }
+    foreach kind {nodeset ic} {
+        file copy [file join $root netlists cmut_amp.$kind] [file join $folder netlists]
+    }
+    set channel [open [file join $root netlists cmut_amp.spice] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set inside 0
+    set text {}
+    foreach line $lines {
+        if {[string match {.subckt cmut_amp *} $line]} {
+            set inside 1
+        } elseif {[string match {.ends cmut_amp*} $line]} {
+            set inside 0
+        } elseif {$inside && $shorted} {
+            set line [regsub -all {\mOUTN\M} $line OUTP]
+        }
+        lappend text $line
+    }
+    set channel [open [file join $folder netlists cmut_amp.spice] w]
+    puts $channel [join $text \n]
+    close $channel
+    catch {exec sh -c {cd "$1" && signoff sim signoff/cmut_amp.toml gain --schematic --corner tt --at vdd=3.3 --at temp=27} sh $folder} output
+    set values [file join $folder build signoff cmut_amp.sim.gain spec values.csv]
+    if {![file exists $values]} {
+        error "no values: [lindex [split [string trim $output] \n] end]"
+    }
+    set channel [open $values r]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $rows] == 1} {
+        return none
+    }
+    if {[llength $rows] != 2} {
+        error "not one gain in $values"
+    }
+    return [lindex [split [lindex $rows 1] ,] 2]
+}
+
+# ngspice finds no DC point for the shorted block (node ibias), so the run
+# prints no gain rather than a floored one
+test bench-gain-shorted "shorted outputs give the gain row no passing value" -body {
+    set gain [gainOf shorted 1]
+    expr {$gain eq "none" || $gain < 20}
+} -result 1
+
+test bench-gain-intact "the same run on the netlist as it is reads over the row" -body {
+    expr {[gainOf intact 0] > 20}
+} -result 1
+
 cleanupTests

@@ -1,7 +1,6 @@
 namespace eval ::germid::layout {
     # Coordinates are integer nanometres until the script is written.
     variable tracks {T0 800 T1 1230 T2 1660 T3 2090 T4 2520 TG 2950}
-    variable track_half 110
     variable bridge_y {1550 1750}
     variable finger_height 3100
     variable ring_gap 1000        ;# rows to the inner edge of their ring

@@ -138,7 +138,18 @@ A first tiling interleaved CIN1 and CIN2 in a checkerboard, with two lines of ea
 
 The upper corner misses because each output carries about 130 fF of wiring where the sizing assumed 30 fF, on top of the 100 fF load. The sizing is not yet redone with the extracted wiring, so the row stays in `signoff/pending` with that figure.
 
-FAULTS_PLACEHOLDER
+### Faults of the layout
+
+| Fault | Patch | Must fail | Result |
+|---|---|---|---|
+| outputs_shorted_lvs | germid layout joins the OUTN and OUTP lines with a Metal5 bar over the TAIL line | lvs | caught: "the ports OUTP and OUTN are shorted" |
+| outputs_shorted_gain | the same | spec gain_10mhz | not caught: signoff will not extract a layout whose ports are shorted, so every gain run gives no value |
+| pitch_cmut_amp | germid layout places the pair's fingers at 1.485 µm | drc | caught: 126 Act.b errors, 0.205 µm between the diffusions of neighbours |
+| input_pair | 15 of 60 fingers in M1 and M2, in the netlist and the layout script | spec gain_10mhz | not caught: 21.18 dB at ff, 3.6 V, 125 °C on the extracted layout |
+
+The first three patch the generator, so the copy writes its layout script again and Magic tiles it. The input_pair patch, written by `tests/faults/input_pair.tcl`, removes the same fingers from the committed netlist and script, so that LVS still matches and the gain row sees the narrow pair. It stays uncaught for the reason given under Sizing, and noise_square likewise.
+
+The gain bench was meant to print a floored gain for shorted outputs. It does not: `tests/bench.test` runs it under `signoff sim --schematic` on the committed netlist with OUTN joined to OUTP inside the block, and ngspice finds no DC point (trouble with node ibias), so the run prints no gain. A run without a value still fails the row, and the test stands in for the gain entry of the fault, which stays open in `signoff/pending` as a tool item.
 
 ## Model corrections: noise, tail current and output pole
 
