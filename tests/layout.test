@@ -313,4 +313,50 @@ test layout-script-counts "the finger count check catches a missing, a foreign a
     fingerCounts $text $sizing
 } -result {{MA has 3 fingers, not 4} {MC is placed but not in the sizing} {1 finger names placed twice}}
 
+# UNEVEN SPLITS
+foreach {total rows expected} {
+    30 3 {10 10 10}
+    38 3 {13 12 13}
+    26 6 {5 4 4 4 4 5}
+    7 3 {2 3 2}
+    6 4 {2 1 1 2}
+    5 2 {3 2}
+} {
+    test layout-spread-$total-$rows "$total over $rows rows, the longer rows outermost" -body {
+        germid::layout::spread $total $rows
+    } -result $expected
+}
+
+test layout-spread-few "fewer than one a row fails" -body {
+    germid::layout::spread 2 3
+} -returnCodes error -result "rows: 2 cannot fill 3 rows"
+
+test layout-chains-uneven "38 tail chains in 3 rows keep MB in the middle of the middle row" -body {
+    set rows [germid::layout::chain_rows {M5 MB M5} {M5 36 MB 2} 3]
+    list [llength [lindex $rows 0]] [lindex $rows 1] [llength [lindex $rows 2]]
+} -result {13 {M5 M5 M5 M5 M5 MB MB M5 M5 M5 M5 M5} 13}
+
+test layout-pair-uneven "26 ABBA units in 6 rows give the outer rows one more" -body {
+    set lengths {}
+    foreach line [germid::layout::pair_rows 104 6 1490 3260] {
+        lappend lengths [expr {([llength $line] - 2) / 4}]
+    }
+    set lengths
+} -result {5 4 4 4 4 5}
+
+# Five units each in columns of two: three columns a capacitor, the last
+# unit of each left as a dummy
+test layout-mim-short "columns short of full hold dummies, and every unit is placed once" -body {
+    set sizing [dict create capacitors [dict create \
+        C1 {cell cmim_unit units 5 top TA bottom BA} C2 {cell cmim_unit units 5 top TB bottom BB}]]
+    germid::layout::clear
+    germid::layout::mim $sizing $leaves {C1 C2} 2 0 0 left
+    set counts {}
+    foreach item $germid::layout::uses {
+        lassign $item cell x y name
+        dict incr counts [expr {$name eq "" ? "dummy" : [regsub {_\d+$} $name ""]}]
+    }
+    dict get $counts
+} -result {dummy 22 C1 5 C2 5}
+
 cleanupTests

@@ -106,8 +106,34 @@ proc ::germid::layout::label {name layer x0 y0 x1 y1 port} {
 }
 
 # PLACEMENT PATTERNS
+# Counts of a total split over rows as evenly as may be; the rows with one
+# more stand in pairs from the outer rows inwards, so the split is symmetric
+# about the middle where the counts allow
+proc ::germid::layout::spread {total rows} {
+    if {$rows < 1 || $rows > $total} {
+        ::germid::fail rows "$total cannot fill $rows rows"
+    }
+    set counts [lrepeat $rows [expr {$total / $rows}]]
+    set extra [expr {$total % $rows}]
+    set low 0
+    set high [expr {$rows - 1}]
+    while {$extra > 1} {
+        lset counts $low [expr {[lindex $counts $low] + 1}]
+        lset counts $high [expr {[lindex $counts $high] + 1}]
+        incr extra -2
+        incr low
+        incr high -1
+    }
+    if {$extra} {
+        set middle [expr {$rows % 2 ? $rows / 2 : $low}]
+        lset counts $middle [expr {[lindex $counts $middle] + 1}]
+    }
+    return $counts
+}
+
 # Rows of an interdigitated pair, bottom first: ABBA units, each row the
-# mirror of the one below, with a dummy at each end
+# mirror of the one below, with a dummy at each end. Without a row count the
+# squarest block is taken.
 proc ::germid::layout::pair_rows {count rows width height} {
     if {$count < 4 || $count % 4} {
         ::germid::fail pair "ABBA units need a finger count divisible by 4, not $count"
@@ -116,8 +142,8 @@ proc ::germid::layout::pair_rows {count rows width height} {
     if {$rows eq ""} {
         set best ""
         for {set candidate 1} {$candidate <= $units} {incr candidate} {
-            if {$units % $candidate} continue
-            set across [expr {(4 * $units / $candidate + 2) * $width}]
+            set widest [expr {($units + $candidate - 1) / $candidate}]
+            set across [expr {(4 * $widest + 2) * $width}]
             set up [expr {$candidate * $height}]
             set skew [expr {abs(log(double($across) / $up))}]
             if {$best eq "" || $skew < $best} {
@@ -126,24 +152,23 @@ proc ::germid::layout::pair_rows {count rows width height} {
             }
         }
     }
-    if {$units % $rows} {
-        ::germid::fail pair "$units ABBA units do not fill $rows rows"
-    }
     set pattern {}
-    for {set row 0} {$row < $rows} {incr row} {
+    set row 0
+    foreach count [spread $units $rows] {
         set unit [expr {$row % 2 ? {B A A B} : {A B B A}}]
         set line D
-        for {set index 0} {$index < $units / $rows} {incr index} {
+        for {set index 0} {$index < $count} {incr index} {
             lappend line {*}$unit
         }
         lappend line D
         lappend pattern $line
+        incr row
     }
     return $pattern
 }
 
-# Chains of the listed devices, split evenly over the rows; a device named
-# twice has its chains split between its places
+# Chains of the listed devices, spread over the rows; a device named twice
+# has its chains split between its places, the first taking any odd one
 proc ::germid::layout::chain_rows {names npars rows} {
     set places {}
     foreach name $names {
@@ -153,22 +178,18 @@ proc ::germid::layout::chain_rows {names npars rows} {
     set given {}
     foreach name $names {
         set npar [dict get $npars $name]
-        set share [expr {$npar / [dict get $places $name]}]
-        if {$share * [dict get $places $name] != $npar} {
-            ::germid::fail $name "$npar chains do not split over [dict get $places $name] places"
-        }
+        dict incr given $name
+        set place [dict get $given $name]
+        set share [lindex [spread $npar [dict get $places $name]] [expr {$place - 1}]]
         for {set index 0} {$index < $share} {incr index} {
             lappend sequence $name
         }
     }
-    set total [llength $sequence]
-    if {$rows < 1 || $total % $rows} {
-        ::germid::fail [join $names] "$total chains do not fill $rows rows evenly"
-    }
-    set per [expr {$total / $rows}]
     set pattern {}
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend pattern [lrange $sequence [expr {$row * $per}] [expr {($row + 1) * $per - 1}]]
+    set first 0
+    foreach count [spread [llength $sequence] $rows] {
+        lappend pattern [lrange $sequence $first [expr {$first + $count - 1}]]
+        incr first $count
     }
     return $pattern
 }
@@ -467,7 +488,8 @@ proc ::germid::layout::group {leaves spec x0 y0} {
 }
 
 # MIM ARRAY WITH ITS DUMMY RING
-# Columns of units of two capacitors, interleaved ABBA. Under each column a
+# Columns of units of two capacitors, interleaved ABBA; a column short of
+# full holds dummy units at its top, strapped to the ring. Under each column a
 # Metal4 line takes the bottom plates and over it a TopMetal2 line the top
 # plates, so that no line passes a plate of the other capacitor. The first
 # capacitor's bottom plates leave downwards and its top plates upwards, the
@@ -497,11 +519,31 @@ proc ::germid::layout::mim {sizing leaves names rows x0 y0 side} {
     if {$count != $other} {
         ::germid::fail floorplan "$first and $second have $count and $other units; interleaved columns need equal counts"
     }
-    if {$count % $rows} {
-        ::germid::fail floorplan "$count units of $first do not fill columns of $rows rows"
+    if {$rows < 1 || $rows > $count} {
+        ::germid::fail floorplan "$count units of $first cannot fill columns of $rows rows"
     }
-    set columns [expr {2 * $count / $rows}]
+    set perCapacitor [expr {($count + $rows - 1) / $rows}]
+    set columns [expr {2 * $perCapacitor}]
     set pattern [column_pattern $columns]
+
+    # units short of full columns, one a column from the outer columns of
+    # each capacitor inwards, left as dummies at the top
+    set short [lrepeat [expr {$columns + 1}] 0]
+    foreach letter {A B} {
+        set own [lsearch -all -exact $pattern $letter]
+        set order {}
+        while {[llength $own]} {
+            lappend order [lindex $own 0]
+            if {[llength $own] > 1} {
+                lappend order [lindex $own end]
+            }
+            set own [lrange $own 1 end-1]
+        }
+        for {set index 0} {$index < $perCapacitor * $rows - $count} {incr index} {
+            set column [expr {[lindex $order [expr {$index % [llength $order]}]] + 1}]
+            lset short $column [expr {[lindex $short $column] + 1}]
+        }
+    }
 
     set top_y [expr {$y0 + ($rows + 2) * $step}]
     set right_x [expr {$x0 + ($columns + 2) * $step}]
@@ -537,15 +579,22 @@ proc ::germid::layout::mim {sizing leaves names rows x0 y0 side} {
         set which [expr {[lindex $pattern [expr {$column - 1}]] eq "A" ? 0 : 1}]
         set name [lindex $names $which]
         set capacitor [dict get $sizing capacitors $name]
+        set filled [expr {$rows - [lindex $short $column]}]
         for {set level 1} {$level <= $rows} {incr level} {
             set y [expr {$y0 + $level * $step}]
+            if {$level > $filled} {
+                use cmim_unit $x $y ""
+                rect m5 [expr {$x + 300}] [expr {$y + 11500}] [expr {$x + 11500}] [expr {$y + $step + 300}]
+                rect m6 [expr {$x + 900}] [expr {$y + 10900}] [expr {$x + 10900}] [expr {$y + $step + 900}]
+                continue
+            }
             dict incr numbers $name
             use cmim_unit $x $y ${name}_[dict get $numbers $name]
             cut via4 [expr {$x + 600}] [expr {$y + 5900}] 200
             cut via6 [expr {$x + 5900}] [expr {$y + 5900}] 1900
         }
         set low [expr {$y0 + $step + 5900}]
-        set high [expr {$y0 + $rows * $step + 5900}]
+        set high [expr {$y0 + $filled * $step + 5900}]
         if {$which == 0} {
             set bottom [list down $below_m3]
             set top [list up $above_tm1]

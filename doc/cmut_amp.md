@@ -101,7 +101,7 @@ The upper corner is still predicted 14.5 to 16.2 % low, because germid adds 30 f
 | mirror diode | MWP | 1 row of 4 | n+, well on VDD |
 | CIN array | CIN1, CIN2 | 10 columns of 19 units, ABBAABBAAB, 62 dummy units | dummies on VSS |
 
-Every row has a dummy at each end, and every group sits in a closed ring of tap segments at 0.68 µm. The fingers stand at the pitch of `cells/pitch.tcl` (1.49 or 1.39 µm by 3.26 µm), the MIM units at 11.8 µm. The centroids of M1 and M2 coincide, and the fault `pitch_cmut_amp` moves the pair's fingers one grid step closer.
+Every row has a dummy at each end, and every group sits in a closed ring of tap segments at 0.68 µm. Where the chains or ABBA units do not divide among the rows, the outer rows take one more, so a group stays symmetric about its middle row. Where a capacitor's units do not fill its columns, its outer columns end in dummy units strapped to the ring. With both, `germid layout` also tiled candidate 633 of a trial sizing (48 input, 36 tail and 14 load fingers, 99 CIN units in columns of 19), clean in DRC and LVS under signoff on 2026-12-24. The fingers stand at the pitch of `cells/pitch.tcl` (1.49 or 1.39 µm by 3.26 µm), the MIM units at 11.8 µm. The centroids of M1 and M2 coincide, and the fault `pitch_cmut_amp` moves the pair's fingers one grid step closer.
 
 - **Rows.** Six Metal3 tracks run over each row. The gate takes the top one, and a second gate net or a diode's gate the one below it. Drains take the lowest and the third and sources the fourth, so that the two outputs of a pair keep an empty track between them and stay off the gate tracks. A finger reaches its track through stacked Via1 and Via2 on its strip or gate pad. A source on the bulk net goes straight down to the row's rail on Metal1, the fingers of a chain join drain to source on Metal1, and each rail joins the ring at both ends.
 - **Channel.** The tracks run right into a channel of vertical Metal4 lines, one a net, in the order OUTN TAIL OUTP IBIAS G1 NW G2 VDD G3 NP G4 VSS. A quiet line stands between the two lines of each differential pair, and each line spans only its own connections. Each ring joins its line through four via stacks on its bottom row.
