@@ -603,25 +603,18 @@ proc ::germid::layout::mim {sizing leaves names rows x0 y0 side} {
             set top [list down $below_tm1]
         }
 
-        lassign $bottom way bus
-        set centre [expr {$x + 600}]
-        if {$way eq "down"} {
-            rect m4 [expr {$x + 350}] [expr {$bus - 250}] [expr {$x + 850}] [expr {$high + 150}]
-        } else {
-            rect m4 [expr {$x + 350}] [expr {$low - 150}] [expr {$x + 850}] [expr {$bus + 250}]
+        foreach {end layer left right via size margin reach net} [list \
+                $bottom m4 350 850 via3 200 250 150 [dict get $capacitor bottom] \
+                $top m7 4900 6900 via6 1900 1000 1000 [dict get $capacitor top]] {
+            lassign $end way bus
+            if {$way eq "down"} {
+                rect $layer [expr {$x + $left}] [expr {$bus - $margin}] [expr {$x + $right}] [expr {$high + $reach}]
+            } else {
+                rect $layer [expr {$x + $left}] [expr {$low - $reach}] [expr {$x + $right}] [expr {$bus + $margin}]
+            }
+            cut $via [expr {$x + ($left + $right) / 2}] $bus $size
+            dict set buses $way$layer [list $net $bus]
         }
-        cut via3 $centre $bus 200
-        dict set buses ${way}m4 [list [dict get $capacitor bottom] $bus]
-
-        lassign $top way bus
-        set centre [expr {$x + 5900}]
-        if {$way eq "down"} {
-            rect m7 [expr {$x + 4900}] [expr {$bus - 1000}] [expr {$x + 6900}] [expr {$high + 1000}]
-        } else {
-            rect m7 [expr {$x + 4900}] [expr {$low - 1000}] [expr {$x + 6900}] [expr {$bus + 1000}]
-        }
-        cut via6 $centre $bus 1900
-        dict set buses ${way}m7 [list [dict get $capacitor top] $bus]
     }
 
     # buses across the array

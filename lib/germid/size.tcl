@@ -231,16 +231,17 @@ proc ::germid::size::open_tables {root conditions} {
 }
 
 # SIZING
+# The design, its rows and conditions with their tables, and the candidates
+proc ::germid::size::setup {root block} {
+    lassign [setup $root $block] design rows unpredicted conditions candidates
+    return [list $design $rows $unpredicted $conditions $candidates]
+}
+
 # Scores of the first-th of jobs equal runs of candidates, one "index score"
 # a line; a worker process of run. Neighbouring candidates share most of
 # their lookups, so each worker takes a run rather than every jobs-th.
 proc ::germid::size::part {root block first jobs} {
-    set design [design $root $block]
-    set limitsPath [file join $root [dict get $design limits]]
-    set limits [::germid::limits::read $limitsPath]
-    lassign [split_rows $block [rows $limits $limitsPath]] rows unpredicted
-    set conditions [open_tables $root [conditions $limits $rows $limitsPath]]
-    set candidates [candidates [dict get $design space]]
+    lassign [setup $root $block] design rows unpredicted conditions candidates
     set total [llength $candidates]
     set last [expr {$first * $total / $jobs}]
     for {set index [expr {($first - 1) * $total / $jobs + 1}]} {$index <= $last} {incr index} {
@@ -286,12 +287,7 @@ proc ::germid::size::best {scores} {
 # The candidates are scored by jobs worker processes; the best score wins,
 # the earliest candidate among equal ones, whatever the job count
 proc ::germid::size::run {root block {jobs 1}} {
-    set design [design $root $block]
-    set limitsPath [file join $root [dict get $design limits]]
-    set limits [::germid::limits::read $limitsPath]
-    lassign [split_rows $block [rows $limits $limitsPath]] rows unpredicted
-    set conditions [open_tables $root [conditions $limits $rows $limitsPath]]
-    set candidates [candidates [dict get $design space]]
+    lassign [setup $root $block] design rows unpredicted conditions candidates
     set total [llength $candidates]
     if {![string is integer -strict $jobs] || $jobs < 1} {
         ::germid::fail $jobs "not a job count"
