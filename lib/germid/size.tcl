@@ -233,7 +233,12 @@ proc ::germid::size::open_tables {root conditions} {
 # SIZING
 # The design, its rows and conditions with their tables, and the candidates
 proc ::germid::size::setup {root block} {
-    lassign [setup $root $block] design rows unpredicted conditions candidates
+    set design [design $root $block]
+    set limitsPath [file join $root [dict get $design limits]]
+    set limits [::germid::limits::read $limitsPath]
+    lassign [split_rows $block [rows $limits $limitsPath]] rows unpredicted
+    set conditions [open_tables $root [conditions $limits $rows $limitsPath]]
+    set candidates [candidates [dict get $design space]]
     return [list $design $rows $unpredicted $conditions $candidates]
 }
 
