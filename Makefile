@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LEAVES := hvn_finger hvp_finger hvn_dummy hvp_dummy ptap_ring ntap_ring cmim_unit
 ARRAYS := hvn_finger_2x2 hvp_finger_2x2 hvn_dummy_2x2 hvp_dummy_2x2 cmim_unit_2x2 ptap_ring_loop ntap_ring_loop
 
-.PHONY: all cells characterise size netlist layout-script layout mag views layout-png signoff-leaf signoff-amp predict test clean
+.PHONY: all cells characterise size netlist layout-script layout mag views layout-png signoff-leaf signoff-amp signoff-full predict test clean
 
 all: netlist layout signoff-leaf signoff-amp
 
@@ -59,6 +59,12 @@ signoff-leaf: cells
 
 signoff-amp: netlist layout
 	signoff run signoff/cmut_amp.toml
+
+# FULL GRID
+# Outside CI, on every core; the table of each run goes to doc/signoff.
+signoff-full: netlist layout
+	start=$$(date +%s); signoff run signoff/cmut_amp_full.toml; status=$$?; \
+	tclsh doc/signoff/table.tcl cmut_amp_full $$(( $$(date +%s) - start )) $$(nproc) && exit $$status
 
 # PREDICTION CHECK
 # Reads the sizing and signoff's run of it; runs the sizing cases itself.

@@ -2,7 +2,7 @@
 # ladders hung from the outputs (shared design review, finding O1)
 
 set block cmut_amp
-set limits signoff/cmut_amp.limits.toml
+set limits signoff/cmut_amp_full.limits.toml
 set ports {VDD VSS INP INN OUTP OUTN IBIAS}
 
 # BENCH CONDITIONS

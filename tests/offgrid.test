@@ -171,4 +171,15 @@ for {set number 1} {$number <= $wanted} {incr number} {
     } -result {}
 }
 
+# REVIEW POINTS
+# Candidate 78 of a review draw of 90 points with seed 20261225 (83 of them
+# over 1 nA) and the one miss found there, gds 11.55 % under ngspice. It is
+# held at the drawn values, not their rounding, so that it stays the same point.
+set reviewPoint {device sg13_hv_nmos nser 8 corner ff temp 27
+    vgs 1.450114643410833 vds 0.5960264228498687 vsb 0.21369386213537953}
+test offgrid-review-nmos-nser8 "table within 5 % (id, gm) and 10 % (gds) of ngspice: [germid::offgrid::describe $reviewPoint]" -body {
+    set direct [germid::offgrid::direct [file join $runs review-nmos-nser8] $reviewPoint]
+    pointMisses $reviewPoint values $direct
+} -result {}
+
 cleanupTests

@@ -53,6 +53,16 @@ test predict-judge-missing "a figure without its simulation fails" -body {
         [dict create a [dict remove [simulation 22 20 0.3] noise_uv]] values.csv
 } -returnCodes error -result "values.csv: no simulated noise_uv at a"
 
+test predict-judge-unsimulated "a condition that was not simulated is not compared" -body {
+    set results [germid::predict::judge s [dict create a [prediction 22 20 0.3] b [prediction 22 26 0.3]] \
+        [dict create a [simulation 22 20 0.3]] here]
+    lsort -unique [lmap result $results {dict get $result condition}]
+} -result a
+
+test predict-judge-none "simulations at none of the predicted conditions fail" -body {
+    germid::predict::judge s [dict create a [prediction 22 20 0.3]] [dict create c [simulation 22 20 0.3]] values.csv
+} -returnCodes error -result "values.csv: no simulation at any condition that s is predicted at"
+
 # RANGES
 # Unequal differences in both orders; gain in dB, the rest relative
 foreach {name first second} {rising {21 20} {23 20} falling {23 20} {21 20}} {
@@ -90,9 +100,20 @@ test predict-values-garbled "a garbled value fails with its line" -body {
     germid::predict::simulated [file join $cases garbled.csv] $limits
 } -returnCodes error -match glob -result "*garbled.csv:2: row gain_10mhz is not a finite number: 25.07x9"
 
-test predict-values-where "a condition that is not CORNER temp=T vdd=V fails" -body {
+test predict-values-where "a condition that is neither CORNER temp=T vdd=V nor CORNER fails" -body {
     germid::predict::simulated [file join $cases where.csv] $limits
-} -returnCodes error -match glob -result "*where.csv: condition 'tt at 27 C' is not 'CORNER temp=T vdd=V'"
+} -returnCodes error -match glob -result "*where.csv: condition 'tt at 27 C' is neither 'CORNER temp=T vdd=V' nor 'CORNER'"
+
+# The short form names its conditions by corner alone: ss_cold is ss at
+# 3.0 V and -40 C, ff_hot ff at 3.6 V and 125 C in the locked limits
+test predict-values-short "a corner's name stands for its process, supply and temperature" -body {
+    set values [germid::predict::simulated [file join $cases short.csv] $limits]
+    list [lsort [dict keys $values]] [dict get $values ss_3.0_-40 gain_10mhz_db] [dict get $values ff_3.6_125 noise_uv]
+} -result {{ff_3.6_125 ss_3.0_-40} 26.859 21.05}
+
+test predict-values-corner "a condition that names no corner of the limits fails" -body {
+    germid::predict::simulated [file join $cases corner.csv] $limits
+} -returnCodes error -match glob -result "*corner.csv: condition 'xx_cold' names no corner of the limits"
 
 test predict-case-garbled "a sizing case without its capacitor units fails" -body {
     germid::predict::candidate [dict create candidate {input_fingers 8}] case.tcl

@@ -56,7 +56,9 @@ proc ::germid::bench::dc_check {path} {
 }
 
 # Figures of a run folder as "name = value" lines; hd3 F0 adds hd3_dbc from
-# the waveform hd3.txt, settle BAND adds settle_us from startup.txt
+# the waveform hd3.txt, response F adds the gain at F and both -3 dB
+# crossings from response.txt, noise FROM:TO the input-referred noise from
+# noise.txt, and settle BAND adds settle_us from startup.txt
 proc ::germid::bench::post {folder args} {
     dc_check [file join $folder dc.txt]
     set path [file join $folder figures.txt]
@@ -69,6 +71,18 @@ proc ::germid::bench::post {folder args} {
             hd3 {
                 set wave [::germid::dft::read_wave [file join $folder hd3.txt]]
                 dict set figures hd3_dbc [::germid::dft::hd3 $wave $value]
+            }
+            response {
+                set response [response [file join $folder response.txt] $value]
+                dict set figures [format gain_%gmhz_db [expr {$value / 1e6}]] [dict get $response gain_db]
+                dict set figures f_upper_mhz [expr {[dict get $response f_upper] / 1e6}]
+                dict set figures f_lower_mhz [expr {[dict get $response f_lower] / 1e6}]
+            }
+            noise {
+                if {![regexp {^([^:]+):([^:]+)$} $value -> from to]} {
+                    ::germid::fail post "noise band $value is not FROM:TO in Hz"
+                }
+                dict set figures noise_uv [expr {[noise [file join $folder noise.txt] $from $to] * 1e6}]
             }
             settle {
                 set dc [file join $folder dc.txt]
@@ -128,4 +142,119 @@ proc ::germid::bench::settle {path dc band} {
     set start [lindex $times $outside]
     set width [expr {[lindex $times $outside+1] - $start}]
     expr {($start + $width * ($edge - $before) / ($after - $before)) * 1e6}
+}
+
+# SMALL-SIGNAL RESPONSE
+# The small deck writes the magnitude of the differential gain over its
+# frequency sweep. A crossing is interpolated linearly in frequency and gain,
+# as ngspice's measure does, which at 20 points a decade lies within 0.1 % of
+# a one-pole corner.
+
+# gain_db at frequency F, floored at 1e-12 V/V, and the -3 dB crossings: the
+# first rise and the last fall through the peak over the square root of 2.
+# A sweep without a rise gives f_lower at its top, one without a fall
+# f_upper at its bottom, so both fail their rows rather than void the run.
+proc ::germid::bench::response {path frequency} {
+    set record [::germid::figures::read_record $path frequency]
+    set frequencies [dict get $record times]
+    set gains [dict get $record values]
+    set places [dict get $record places]
+    foreach gain $gains place $places {
+        if {$gain < 0} {
+            ::germid::fail $path:$place "gain magnitude $gain is negative"
+        }
+    }
+    if {![string is double -strict $frequency] || $frequency < [lindex $frequencies 0]
+            || $frequency > [lindex $frequencies end]} {
+        ::germid::fail $path "$frequency Hz lies outside the sweep from [lindex $frequencies 0] to [lindex $frequencies end] Hz"
+    }
+
+    # GAIN AT F
+    set index 1
+    while {[lindex $frequencies $index] < $frequency} {
+        incr index
+    }
+    set gain [between $frequencies $gains $index $frequency]
+    set result [dict create gain_db [expr {20 * log10(max($gain, 1e-12))}]]
+
+    # CROSSINGS
+    set peak [tcl::mathfunc::max {*}$gains]
+    set corner [expr {$peak / sqrt(2)}]
+    set lower [lindex $frequencies end]
+    set upper [lindex $frequencies 0]
+    set rose 0
+    for {set index 1} {$index < [llength $gains]} {incr index} {
+        set before [lindex $gains $index-1]
+        set after [lindex $gains $index]
+        if {!$rose && $before < $corner && $after >= $corner} {
+            set lower [crossing $frequencies $gains $index $corner]
+            set rose 1
+        }
+        if {$before > $corner && $after <= $corner} {
+            set upper [crossing $frequencies $gains $index $corner]
+        }
+    }
+    dict set result f_lower $lower
+    dict set result f_upper $upper
+    return $result
+}
+
+# Value at frequency, linear between points index-1 and index
+proc ::germid::bench::between {frequencies values index frequency} {
+    set low [lindex $frequencies $index-1]
+    set high [lindex $frequencies $index]
+    set first [lindex $values $index-1]
+    expr {$first + ([lindex $values $index] - $first) * ($frequency - $low) / ($high - $low)}
+}
+
+# Frequency where the gain passes level, linear between points index-1 and index
+proc ::germid::bench::crossing {frequencies gains index level} {
+    set low [lindex $frequencies $index-1]
+    set first [lindex $gains $index-1]
+    expr {$low + ([lindex $frequencies $index] - $low) * ($level - $first) / ([lindex $gains $index] - $first)}
+}
+
+# INPUT-REFERRED NOISE
+# Volts rms from the density in V/sqrt(Hz) that the small deck writes,
+# integrated from FROM to TO. Between points the power density is taken as
+# a power law of frequency, as ngspice integrates each noise source, so a
+# band edge between points is cut on that law.
+proc ::germid::bench::noise {path from to} {
+    foreach {name value} [list from $from to $to] {
+        if {![string is double -strict $value] || $value <= 0} {
+            ::germid::fail $path "noise band edge $value is not a positive frequency"
+        }
+    }
+    if {$from >= $to} {
+        ::germid::fail $path "noise band from $from to $to Hz is empty"
+    }
+    set record [::germid::figures::read_record $path frequency]
+    set frequencies [dict get $record times]
+    set densities [dict get $record values]
+    foreach density $densities place [dict get $record places] {
+        if {$density <= 0} {
+            ::germid::fail $path:$place "noise density $density is not positive"
+        }
+    }
+    if {[lindex $frequencies 0] > $from * (1 + 1e-9) || [lindex $frequencies end] < $to * (1 - 1e-9)} {
+        ::germid::fail $path "the points from [lindex $frequencies 0] to [lindex $frequencies end] Hz do not span the band from $from to $to Hz"
+    }
+
+    set power 0.0
+    for {set index 1} {$index < [llength $frequencies]} {incr index} {
+        set low [lindex $frequencies $index-1]
+        set high [lindex $frequencies $index]
+        set start [expr {max($low, $from)}]
+        set end [expr {min($high, $to)}]
+        if {$end <= $start} continue
+        set density [expr {[lindex $densities $index-1] ** 2}]
+        set slope [expr {log([lindex $densities $index] ** 2 / $density) / log($high / $low)}]
+        if {abs($slope + 1) < 1e-9} {
+            set power [expr {$power + $density * $low * log($end / $start)}]
+        } else {
+            set power [expr {$power + $density * $low / ($slope + 1)
+                * (($end / $low) ** ($slope + 1) - ($start / $low) ** ($slope + 1))}]
+        }
+    }
+    expr {sqrt($power)}
 }

@@ -44,9 +44,9 @@ proc ::germid::figures::require {figures names where} {
 }
 
 # A wrdata file of one vector with wr_singlescale and wr_vecnames set: the
-# header "time NAME", then one "time value" line a point, in rising time.
+# header "SCALE NAME", then one "scale value" line a point, the scale rising.
 # Lines starting with "#" are skipped.
-proc ::germid::figures::read_record {path} {
+proc ::germid::figures::read_record {path {scale time}} {
     set number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
     if {![file readable $path]} {
         ::germid::fail $path "no such wave"
@@ -67,8 +67,8 @@ proc ::germid::figures::read_record {path} {
             continue
         }
         if {!$header} {
-            if {[llength $fields] != 2 || [lindex $fields 0] ne "time"} {
-                ::germid::fail $path:$line "no header \"time NAME\" before the points (set wr_vecnames)"
+            if {[llength $fields] != 2 || [lindex $fields 0] ne $scale} {
+                ::germid::fail $path:$line "no header \"$scale NAME\" before the points (set wr_vecnames)"
             }
             set header 1
             continue
@@ -89,7 +89,8 @@ proc ::germid::figures::read_record {path} {
         }
         lassign $point time value
         if {[llength $times] && $time <= [lindex $times end]} {
-            ::germid::fail $path:$line "time $time s is not after [lindex $times end] s"
+            set unit [dict get {time s frequency Hz} $scale]
+            ::germid::fail $path:$line "$scale $time $unit is not after [lindex $times end] $unit"
         }
         lappend times $time
         lappend values $value

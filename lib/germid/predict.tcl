@@ -8,7 +8,7 @@ namespace eval ::germid::predict {
     # Figures whose differences are printed without a tolerance
     variable shown {f_upper_mhz hd3_dbc idd_ua}
     # Benches run on the sizing cases, which leave hd3 to the committed sizing
-    variable benches {gain band noise op}
+    variable benches {small}
     # Conditions of the sizing cases
     variable caseConditions {vdd 3.3 temp 27}
 }
@@ -43,9 +43,10 @@ proc ::germid::predict::difference {figure predicted simulated} {
     return [format "%+.1f %%" [expr {100.0 * (double($predicted) / $simulated - 1)}]]
 }
 
-# Every checked and shown figure of a sizing at every condition, as dicts
-# with sizing, figure, condition, predicted, simulated and status (within,
-# miss or shown). A figure without its simulation fails.
+# Every checked and shown figure of a sizing at every condition that was
+# simulated, as dicts with sizing, figure, condition, predicted, simulated
+# and status (within, miss or shown). A simulated condition without one of
+# the figures fails, and so do simulations at none of the conditions.
 proc ::germid::predict::judge {sizing predictions simulations where {shown ""}} {
     variable checks
     if {$shown eq ""} {
@@ -53,6 +54,7 @@ proc ::germid::predict::judge {sizing predictions simulations where {shown ""}} 
     }
     set results {}
     dict for {condition figures} $predictions {
+        if {![dict exists $simulations $condition]} continue
         foreach figure [list {*}[dict keys $checks] {*}$shown] {
             if {![dict exists $figures $figure]} {
                 ::germid::fail $sizing "no predicted $figure at $condition"
@@ -71,6 +73,9 @@ proc ::germid::predict::judge {sizing predictions simulations where {shown ""}} 
             lappend results [dict create sizing $sizing figure $figure condition $condition \
                 predicted $predicted simulated $simulated status $status]
         }
+    }
+    if {![llength $results]} {
+        ::germid::fail $where "no simulation at any condition that $sizing is predicted at"
     }
     return $results
 }
@@ -101,8 +106,10 @@ proc ::germid::predict::ranges {results} {
 }
 
 # SIMULATIONS
-# signoff's values.csv as condition -> figure -> value. Its conditions read
-# "tt temp=27.0 vdd=3.3", and each row is named after its figure here.
+# signoff's values.csv as condition -> figure -> value, where limits is the
+# limits file of the run. Its conditions read "tt temp=27.0 vdd=3.3" where a
+# row has an at table, or only the corner's name, and each row is named
+# after its figure here.
 proc ::germid::predict::simulated {path limits} {
     variable checks
     variable shown
@@ -119,18 +126,32 @@ proc ::germid::predict::simulated {path limits} {
     dict for {name entries} [::germid::worst::values $path $rows] {
         foreach entry $entries {
             lassign $entry where text value
-            dict set result [condition $where $path] [dict get $figures $name] $value
+            dict set result [condition $where $path $limits] [dict get $figures $name] $value
         }
     }
     return $result
 }
 
-proc ::germid::predict::condition {where path} {
+# A condition as PROCESS_VDD_TEMP, from a corner of the limits
+proc ::germid::predict::condition {where path limits} {
     set number {[-+]?[0-9]+(?:\.[0-9]*)?}
-    if {![regexp "^(\\w+) temp=($number) vdd=($number)\$" $where -> corner temp vdd]} {
-        ::germid::fail $path "condition '$where' is not 'CORNER temp=T vdd=V'"
+    if {[regexp "^(\\w+) temp=($number) vdd=($number)\$" $where -> name temp vdd]} {
+        set given 1
+    } elseif {[regexp {^\w+$} $where]} {
+        set name $where
+        set given 0
+    } else {
+        ::germid::fail $path "condition '$where' is neither 'CORNER temp=T vdd=V' nor 'CORNER'"
     }
-    return [format %s_%.1f_%g $corner $vdd $temp]
+    foreach corner [expr {[dict exists $limits corner] ? [dict get $limits corner] : {}}] {
+        if {[dict get $corner name] ne $name} continue
+        if {!$given} {
+            set vdd [dict get $corner vdd]
+            set temp [dict get $corner temp]
+        }
+        return [format %s_%.1f_%g [dict get $corner process] $vdd $temp]
+    }
+    ::germid::fail $path "condition '$where' names no corner of the limits"
 }
 
 # PREDICTIONS
@@ -206,11 +227,11 @@ proc ::germid::predict::case_root {root folder sizing} {
 proc ::germid::predict::simulate {folder block} {
     variable benches
     variable caseConditions
-    set config [file join signoff $block.toml]
+    set config [file join signoff ${block}_full.toml]
     set inputs [list [file join $folder netlists $block.spice] [file join $folder netlists $block.nodeset]]
     set paths {}
     foreach bench $benches {
-        set values [file join $folder build signoff $block.sim.$bench spec values.csv]
+        set values [file join $folder build signoff ${block}_full.sim.$bench spec values.csv]
         set current [file exists $values]
         foreach input [list {*}$inputs {*}[glob -directory [file join $folder benches] ${block}_*]] {
             if {$current && [file mtime $input] >= [file mtime $values]} {
@@ -275,8 +296,9 @@ proc ::germid::predict::run {root block {scope all}} {
             "the sizing case $name of germid predict" $nodeset
         set sizing [::germid::netlist::read_sizing [file join $folder sizing.tcl] $block]
         set simulations [dict create]
+        set caseLimits [::germid::limits::read [file join $root signoff ${block}_full.limits.toml]]
         foreach values [simulate [case_root $root [file join $folder root] $sizing] $block] {
-            dict for {condition figures} [simulated $values $limits] {
+            dict for {condition figures} [simulated $values $caseLimits] {
                 dict for {figure value} $figures {
                     dict set simulations $condition $figure $value
                 }
@@ -289,14 +311,18 @@ proc ::germid::predict::run {root block {scope all}} {
     return $results
 }
 
-# signoff's run must be of the committed netlist, nodeset and layout now in
-# place: its report holds the sha256 of every file it read
-proc ::germid::predict::fresh {root block} {
+# signoff's run of a configuration (the block's own by default) must be of
+# the committed netlist, nodeset and layout now in place: its report holds
+# the sha256 of every file it read
+proc ::germid::predict::fresh {root block {configuration ""}} {
     package require json
     package require sha256
-    set report [file join $root build signoff $block report.json]
+    if {$configuration eq ""} {
+        set configuration $block
+    }
+    set report [file join $root build signoff $configuration report.json]
     if {![file readable $report]} {
-        ::germid::fail $report "no report of signoff's run; run signoff run signoff/$block.toml again"
+        ::germid::fail $report "no report of signoff's run; run signoff run signoff/$configuration.toml again"
     }
     set channel [open $report r]
     set text [read $channel]
@@ -313,7 +339,7 @@ proc ::germid::predict::fresh {root block} {
         if {![dict exists $inputs $name]} continue
         set path [file join $root $name]
         if {![file exists $path] || [::sha2::sha256 -hex -file $path] ne [dict get $inputs $name]} {
-            ::germid::fail $report "signoff ran another $name than the one now in place; run signoff run signoff/$block.toml again"
+            ::germid::fail $report "signoff ran another $name than the one now in place; run signoff run signoff/$configuration.toml again"
         }
     }
 }
@@ -372,7 +398,9 @@ proc ::germid::predict::report {root results} {
     return $unlisted
 }
 
-# The committed sizing at every condition, against signoff's run of it
+# The committed sizing at every condition, against signoff's run of the
+# short form, which must be of the views in place, and against the full
+# grid where its run is of them too
 proc ::germid::predict::committed {root block design limits conditions} {
     set sizingPath [file join $root build $block sizing.tcl]
     set sizing [::germid::netlist::read_sizing $sizingPath $block]
@@ -382,5 +410,22 @@ proc ::germid::predict::committed {root block design limits conditions} {
         ::germid::fail $values "no such file; signoff run signoff/$block.toml (make signoff-amp) writes it"
     }
     fresh $root $block
-    return [judge $block [predictions $design $candidate $caps $conditions] [simulated $values $limits] $values]
+    set simulations [simulated $values [::germid::limits::read [file join $root signoff $block.limits.toml]]]
+
+    # FULL GRID
+    set full ${block}_full
+    set fullValues [file join $root build signoff $full spec values.csv]
+    if {![file exists $fullValues]} {
+        puts "note: no run of signoff/$full.toml, so only the short form's conditions are compared"
+    } elseif {[catch {fresh $root $block $full} message]} {
+        puts "note: the run of signoff/$full.toml is not compared: $message"
+    } else {
+        dict for {condition figures} [simulated $fullValues [::germid::limits::read [file join $root signoff $full.limits.toml]]] {
+            dict for {figure value} $figures {
+                dict set simulations $condition $figure $value
+            }
+        }
+        set values $fullValues
+    }
+    return [judge $block [predictions $design $candidate $caps $conditions] $simulations $values]
 }

@@ -18,12 +18,13 @@ make test     # runs the tests, ending with "N passed, N failed"
 | Command | Reads | Writes |
 |---|---|---|
 | `make characterise` (`bin/germid characterise [-j JOBS] [DEVICE/CORNER_TEMP ...]`) | the kit's models | `build/tables/DEVICE/CORNER_TEMP.csv` |
-| `make size` (`bin/germid size [-j JOBS] cmut_amp`) | the tables, `designs/cmut_amp.tcl`, `signoff/cmut_amp.limits.toml` | `build/cmut_amp/sizing.tcl`, `predicted.csv` |
+| `make size` (`bin/germid size [-j JOBS] cmut_amp`) | the tables, `designs/cmut_amp.tcl`, `signoff/cmut_amp_full.limits.toml` (all 45 conditions) | `build/cmut_amp/sizing.tcl`, `predicted.csv` |
 | `make netlist` (`bin/germid netlist cmut_amp [--out FOLDER]`) | the sizing | `build/cmut_amp/views/cmut_amp.spice`, `.nodeset`, `.ic` (`netlists/` without `--out`) |
 | `make layout` (`bin/germid layout cmut_amp [--out FOLDER]`, then Magic) | the sizing, the floorplan in `designs/cmut_amp.tcl`, `cells/` | `build/cmut_amp/views/cmut_amp.tcl` (`layout/` without `--out`), and `build/cmut_amp/cmut_amp.mag` from the committed `layout/cmut_amp.tcl` |
 | `make views` | the fresh views | the committed `netlists/cmut_amp.*` and `layout/cmut_amp.tcl` |
 | `make layout-png` | the layout | `doc/cmut_amp_layout.png`, through `$PYTHON_EXE doc/layout_png.py` |
-| `make signoff-amp` (`signoff run signoff/cmut_amp.toml`) | the netlist, its nodeset, the layout, `benches/cmut_amp_*` | `build/signoff/cmut_amp/` |
+| `make signoff-amp` (`signoff run signoff/cmut_amp.toml`) | the netlist, its nodeset, the layout, `benches/cmut_amp_*`, at the six conditions of the short form, with the faults | `build/signoff/cmut_amp/` |
+| `make signoff-full` (`signoff run signoff/cmut_amp_full.toml`, all cores) | the same at the full grid of 45 conditions, without faults | `build/signoff/cmut_amp_full/`, and its table in `doc/signoff/cmut_amp_full.md` |
 | `make predict` (`bin/germid predict cmut_amp [--cases]`) | the sizing, signoff's values of it, `tests/cases/predict/` | `build/cmut_amp/prediction.csv`, the sizing cases under `build/predict/`, and each miss |
 | `bin/germid worst FILE LIMITS` | predictions or signoff's `spec/values.csv` | the worst condition of each row and its margin |
 | `bin/germid help` | | the usage |
@@ -70,7 +71,7 @@ Every ngspice run gets PDK=ihp-sg13g2, a copy of the kit's `.spiceinit` in its o
 | `netlists/` | netlists written by `germid netlist`, committed |
 | `layout/` | Magic Tcl scripts written by `germid layout`, committed |
 | `cells/` | leaf-cell drawing scripts, the `.mag` files they write, schematics and pitches |
-| `benches/` | ngspice benches: `leaf_unit.sp` compares the extracted fingers and MIM unit with the kit devices, `cmut_amp_*` are the amplifier's, with their post script |
+| `benches/` | ngspice benches: `leaf_unit.sp` compares the extracted fingers and MIM unit with the kit devices, `cmut_amp_*` are the amplifier's (small, hd3, startup, offset), with their post script |
 | `signoff/` | sign-off configurations, exact copies of the locked limits, and the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | tcltest files, `cases/` written by us, `faults/` planted bugs |

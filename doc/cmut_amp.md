@@ -51,19 +51,38 @@ Quartering the input pair leaves 21.75 dB at ff, 3.6 V, 125 °C, over the gain r
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/` that signoff runs from `signoff/cmut_amp.toml`. Every deck includes `netlists/cmut_amp.nodeset`, the DC point that `germid netlist` writes from the prediction at tt, 3.3 V, 27 °C as offsets from VDD, and `benches/cmut_amp_fixture.inc`: IBIAS drawn from VDD, the inputs driven in balance about VDD/2, and 100 fF on each output. After its op each deck writes the source-gate drops of MF3 to MF6 to dc.txt and its figures to figures.txt. `benches/cmut_amp_post.tcl` then prints no figure unless every drop is at least 80 mV, half the least predicted drop, so a run on a wrong DC point fails (design review, D1).
+Each bench is a plain ngspice deck in `benches/` that signoff runs from `signoff/cmut_amp.common.toml`, which the short form `signoff/cmut_amp.toml` and the full grid `signoff/cmut_amp_full.toml` both include. Every deck includes `netlists/cmut_amp.nodeset`, the DC point that `germid netlist` writes from the prediction at tt, 3.3 V, 27 °C as offsets from VDD, and `benches/cmut_amp_fixture.inc`: IBIAS drawn from VDD, the inputs driven in balance about VDD/2, and 100 fF on each output. After its op each deck writes the source-gate drops of MF3 to MF6 to dc.txt and its figures to figures.txt. `benches/cmut_amp_post.tcl` then prints no figure unless every drop is at least 80 mV, half the least predicted drop, so a run on a wrong DC point fails (design review, D1).
 
 | Bench | Analysis | Figures | One condition on two cores |
 |---|---|---|---|
-| op | op | idd_ua, diode_vsg_v | 2.6 s |
-| gain | AC at 10 MHz alone, floored at 1e-12 V/V | gain_10mhz_db | 4.6 s |
-| band | AC, 20 points a decade from 100 Hz to 10 GHz | f_upper_mhz, f_lower_mhz | 4.9 s |
-| noise | noise, 40 points a decade from 1 to 15 MHz | noise_uv | 4.4 s |
+| small | op, AC at 20 points a decade from 100 Hz to 10 GHz, noise at 40 points a decade from 1 to 15.85 MHz | idd_ua, diode_vsg_v, gain_10mhz_db, f_upper_mhz, f_lower_mhz, noise_uv | 14.4 s |
 | hd3 | transient, 10 + 2 periods at 50 steps, KLU; our DFT | hd3_dbc | 7.7 s |
 | startup | VDD ramp from 0 V in 10 µs, 250 µs under uic | settle_us | 17.8 s (tt, 3.0 V, −40 °C, cores 6 and 7, candidate 963) |
 | offset | op with mismatch, 40 samples | offset_mv | 64 s for the 40 |
 
-The times are `taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schematic --corner tt --at vdd=3.3 --at temp=27` on 2026-12-24 on candidate 555, and the whole offset run; the startup time is of candidate 963. 20 points a decade move f_lower by 0.06 % from 40; the noise needs 40, where 20 read 2.6 % low and 80 agreed within 0.02 %. `doc/cmut_amp_hd3.md` holds the study of periods and steps, and `doc/cmut_amp_startup.md` the start-up bench and its convergence settings.
+The small deck writes the differential gain's magnitude over its sweep to response.txt and the input-referred density to noise.txt, and the post script (`cmut_amp_post.tcl response 10e6 noise 1e6:15e6`) takes the figures from them:
+
+- The gain at 10 MHz is read between the two neighbouring points and floored at 1e-12 V/V before it is turned into dB.
+- f_lower is the first rise and f_upper the last fall through the peak over √2, each found linearly between two points in frequency and gain, as ngspice's measure does. At 20 points a decade that lies within 0.08 % of a one-pole corner.
+- A sweep with no rise gives f_lower at its top (10,000 MHz) and one with no fall gives f_upper at its bottom (100 Hz). Both then fail their rows, and the run keeps its other figures.
+- The noise is the square root of the power density integrated from 1 to 15 MHz, taken as a power law of frequency between points, as ngspice integrates each source. ngspice's own sweep to 15 MHz ends at 14.96 MHz, so the deck sweeps to 16 MHz and the band is cut at 15 MHz exactly.
+
+`tests/bench.test` holds the gain and the crossings of a written band-pass response to a hand calculation, gives a failing f_lower for a response without a rise, and fails a missing, empty or garbled data file.
+
+ngspice solves the operating point again before the AC and the noise analysis, each time from the nodesets and through gmin stepping, so the small deck solves three operating points where the four decks it replaced solved seven. We ran the old op, gain, band and noise decks and the small deck at tt, 3.3 V, 27 °C on the schematic of candidate 963 (`taskset -c 0,1 signoff sim CONFIG BENCH --schematic --corner tt --at vdd=3.3 --at temp=27`, 2026-12-25, with a scratch configuration holding all five decks):
+
+| Figure | Old decks | Small deck | Difference |
+|---|---|---|---|
+| idd_ua | 157.6246 | 157.625 | 0 |
+| diode_vsg_v | 0.418463 | 0.418463 | 0 |
+| gain_10mhz_db | 25.40855 | 25.4085 | 0.000 dB |
+| f_upper_mhz | 58.01851 | 58.0186 | +0.000 % |
+| f_lower_mhz | 0.2171983 | 0.217198 | 0.000 % |
+| noise_uv | 18.59856 (1 to 14.96 MHz) | 18.6125 (1 to 15 MHz) | +0.075 % |
+
+Over the old deck's own points, up to 14.96 MHz, the small deck's density integrates to 18.5901 µV, 0.046 % under ngspice's inoise_total. The four old decks took 40.0 s of CPU together at that condition and the small deck 14.3 s.
+
+The hd3 and offset times are of candidate 555 (`taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schematic --corner tt --at vdd=3.3 --at temp=27` on 2026-12-24, and the whole offset run), the startup time of candidate 963, and the small deck's time is of candidate 963 in the comparison below the table. 20 points a decade move f_lower by 0.06 % from 40; the noise needs 40, where 20 read 2.6 % low and 80 agreed within 0.02 % (the old band and noise decks, 2026-12-24). `doc/cmut_amp_hd3.md` holds the study of periods and steps, and `doc/cmut_amp_startup.md` the start-up bench and its convergence settings.
 
 ## Schematic sign-off
 
