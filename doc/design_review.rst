@@ -2,7 +2,7 @@ Design review
 =============
 
 The germid plan sizes the CMUT amplifier cmut_amp and the bootstrapped sample-and-hold bootstrap_sh that follows it, on the 3.3 V devices of IHP SG13G2.
-This table holds one row for each finding of the Design review of the germid plan, and no row is covered yet because only the leaf cells and the project skeleton are built.
+This table holds one row for each finding of the Design review of the germid plan, each with the test or run that covers it and how far it is covered. The status of the first round's rows was written when only the leaf cells and the sizing were built, and is not renewed here.
 
 .. list-table::
    :header-rows: 1
@@ -179,3 +179,45 @@ Three cases were filed against the plan after the findings above, and a further 
      - open, measured for cmut_amp.
        On two cores (``taskset -c 0,1``, 2026-12-24) ``signoff run signoff/cmut_amp.toml`` took 18 min 35 s on the schematic, with the start-up bench at 250 µs under ngspice's step control (135 s for its 20 conditions) and the hd3 bench at 12 periods under KLU. The whole ``.ci/run`` of the same day, with the prediction check and the two cmut_amp faults, took 37 min 47 s on two cores. bootstrap_sh and the channel are not built, so the whole budget is not measured yet.
 
+
+Third round
+-----------
+
+The third review (E) read the plan after the split into a short form in CI and a full grid outside it, the order of remedies for the RC netlist and the floorplan fix of f_upper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 30 22
+
+   * - Finding
+     - Failing case
+     - Covered by
+     - Status
+   * - E1. The short form still does not close CI (high)
+     - On the RC netlist the amplifier's short form costs about 2,000 to 2,300 core-seconds (40 offset ops at 9.5 to 17 s each, input_pair's reruns, three extractions), and channel_unbuffered had no row, so CI reaches at least 62 minutes.
+     - The two-core time of each part of ``.ci/run`` in ``doc/ci.md``, renewed by every issue that adds a bench, and benches that give every NET__ piece the nodeset of its net.
+     - partly covered.
+       ``doc/ci.md`` gives the two-core time of each part of ``.ci/run`` with the short form of cmut_amp on the C-only extraction, beside the budget.
+       The NET__ nodesets and the RC netlist are not built yet, so the RC cost is not measured.
+   * - E2. gate_stress is never run where the boost is greatest (high)
+     - MIM at +10 % adds about 21 mV of boost and the amplifier's highest output level about 81 mV to the first-edge step, so a block reading 3.25 V in CI would reach about 3.35 V in use.
+     - The gate_stress row in both limits files of bootstrap_sh, with 3.6 V and cap_wcs at ff and ss, and the crossings study.
+     - not yet covered.
+       The locked limits hold those corners; bootstrap_sh and its stress bench are not built yet.
+   * - E3. Our own RC netlist would be compared where it cannot differ (high)
+     - A piece behind 2.3·10^13 Ω with 1 fF has its corner at 6.9 Hz, so it moves no small-signal figure and still decides the transient.
+     - The comparison with signoff's RC netlist of the op at every labelled net, the small-signal rows at their worst conditions and a transient window from t = 0.
+     - not yet covered.
+       No RC netlist of our own exists; the issue that settles the RC netlist will build the comparison.
+   * - E4. HD3's worst condition lay outside the short form (medium)
+     - The full grid found HD3 worst at sf, 3.0 V, −40 °C (−47.43 dBc), a condition that the first short form left out.
+     - The hd3 rows of cmut_amp and the channel in CI, and the release rule in the README.
+     - partly covered.
+       ``signoff/cmut_amp.toml`` runs the hd3 row at sf_cold (sf, 3.0 V, −40 °C) in every ``.ci/run``, and the README allows a release only from a commit on which every block's full grid passes with ``--release``.
+       The channel is not built yet.
+   * - E5. A load-dominated noise case needs a pair that germid never chooses (medium)
+     - With 63 % of the noise power thermal, a case at three quarters load share moves only about 27 % under the noise_square patch, so a bias of 3 % hides the fault.
+     - The noise_square fault on a case chosen by germid's predicted move under the patch, at least 35 % at one condition, with its gm/ID recorded, and the committed sizing's thermal term against a hand calculation.
+     - partly covered.
+       ``tests/size.test`` holds the committed sizing's thermal term and γ to a hand calculation.
+       The case chosen by its predicted move is not built yet, and noise_square stays a listed miss.

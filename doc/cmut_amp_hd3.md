@@ -36,13 +36,45 @@ We read the table as follows.
 - At 25 steps a period HD3 reads about 0.5 dB low even after 90 periods. Part of it comes from `linearize`, because the solver's points sit off the output grid and linear interpolation attenuates 30 MHz more than 10 MHz.
 - The cheapest tries within 0.5 dB were 7 + 1 periods at 50 steps and 10 + 2 at 25 steps, 0.42 and 0.47 dB low. They leave almost nothing for other corners and save only 4 to 7 s, because the transient is not most of the time.
 
-We chose 10 + 2 periods at 50 steps. It stays within 0.2 dB at the three corners we checked against a reference of their own, below. Each reference was a 100-period run at 200 steps from t = 0 (ngspice on the deck that signoff wrote for that corner, with `tran 0.5n 10u 0 0.5n` and the whole wave written), with the DFT over its last 10 periods, on 2026-12-24. At tt that way gives −47.628 dBc, as the signoff run does.
+We chose 10 + 2 periods at 50 steps. It stays within 0.26 dB at every condition we checked against a reference of its own, below. At −40 °C on 2026-12-24 each reference was a 100-period run at 200 steps from t = 0 (ngspice on the deck that signoff wrote for that corner, with `tran 0.5n 10u 0 0.5n` and the whole wave written), with the DFT over its last 10 periods, and both ran with Sparse. At tt that way gives −47.628 dBc, as the signoff run does. The other rows were run on 2026-12-25 on the schematic of candidate 963 with KLU, the bench beside the test's reference deck (90 + 10 periods at 100 steps, DFT over the last 10), with
 
-| Corner, 3.0 V, −40 °C | Reference (dBc) | Bench (dBc) | From the reference (dB) |
+    taskset -c 6,7 signoff sim CONFIG hd3 hd3_reference --schematic --corner C --at vdd=V --at temp=T -j 2
+
+where CONFIG is `tests/cases/hd3/hd3.toml` with `signoff/cmut_amp_full.limits.toml` included in place of the short form, and the scratch decks of the next section added as further benches.
+
+| Condition | Reference | Reference (dBc) | Bench (dBc) | From the reference (dB) |
+|---|---|---|---|---|
+| tt, 3.0 V, −40 °C | 200 steps, Sparse | −47.628 | −47.805 | −0.177 |
+| ss, 3.0 V, −40 °C | 200 steps, Sparse | −47.647 | −47.783 | −0.136 |
+| sf, 3.0 V, −40 °C | 200 steps, Sparse | −47.690 | −47.885 | −0.195 |
+| tt, 3.0 V, −40 °C | 100 steps, KLU | −47.588 | −47.782 | −0.194 |
+| ss, 3.0 V, 125 °C | 100 steps, KLU | −51.767 | −51.981 | −0.214 |
+| sf, 3.0 V, 125 °C | 100 steps, KLU | −51.364 | −51.429 | −0.065 |
+| tt, 3.3 V, 125 °C | 100 steps, KLU | −52.157 | −52.412 | −0.255 |
+
+The worst row, tt at 3.3 V and 125 °C, leaves 0.245 dB to the 0.5 dB of the test. In the same runs the reference over 200 periods (190 + 10 at 100 steps) read −51.820, −51.408 and −52.195 dBc at the three conditions at 125 °C, within 0.06 dB of the 100-period reference, so that reference has settled there.
+
+## Settling at 125 °C
+
+A run at review compared the HD3 of periods 0 to 20 with that of periods 20 to 40 and found them up to 1.1 dB apart at ss, 3.0 V, 125 °C, against at most 0.12 dB at −40 °C. We repeated that comparison in the runs above with a scratch deck that runs 200 periods at 100 steps from the DC point and writes the whole wave, and took the DFT of `lib/germid/dft.tcl` over windows of it.
+
+| Condition | Periods 0 to 20 (dBc) | 1 to 20 (dBc) | 20 to 40 (dBc) |
 |---|---|---|---|
-| tt | −47.628 | −47.805 | −0.177 |
-| ss | −47.647 | −47.783 | −0.136 |
-| sf | −47.690 | −47.885 | −0.195 |
+| ss, 3.0 V, 125 °C | −53.084 | −51.791 | −51.771 |
+| sf, 3.0 V, 125 °C | −52.109 | −51.430 | −51.342 |
+| tt, 3.3 V, 125 °C | −52.811 | −52.270 | −52.191 |
+| tt, 3.0 V, −40 °C | −47.541 | −47.908 | −47.514 |
+
+The gap at 125 °C comes from period 0, the start from the DC point, which the bench discards. Without it the two windows agree within 0.1 dB. The slow part of the settling is at −40 °C, where periods 1 to 20 read 0.39 dB low. There period 0 pulls the other way and hides that drift in the window from 0 to 20.
+
+Longer settling does not bring the bench closer at 125 °C either. At ss, 3.0 V, 125 °C the bench with its settling changed and 2 periods recorded at 50 steps read as follows, in the same run as the table of conditions.
+
+| Settling periods | 10 | 15 | 20 | 25 | 30 | 40 | 50 | 60 | 80 |
+|---|---|---|---|---|---|---|---|---|---|
+| HD3 (dBc) | −51.981 | −51.699 | −51.744 | −51.784 | −51.807 | −51.699 | −51.787 | −51.886 | −51.611 |
+| From the reference (dB) | −0.214 | +0.068 | +0.023 | −0.017 | −0.040 | +0.068 | −0.020 | −0.119 | +0.156 |
+
+The spread has no trend with length. It comes from where the solver's points fall at 50 steps a period, because the same scratch deck at 50 steps gives 2-period windows that spread as widely after period 2 (−52.121 to −51.588 dBc at this condition). We therefore kept 10 + 2 periods.
 
 ## Run time
 
@@ -60,6 +92,8 @@ ss and sf are no slower than tt here, and no corner is clearly the slowest. A co
 
 Most of that time was not the transient. The deck's op and the transient's own operating point each took about 8 s, because ngspice used Sparse 1.3 for this circuit of 2633 equations, the 12 periods about 9 s and signoff about 3 s. The deck therefore sets `.option klu`. With it the same condition took 6.2 s and read −47.782 dBc against −47.805 dBc with Sparse (`taskset -c 0,1 signoff sim signoff/cmut_amp.toml hd3 --schematic --corner tt --at vdd=3.0 --at temp=-40`, 2026-12-24). We set KLU in this deck alone: ngspice 45 refuses a noise analysis under KLU, and the op, gain and band decks ran no faster with it (2.26 against 2.25 s and 3.91 against 4.09 s at tt, 3.3 V, 27 °C). The study above was run with Sparse.
 
+At 125 °C a condition takes longer. With KLU on the schematic of candidate 963, `taskset -c 6,7 signoff sim CONFIG hd3 --schematic --corner ss --at vdd=3.0 --at temp=125 -j 2` (CONFIG as above) took 18.9 and 19.8 s on 2026-12-25 at 03:40 UTC, where tt, 3.0 V, −40 °C took 12.2 s on the same cores at 03:10 UTC (`tests/cases/hd3/hd3.toml`, bench hd3 alone).
+
 ## Test
 
-`tests/hd3.test` runs the bench and `tests/cases/hd3/cmut_amp_hd3_reference.sp` through `signoff sim` with `tests/cases/hd3/hd3.toml`, both at once, at tt, 3.0 V, −40 °C. It passes when they agree within 0.5 dB and fails when either run fails. The reference deck is the bench over 100 periods at 100 steps, with the DFT over the last 10, which took half the time of 200 steps and read 0.013 dB away; both use KLU. On 2026-12-24 the test passed in 48.5 s on two cores (`taskset -c 0,1 tclsh tests/all.tcl -file hd3.test`).
+`tests/hd3.test` runs the bench and `tests/cases/hd3/cmut_amp_hd3_reference.sp` through `signoff sim` with `tests/cases/hd3/hd3.toml`, both at once, at tt, 3.0 V, −40 °C. It passes when they agree within 0.5 dB and fails when either run fails. The reference deck is the bench over 100 periods at 100 steps, with the DFT over the last 10, which took half the time of 200 steps and read 0.013 dB away; both use KLU. On 2026-12-24 the test passed in 48.5 s on two cores (`taskset -c 0,1 tclsh tests/all.tcl -file hd3.test`), and on 2026-12-25 at 03:41 UTC in 93.8 s on cores 6 and 7 (`taskset -c 6,7 tclsh tests/all.tcl -file hd3.test`), with the short form of `signoff/cmut_amp.limits.toml` included unchanged.
