@@ -8,7 +8,7 @@ set runs [file join $root build tests runs model]
 
 # germid's point and figures for the committed sizing at tt, 3.3 V, 27 C
 set design [germid::size::design $root cmut_amp]
-set limitsPath [file join $root signoff cmut_amp.limits.toml]
+set limitsPath [file join $root signoff cmut_amp_full.limits.toml]
 set limits [germid::limits::read $limitsPath]
 lassign [germid::size::split_rows cmut_amp [germid::size::rows $limits $limitsPath]] rows
 foreach condition [germid::size::open_tables $root [germid::size::conditions $limits $rows $limitsPath]] {

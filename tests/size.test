@@ -5,7 +5,7 @@ package require germid
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases size]
 set design [germid::size::design $root cmut_amp]
-set limitsPath [file join $root signoff cmut_amp.limits.toml]
+set limitsPath [file join $root signoff cmut_amp_full.limits.toml]
 set limits [germid::limits::read $limitsPath]
 lassign [germid::size::split_rows cmut_amp [germid::size::rows $limits $limitsPath]] rows unpredicted
 set conditions [germid::size::open_tables $root [germid::size::conditions $limits $rows $limitsPath]]

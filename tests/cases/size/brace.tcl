@@ -1,7 +1,7 @@
 # A design description whose search space misses its closing brace
 
 set block cmut_amp
-set limits signoff/cmut_amp.limits.toml
+set limits signoff/cmut_amp_full.limits.toml
 set ports {VDD VSS INP INN OUTP OUTN IBIAS}
 
 set space {

@@ -1,7 +1,7 @@
 # A design description of a block that has no design equations in lib/germid
 
 set block no_equations
-set limits signoff/cmut_amp.limits.toml
+set limits signoff/cmut_amp_full.limits.toml
 set ports {VDD VSS INP OUT}
 set space {
     input_fingers {36 40}

@@ -47,6 +47,10 @@ Most of the specification is still open, so a good run does not end in SIGNOFF P
 
 Only a last line of SIGNOFF PASS is signed off. On two cores (`taskset -c 2,3`, a clean clone of commit 0d9fac1 on 2026-12-24) the whole `.ci/run` took 48 min 4 s, with 297 tests passed and 3 listed misses: the cmut_amp sign-off's rows 18 min 15 s and its two faults 7 min 54 s by signoff's own count; `make characterise` alone took 4 min 43 s from scratch on two cores and `germid size cmut_amp` 8 min 12 s on one core; the tests, the leaf-cell sign-off and `make predict` took the rest.
 
+### Releases
+
+A release is cut only from a commit on which `signoff run signoff/NAME_full.toml --release` passes for every block, and never while `signoff/pending` holds a row. CI runs only the short forms (`signoff/NAME.toml`), so a commit that passes CI is not yet a release. No commit is one today.
+
 ## Tools
 
 | Tool | Use | Where it comes from |

@@ -63,24 +63,29 @@ Each bench is a plain ngspice deck in `benches/` that signoff runs from `signoff
 The small deck writes the differential gain's magnitude over its sweep to response.txt and the input-referred density to noise.txt, and the post script (`cmut_amp_post.tcl response 10e6 noise 1e6:15e6`) takes the figures from them:
 
 - The gain at 10 MHz is read between the two neighbouring points and floored at 1e-12 V/V before it is turned into dB.
-- f_lower is the first rise and f_upper the last fall through the peak over √2, each found linearly between two points in frequency and gain, as ngspice's measure does. At 20 points a decade that lies within 0.08 % of a one-pole corner.
+- f_lower is the first rise and f_upper the last fall through the peak over √2, each found linearly between two points in frequency and gain, as ngspice's measure does. At 20 points a decade that lies within 0.09 % of a one-pole corner.
 - A sweep with no rise gives f_lower at its top (10,000 MHz) and one with no fall gives f_upper at its bottom (100 Hz). Both then fail their rows, and the run keeps its other figures.
 - The noise is the square root of the power density integrated from 1 to 15 MHz, taken as a power law of frequency between points, as ngspice integrates each source. ngspice's own sweep to 15 MHz ends at 14.96 MHz, so the deck sweeps to 16 MHz and the band is cut at 15 MHz exactly.
 
 `tests/bench.test` holds the gain and the crossings of a written band-pass response to a hand calculation, gives a failing f_lower for a response without a rise, and fails a missing, empty or garbled data file.
 
-ngspice solves the operating point again before the AC and the noise analysis, each time from the nodesets and through gmin stepping, so the small deck solves three operating points where the four decks it replaced solved seven. We ran the old op, gain, band and noise decks and the small deck at tt, 3.3 V, 27 °C on the schematic of candidate 963 (`taskset -c 0,1 signoff sim CONFIG BENCH --schematic --corner tt --at vdd=3.3 --at temp=27`, 2026-12-25, with a scratch configuration holding all five decks):
+ngspice solves the operating point again before the AC and the noise analysis, each time from the nodesets and through gmin stepping, so the small deck solves three operating points where the four decks it replaced solved seven. We ran the old op, gain, band and noise decks (as of commit 603a596) and the small deck on candidate 963 at two conditions, with a scratch configuration holding all five decks: tt, 3.3 V, 27 °C on the schematic (`taskset -c 0,1 signoff sim CONFIG BENCH --schematic --corner tt --at vdd=3.3 --at temp=27`) and ss, 3.0 V, 125 °C on the C extraction (`taskset -c 2-5 signoff sim CONFIG BENCH --corner ss --at vdd=3.0 --at temp=125`), both on 2026-12-25.
 
-| Figure | Old decks | Small deck | Difference |
-|---|---|---|---|
-| idd_ua | 157.6246 | 157.625 | 0 |
-| diode_vsg_v | 0.418463 | 0.418463 | 0 |
-| gain_10mhz_db | 25.40855 | 25.4085 | 0.000 dB |
-| f_upper_mhz | 58.01851 | 58.0186 | +0.000 % |
-| f_lower_mhz | 0.2171983 | 0.217198 | 0.000 % |
-| noise_uv | 18.59856 (1 to 14.96 MHz) | 18.6125 (1 to 15 MHz) | +0.075 % |
+| Figure | tt, old decks | tt, small deck | ss, 125 °C, old decks | ss, 125 °C, small deck |
+|---|---|---|---|---|
+| idd_ua | 157.6246 | 157.625 | not run | 153.157 |
+| diode_vsg_v | 0.418463 | 0.418463 | not run | 0.280867 |
+| gain_10mhz_db | 25.40855 | 25.4085 | 25.62540 | 25.6254 |
+| f_upper_mhz | 58.01851 | 58.0186 | 22.83356 | 22.8335 |
+| f_lower_mhz | 0.2171983 | 0.217198 | 0.1789307 | 0.178931 |
+| noise_uv | 18.59856 | 18.6125 | 26.48415 | 26.4297 |
 
-Over the old deck's own points, up to 14.96 MHz, the small deck's density integrates to 18.5901 µV, 0.046 % under ngspice's inoise_total. The four old decks took 40.0 s of CPU together at that condition and the small deck 14.3 s.
+Every figure but the noise agrees within 0.001 %. The noise differs by +0.075 % at tt and −0.21 % at ss, 125 °C, for two reasons:
+
+- ngspice's sweep ends at 14.96 MHz and the small deck's band at 15 MHz.
+- ngspice's inoise_total integrates each source's output noise between two points and refers the interval to the input with the gain of its upper point. Where the gain falls across the band, that reads high. At ss, 125 °C we wrote onoise_spectrum beside inoise_spectrum over ngspice's own points. That rule applied to them gives 26.4847 µV, within 0.002 % of inoise_total, while the input-referred density itself integrates to 26.3971 µV, 0.33 % lower. At tt the same comparison over the old points gave 18.5901 µV against 18.5986 µV, 0.046 % lower.
+
+We keep the integral of the input-referred density, which is the figure that the noise row states. The four old decks took 40.0 s of CPU together at tt and the small deck 14.3 s.
 
 The hd3 and offset times are of candidate 555 (`taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schematic --corner tt --at vdd=3.3 --at temp=27` on 2026-12-24, and the whole offset run), the startup time of candidate 963, and the small deck's time is of candidate 963 in the comparison below the table. 20 points a decade move f_lower by 0.06 % from 40; the noise needs 40, where 20 read 2.6 % low and 80 agreed within 0.02 % (the old band and noise decks, 2026-12-24). `doc/cmut_amp_hd3.md` holds the study of periods and steps, and `doc/cmut_amp_startup.md` the start-up bench and its convergence settings.
 
@@ -155,6 +160,8 @@ A first tiling interleaved CIN1 and CIN2 in a checkerboard, with two lines of ea
 | diode_vsg (own) | ≥ 0.0839 V | 0.165 V | ff, 3.0 V, 125 °C |
 | offset (stretch) | σ ≤ 15 mV | σ 3.74 mV | tt, 40 samples |
 
+On 2026-12-25 the full grid (`make signoff-full`, table in `doc/signoff/cmut_amp_full.md`) and the short form of CI (`taskset -c 0,1 signoff run signoff/cmut_amp.toml`) ran with the small deck on the same layout. Their worst figures equal those above to the digits shown, but for the noise, 26.43 µV at ss, 3.0 V, 125 °C, which the small deck integrates as given under Benches, and the start-up, 16.01 µs at ss, 3.0 V, −40 °C. The short form's six conditions hold the worst condition of every locked row. The own diode_vsg row is worst at ff, 3.0 V, 125 °C (0.165 V), which lies outside them.
+
 The upper corner misses because each output carries about 130 fF of wiring where the sizing assumed 30 fF, on top of the 100 fF load. The sizing is not yet redone with the extracted wiring, so the row stays in `signoff/pending` with that figure.
 
 ### Faults of the layout
@@ -201,7 +208,7 @@ The last misses the test's 3 dB and stands in `signoff/pending`. Sizing takes lo
 
 ## Prediction check
 
-`germid predict cmut_amp` (`make predict`) evaluates germid's equations on the committed sizing at the 45 conditions and compares them with the values of signoff's run of the same netlist, on the extracted layout since the layout exists. It takes the run as current only where the sha256 of the netlist, nodeset and layout in signoff's report equal those of the files in place. It also sizes each case in `tests/cases/predict/` into a root of its own under `build/predict/` and runs the gain, band, noise and op benches on it with `signoff sim` at the five corners, 3.3 V and 27 °C. Gain must lie within 1.5 dB, noise within 25 % and f_lower within a factor of 1.5; f_upper, HD3 and IDD are printed without a tolerance. A miss prints as `germid:predict:SIZING:FIGURE:CONDITION` with both values, and one not in `signoff/pending` fails the run. The comparisons go to `build/cmut_amp/prediction.csv`.
+`germid predict cmut_amp` (`make predict`) evaluates germid's equations on the committed sizing at the 45 conditions and compares them with the values of signoff's runs of the same netlist, on the extracted layout since the layout exists. The run of the short form (`signoff/cmut_amp.toml`) gives six of the conditions and must be current. A run of the full grid (`signoff/cmut_amp_full.toml`, `make signoff-full`) gives all 45 where it is current too, and a note says when it is absent or of other views. A run is current only where the sha256 of the netlist, nodeset and layout in signoff's report equal those of the files in place. It also sizes each case in `tests/cases/predict/` into a root of its own under `build/predict/` and runs the small bench on it with `signoff sim signoff/cmut_amp_full.toml` at the five corners, 3.3 V and 27 °C. Gain must lie within 1.5 dB, noise within 25 % and f_lower within a factor of 1.5; f_upper, HD3 and IDD are printed without a tolerance. A miss prints as `germid:predict:SIZING:FIGURE:CONDITION` with both values, and one not in `signoff/pending` fails the run. The comparisons go to `build/cmut_amp/prediction.csv`.
 
 The cases push gm3/gm1 up towards 2, where the load's share of the noise is large:
 
