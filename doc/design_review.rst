@@ -178,6 +178,7 @@ Three cases were filed against the plan after the findings above, and a further 
      - One channel run took 42 to 67 s and a 2.5 ms start-up run 5 min 22 s, so the plan's 57 minutes became at least 65.
      - open, measured for cmut_amp.
        On two cores (``taskset -c 0,1``, 2026-12-24) ``signoff run signoff/cmut_amp.toml`` took 18 min 35 s on the schematic, with the start-up bench at 250 µs under ngspice's step control (135 s for its 20 conditions) and the hd3 bench at 12 periods under KLU. The whole ``.ci/run`` of the same day, with the prediction check and the two cmut_amp faults, took 37 min 47 s on two cores. bootstrap_sh and the channel are not built, so the whole budget is not measured yet.
+       With the short form in CI (six conditions, C extraction) the whole ``.ci/run`` of a clean clone took 33 min 48 s on two cores on 2026-12-25, of which ``signoff run signoff/cmut_amp.toml`` took 9.3 minutes (``doc/ci.md``).
 
 
 Third round
