@@ -175,7 +175,7 @@ The upper corner misses because each output carries about 130 fF of wiring where
 
 The first three patch the generator, so the copy writes its layout script again and Magic tiles it. The input_pair patch, written by `tests/faults/input_pair.tcl`, removes the same fingers from the committed netlist and script, so that LVS still matches and the gain row sees the narrow pair. It stays uncaught for the reason given under Sizing, and noise_square likewise.
 
-The gain bench was meant to print a floored gain for shorted outputs. It does not: `tests/bench.test` runs it under `signoff sim --schematic` on the committed netlist with OUTN joined to OUTP inside the block, and ngspice finds no DC point (trouble with node ibias), so the run prints no gain. A run without a value still fails the row, and the test stands in for the gain entry of the fault, which stays open in `signoff/pending` as a tool item.
+The gain deck was meant to print a floored gain for shorted outputs. It did not, and nor does the small deck that replaced it: `tests/bench.test` runs the small deck under `signoff sim --schematic` on the committed netlist with OUTN joined to OUTP inside the block, and ngspice finds no DC point (trouble with node ibias), so the run prints no gain. A run without a value still fails the row, and the test stands in for the gain entry of the fault, which stays open in `signoff/pending` as a tool item.
 
 ## Model corrections: noise, tail current and output pole
 
