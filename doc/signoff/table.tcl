@@ -17,13 +17,15 @@ foreach path [list $table $report] {
 }
 
 # VERDICT AND COMMIT
+package require json
 set channel [open $report r]
 set text [read $channel]
 close $channel
-if {![regexp {"verdict":\s*"([A-Z ]+)"} $text -> verdict]} {
+if {[catch {::json::json2dict $text} parsed] || ![dict exists $parsed verdict]} {
     puts stderr "table.tcl: $report: no verdict"
     exit 1
 }
+set verdict [dict get $parsed verdict]
 cd $root
 set commit [exec git rev-parse --short HEAD]
 set changed [llength [lsearch -all -inline -not [split [exec git status --porcelain] \n] {* doc/signoff/*}]]

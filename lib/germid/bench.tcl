@@ -147,8 +147,8 @@ proc ::germid::bench::settle {path dc band} {
 # SMALL-SIGNAL RESPONSE
 # The small deck writes the magnitude of the differential gain over its
 # frequency sweep. A crossing is interpolated linearly in frequency and gain,
-# as ngspice's measure does, which at 20 points a decade lies within 0.1 % of
-# a one-pole corner.
+# as ngspice's measure does, which at 20 points a decade lies within 0.09 %
+# of a one-pole corner.
 
 # gain_db at frequency F, floored at 1e-12 V/V, and the -3 dB crossings: the
 # first rise and the last fall through the peak over the square root of 2.
@@ -187,11 +187,11 @@ proc ::germid::bench::response {path frequency} {
         set before [lindex $gains $index-1]
         set after [lindex $gains $index]
         if {!$rose && $before < $corner && $after >= $corner} {
-            set lower [crossing $frequencies $gains $index $corner]
+            set lower [between $gains $frequencies $index $corner]
             set rose 1
         }
         if {$before > $corner && $after <= $corner} {
-            set upper [crossing $frequencies $gains $index $corner]
+            set upper [between $gains $frequencies $index $corner]
         }
     }
     dict set result f_lower $lower
@@ -199,19 +199,12 @@ proc ::germid::bench::response {path frequency} {
     return $result
 }
 
-# Value at frequency, linear between points index-1 and index
-proc ::germid::bench::between {frequencies values index frequency} {
-    set low [lindex $frequencies $index-1]
-    set high [lindex $frequencies $index]
-    set first [lindex $values $index-1]
-    expr {$first + ([lindex $values $index] - $first) * ($frequency - $low) / ($high - $low)}
-}
-
-# Frequency where the gain passes level, linear between points index-1 and index
-proc ::germid::bench::crossing {frequencies gains index level} {
-    set low [lindex $frequencies $index-1]
-    set first [lindex $gains $index-1]
-    expr {$low + ([lindex $frequencies $index] - $low) * ($level - $first) / ([lindex $gains $index] - $first)}
+# ys at x, linear between points index-1 and index; with the lists swapped,
+# the frequency where the gain passes a level
+proc ::germid::bench::between {xs ys index x} {
+    set low [lindex $xs $index-1]
+    set first [lindex $ys $index-1]
+    expr {$first + ([lindex $ys $index] - $first) * ($x - $low) / ([lindex $xs $index] - $low)}
 }
 
 # INPUT-REFERRED NOISE
@@ -220,7 +213,7 @@ proc ::germid::bench::crossing {frequencies gains index level} {
 # a power law of frequency, as ngspice integrates each noise source, so a
 # band edge between points is cut on that law.
 proc ::germid::bench::noise {path from to} {
-    foreach {name value} [list from $from to $to] {
+    foreach value [list $from $to] {
         if {![string is double -strict $value] || $value <= 0} {
             ::germid::fail $path "noise band edge $value is not a positive frequency"
         }

@@ -132,6 +132,16 @@ proc ::germid::predict::simulated {path limits} {
     return $result
 }
 
+# Simulations of two runs as one, the second's figure kept where both have it
+proc ::germid::predict::merge {simulations more} {
+    dict for {condition figures} $more {
+        dict for {figure value} $figures {
+            dict set simulations $condition $figure $value
+        }
+    }
+    return $simulations
+}
+
 # A condition as PROCESS_VDD_TEMP, from a corner of the limits
 proc ::germid::predict::condition {where path limits} {
     set number {[-+]?[0-9]+(?:\.[0-9]*)?}
@@ -296,13 +306,8 @@ proc ::germid::predict::run {root block {scope all}} {
             "the sizing case $name of germid predict" $nodeset
         set sizing [::germid::netlist::read_sizing [file join $folder sizing.tcl] $block]
         set simulations [dict create]
-        set caseLimits [::germid::limits::read [file join $root signoff ${block}_full.limits.toml]]
         foreach values [simulate [case_root $root [file join $folder root] $sizing] $block] {
-            dict for {condition figures} [simulated $values $caseLimits] {
-                dict for {figure value} $figures {
-                    dict set simulations $condition $figure $value
-                }
-            }
+            set simulations [merge $simulations [simulated $values $limits]]
         }
         lappend results {*}[judge $name [predictions $design $candidate $caps $caseConditionsList] \
             $simulations $folder {f_upper_mhz idd_ua}]
@@ -400,7 +405,7 @@ proc ::germid::predict::report {root results} {
 
 # The committed sizing at every condition, against signoff's run of the
 # short form, which must be of the views in place, and against the full
-# grid where its run is of them too
+# grid where its run is of them too; limits is the design's, the full grid's
 proc ::germid::predict::committed {root block design limits conditions} {
     set sizingPath [file join $root build $block sizing.tcl]
     set sizing [::germid::netlist::read_sizing $sizingPath $block]
@@ -420,11 +425,7 @@ proc ::germid::predict::committed {root block design limits conditions} {
     } elseif {[catch {fresh $root $block $full} message]} {
         puts "note: the run of signoff/$full.toml is not compared: $message"
     } else {
-        dict for {condition figures} [simulated $fullValues [::germid::limits::read [file join $root signoff $full.limits.toml]]] {
-            dict for {figure value} $figures {
-                dict set simulations $condition $figure $value
-            }
-        }
+        set simulations [merge $simulations [simulated $fullValues $limits]]
         set values $fullValues
     }
     return [judge $block [predictions $design $candidate $caps $conditions] $simulations $values]
