@@ -2,7 +2,7 @@ Design review
 =============
 
 The germid plan sizes the CMUT amplifier cmut_amp and the bootstrapped sample-and-hold bootstrap_sh that follows it, on the 3.3 V devices of IHP SG13G2.
-This table holds one row for each finding of the Design review of the germid plan, each with the test or run that covers it and how far it is covered. The status of the first round's rows was written when only the leaf cells and the sizing were built, and is not renewed here.
+This table holds one row for each finding of the Design review of the germid plan, each with the test or run that covers it and how far it is covered. The status of the first round's rows (O1 to R3) was last written before the benches and the layout were built, and is not renewed here.
 
 .. list-table::
    :header-rows: 1

@@ -67,7 +67,7 @@ The small deck writes the differential gain's magnitude over its sweep to respon
 - A sweep with no rise gives f_lower at its top (10,000 MHz) and one with no fall gives f_upper at its bottom (100 Hz). Both then fail their rows, and the run keeps its other figures.
 - The noise is the square root of the power density integrated from 1 to 15 MHz, taken as a power law of frequency between points, as ngspice integrates each source. ngspice's own sweep to 15 MHz ends at 14.96 MHz, so the deck sweeps to 16 MHz and the band is cut at 15 MHz exactly.
 
-`tests/bench.test` holds the gain and the crossings of a written band-pass response to a hand calculation, gives a failing f_lower for a response without a rise, and fails a missing, empty or garbled data file.
+`tests/bench.test` holds the gain and the crossings of a written band-pass response, and the noise of a flat and a 1/f density, to hand calculations. It gives a failing f_lower for a response without a rise and a failing f_upper for one without a fall, and it fails a missing, empty or garbled data file.
 
 ngspice solves the operating point again before the AC and the noise analysis, each time from the nodesets and through gmin stepping, so the small deck solves three operating points where the four decks it replaced solved seven. We ran the old op, gain, band and noise decks (as of commit 603a596) and the small deck on candidate 963 at two conditions, with a scratch configuration holding all five decks: tt, 3.3 V, 27 °C on the schematic (`taskset -c 0,1 signoff sim CONFIG BENCH --schematic --corner tt --at vdd=3.3 --at temp=27`) and ss, 3.0 V, 125 °C on the C extraction (`taskset -c 2-5 signoff sim CONFIG BENCH --corner ss --at vdd=3.0 --at temp=125`), both on 2026-12-25.
 
@@ -87,7 +87,7 @@ Every figure but the noise agrees within 0.001 %. The noise differs by +0.075 % 
 
 We keep the integral of the input-referred density, which is the figure that the noise row states. The four old decks took 40.0 s of CPU together at tt and the small deck 14.3 s.
 
-The hd3 and offset times are of candidate 555 (`taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schematic --corner tt --at vdd=3.3 --at temp=27` on 2026-12-24, and the whole offset run), the startup time of candidate 963, and the small deck's time is of candidate 963 in the comparison below the table. 20 points a decade move f_lower by 0.06 % from 40; the noise needs 40, where 20 read 2.6 % low and 80 agreed within 0.02 % (the old band and noise decks, 2026-12-24). `doc/cmut_amp_hd3.md` holds the study of periods and steps, and `doc/cmut_amp_startup.md` the start-up bench and its convergence settings.
+The hd3 and offset times are of candidate 555 (`taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schematic --corner tt --at vdd=3.3 --at temp=27` on 2026-12-24, and the whole offset run), the startup time of candidate 963, and the small deck's time that of candidate 963 in the first run of the comparison above (tt, 3.3 V, 27 °C, 2026-12-25, wall time). 20 points a decade move f_lower by 0.06 % from 40; the noise needs 40, where 20 read 2.6 % low and 80 agreed within 0.02 % (the old band and noise decks, 2026-12-24). `doc/cmut_amp_hd3.md` holds the study of periods and steps, and `doc/cmut_amp_startup.md` the start-up bench and its convergence settings.
 
 ## Schematic sign-off
 
