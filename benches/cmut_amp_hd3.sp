@@ -4,9 +4,6 @@ cmut_amp hd3: third harmonic at 20 mV peak differential input and 10 MHz, 50 ste
 VDD vdd 0 {vdd}
 VIN in 0 sin(0 20m 10meg)
 
-* KLU runs this deck three to four times faster than Sparse 1.3
-.option klu
-
 .control
 set num_threads=1
 op

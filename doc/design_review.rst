@@ -198,8 +198,9 @@ The third review (E) read the plan after the split into a short form in CI and a
      - On the RC netlist the amplifier's short form costs about 2,000 to 2,300 core-seconds (40 offset ops at 9.5 to 17 s each, input_pair's reruns, three extractions), and channel_unbuffered had no row, so CI reaches at least 62 minutes.
      - The two-core time of each part of ``.ci/run`` in ``doc/ci.md``, renewed by every issue that adds a bench, and benches that give every NET__ piece the nodeset of its net.
      - partly covered.
-       ``doc/ci.md`` gives the two-core time of each part of ``.ci/run`` with the short form of cmut_amp on the C-only extraction, beside the budget.
-       The NET__ nodesets and the RC netlist are not built yet, so the RC cost is not measured.
+       On the RC extraction the short form of cmut_amp took 280 s on two cores, spec 215 s and faults 64 s (``doc/ci.md``).
+       Nodesets on the NET__ pieces were tried and made the op slower (51.5 against 18.0 s, still by gmin stepping); the nodeset of the stacks' inner nodes took it to 20 iterations instead (``doc/cmut_amp.md``, Extraction).
+       bootstrap_sh and the channel are not built, so their share is not measured.
    * - E2. gate_stress is never run where the boost is greatest (high)
      - MIM at +10 % adds about 21 mV of boost and the amplifier's highest output level about 81 mV to the first-edge step, so a block reading 3.25 V in CI would reach about 3.35 V in use.
      - The gate_stress row in both limits files of bootstrap_sh, with 3.6 V and cap_wcs at ff and ss, and the crossings study.
@@ -209,7 +210,7 @@ The third review (E) read the plan after the split into a short form in CI and a
      - A piece behind 2.3·10^13 Ω with 1 fF has its corner at 6.9 Hz, so it moves no small-signal figure and still decides the transient.
      - The comparison with signoff's RC netlist of the op at every labelled net, the small-signal rows at their worst conditions and a transient window from t = 0.
      - not yet covered.
-       No RC netlist of our own exists; the issue that settles the RC netlist will build the comparison.
+       cmut_amp signs off on signoff's own RC netlist, which ngspice integrates with Sparse, so no RC netlist of our own was built and there is nothing to compare yet (``doc/cmut_amp.md``, Extraction).
    * - E4. HD3's worst condition lay outside the short form (medium)
      - The full grid found HD3 worst at sf, 3.0 V, −40 °C (−47.43 dBc), a condition that the first short form left out.
      - The hd3 rows of cmut_amp and the channel in CI, and the release rule in the README.

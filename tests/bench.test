@@ -100,7 +100,7 @@ test bench-startup-ic-file "the committed .ic file zeroes every node of the comm
         lappend nodes $found
     }
     list [llength [lindex $nodes 0]] [expr {[lindex $nodes 0] eq [lindex $nodes 1]}]
-} -result {10 1}
+} -result {130 1}
 
 # SMALL-SIGNAL RESPONSE
 # tests/cases/bench/responses.tcl writes the responses. bandpass.txt is

@@ -87,12 +87,16 @@ test netlist-unused-port "a port on no terminal fails" -body {
 
 # NODESET
 # stage.tcl with a nodeset line; stage.nodeset is its hand-written nodeset
-proc with_nodeset {name nodes} {
+proc with_nodeset {name nodes {ground {}}} {
     global cases
     set path [file join [temporaryDirectory] $name.tcl]
     set channel [open $path w]
     puts $channel [readFile [file join $cases stage.tcl]]
-    puts $channel [list set nodeset [list condition tt_3.3_27 vdd 3.3 nodes $nodes]]
+    set nodeset [list condition tt_3.3_27 vdd 3.3 nodes $nodes]
+    if {[llength $ground]} {
+        lappend nodeset ground $ground
+    }
+    puts $channel [list set nodeset $nodeset]
     close $channel
     return $path
 }
@@ -108,6 +112,23 @@ test netlist-ic "every nodeset node is zeroed by .ic as in its hand-written file
     file delete $path
     firstDifference [germid::netlist::ic_text $sizing] [readFile [file join $cases stage.ic]]
 } -result same
+
+test netlist-nodeset-ground "a node held from VSS is written from VSS, and so is the stack that starts at it" -body {
+    set sizing [germid::netlist::read_sizing [with_nodeset stage_ground {OUT 2.75 G1 1.2 PB 2.45} G1]]
+    regexp -all -inline -line {^\.nodeset v\((?:xdut\.g1|xdut\.mr_1_1|out)\)=.*$} [germid::netlist::nodeset_text $sizing]
+} -result [list {.nodeset v(out)={vdd-0.5500}} {.nodeset v(xdut.g1)=1.2000} {.nodeset v(xdut.mr_1_1)=1.2000}]
+
+test netlist-nodeset-ground-unknown "a ground node that is no nodeset node fails" -body {
+    germid::netlist::nodeset_text [germid::netlist::read_sizing [with_nodeset stage_ground_unknown {OUT 2.75 G1 1.2} PB]]
+} -returnCodes error -result "netlist cs_stage: nodeset ground node PB is not a nodeset node"
+
+# stacks.tcl: MS from VSS, MX from X, which has no nodeset, MP from VDD, and
+# MQ of two chains
+test netlist-nodeset-stacks "a stack's inner nodes take its source end; a stack from a node without a nodeset, or of two chains, is left out" -body {
+    set text [germid::netlist::nodeset_text [germid::netlist::read_sizing [file join $cases stacks.tcl]]]
+    lrange [split [string trim $text] \n] 2 end
+} -result [list {.nodeset v(out)={vdd-0.5500}} {* Inner nodes of each single-chain stack at its source end} \
+    {.nodeset v(xdut.ms_1_1)=0} {.nodeset v(xdut.ms_1_2)=0} {.nodeset v(xdut.mp_1_1)={vdd}}]
 
 test netlist-ic-absent "a sizing without a nodeset writes no .ic" -body {
     germid::netlist::ic_text [germid::netlist::read_sizing [file join $cases stage.tcl]]

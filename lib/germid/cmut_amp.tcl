@@ -421,6 +421,12 @@ proc ::germid::cmut_amp::unpredicted {} {
     return {settle_us "no model of the start-up transient; the start-up bench measures it"}
 }
 
+# The nodes that a gate-source drop holds above VSS, which the nodeset gives
+# from VSS; the others follow VDD
+proc ::germid::cmut_amp::grounded {} {
+    return {IBIAS NW}
+}
+
 # Node voltages of a DC point, for the benches' nodesets
 proc ::germid::cmut_amp::nodes {point vdd} {
     dict with point {}

@@ -361,7 +361,11 @@ proc ::germid::size::nodeset {design candidate conditions} {
     foreach condition $conditions {
         if {[dict get $condition name] eq "tt_3.3_27"} {
             set point [::germid::${block}::point $design $candidate $condition]
-            return [dict create condition tt_3.3_27 vdd 3.3 nodes [::germid::${block}::nodes $point 3.3]]
+            set nodeset [dict create condition tt_3.3_27 vdd 3.3 nodes [::germid::${block}::nodes $point 3.3]]
+            if {[namespace which ::germid::${block}::grounded] ne ""} {
+                dict set nodeset ground [::germid::${block}::grounded]
+            }
+            return $nodeset
         }
     }
     ::germid::fail $block "no condition tt_3.3_27 for the nodeset"

@@ -4,9 +4,6 @@ cmut_amp hd3 reference: third harmonic at 20 mV peak differential input and 10 M
 VDD vdd 0 {vdd}
 VIN in 0 sin(0 20m 10meg)
 
-* KLU as in the bench
-.option klu
-
 .control
 set num_threads=1
 op

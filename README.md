@@ -58,7 +58,7 @@ A release is cut only from a commit on which `signoff run signoff/NAME_full.toml
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off | on PATH, installed with the machine |
 | ngspice 45 | device runs and benches, with the kit's OSDI models | installed with the machine (`/usr/local/bin`); Debian 13 serves only 44.2 (package ngspice), which we do not use |
 | Magic 8.3 | leaf-cell drawing, the amplifier's tiling and extraction | installed with the machine; Debian 13 serves no Magic |
-| Netgen 1.5, KLayout | LVS and the kit's DRC deck, both run by signoff; KLayout's Python module (`$PYTHON_EXE`) draws the layout picture | installed with the machine; Debian's LVS package is netgen-lvs (its netgen is a mesh generator), which we do not use |
+| Netgen 1.5, KLayout | LVS and the kit's DRC deck, both run by signoff; KLayout's Python module (`$PYTHON_EXE`) draws the layout picture, and numpy in the same Python serves `doc/rc_network.py` and its test | installed with the machine; Debian's LVS package is netgen-lvs (its netgen is a mesh generator), which we do not use |
 | IHP SG13G2 kit | models, `.spiceinit`, Magic tech and rule decks | under `$PDK_ROOT/ihp-sg13g2`; `PDK_ROOT` must be set |
 | tclsh 8.6, tcllib, TclX | germid and its tests; TclX passes an interrupt to the jobs | Debian packages tcl, tcllib and tclx8.4 |
 | python3 3.11 or newer | reading the limits files through tomllib | Debian package python3 |
@@ -77,7 +77,7 @@ Every ngspice run gets PDK=ihp-sg13g2, a copy of the kit's `.spiceinit` in its o
 | `cells/` | leaf-cell drawing scripts, the `.mag` files they write, schematics and pitches |
 | `benches/` | ngspice benches: `leaf_unit.sp` compares the extracted fingers and MIM unit with the kit devices, `cmut_amp_*` are the amplifier's (small, hd3, startup, offset), with their post script |
 | `signoff/` | sign-off configurations, exact copies of the locked limits, and the pending list |
-| `doc/` | design notes and the design review table |
+| `doc/` | design notes, the design review table, and the scripts of the layout picture, the full grid's table and the RC network study (`rc_network.py`, run with `$PYTHON_EXE`) |
 | `tests/` | tcltest files, `cases/` written by us, `faults/` planted bugs |
 
 The limits in `signoff/*.limits.toml` are exact copies of the locked files and are never edited here.

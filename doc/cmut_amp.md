@@ -51,14 +51,14 @@ Quartering the input pair leaves 21.75 dB at ff, 3.6 V, 125 °C, over the gain r
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/` that signoff runs from `signoff/cmut_amp.common.toml`, which the short form `signoff/cmut_amp.toml` and the full grid `signoff/cmut_amp_full.toml` both include. Every deck includes `netlists/cmut_amp.nodeset`, the DC point that `germid netlist` writes from the prediction at tt, 3.3 V, 27 °C as offsets from VDD, and `benches/cmut_amp_fixture.inc`: IBIAS drawn from VDD, the inputs driven in balance about VDD/2, and 100 fF on each output. After its op each deck writes the source-gate drops of MF3 to MF6 to dc.txt and its figures to figures.txt. `benches/cmut_amp_post.tcl` then prints no figure unless every drop is at least 80 mV, half the least predicted drop, so a run on a wrong DC point fails (design review, D1).
+Each bench is a plain ngspice deck in `benches/` that signoff runs from `signoff/cmut_amp.common.toml`, which the short form `signoff/cmut_amp.toml` and the full grid `signoff/cmut_amp_full.toml` both include. Every deck includes `netlists/cmut_amp.nodeset`, the DC point that `germid netlist` writes from the prediction at tt, 3.3 V, 27 °C (IBIAS and NW from VSS, the other nodes as offsets from VDD, and the inner nodes of each single-chain stack at its source end, Extraction), and `benches/cmut_amp_fixture.inc`: IBIAS drawn from VDD, the inputs driven in balance about VDD/2, and 100 fF on each output. After its op each deck writes the source-gate drops of MF3 to MF6 to dc.txt and its figures to figures.txt. `benches/cmut_amp_post.tcl` then prints no figure unless every drop is at least 80 mV, half the least predicted drop, so a run on a wrong DC point fails (design review, D1).
 
 | Bench | Analysis | Figures | One condition on two cores |
 |---|---|---|---|
-| small | op, AC at 20 points a decade from 100 Hz to 10 GHz, noise at 40 points a decade from 1 to 15.85 MHz | idd_ua, diode_vsg_v, gain_10mhz_db, f_upper_mhz, f_lower_mhz, noise_uv | 14.4 s |
-| hd3 | transient, 10 + 2 periods at 50 steps, KLU; our DFT | hd3_dbc | 7.7 s |
-| startup | VDD ramp from 0 V in 10 µs, 250 µs under uic | settle_us | 17.8 s (tt, 3.0 V, −40 °C, cores 6 and 7, candidate 963) |
-| offset | op with mismatch, 40 samples | offset_mv | 64 s for the 40 |
+| small | op, AC at 20 points a decade from 100 Hz to 10 GHz, noise at 40 points a decade from 1 to 15.85 MHz | idd_ua, diode_vsg_v, gain_10mhz_db, f_upper_mhz, f_lower_mhz, noise_uv | 8.7 s |
+| hd3 | transient, 10 + 2 periods at 50 steps, Sparse; our DFT | hd3_dbc | 21.2 s |
+| startup | VDD ramp from 0 V in 10 µs, 250 µs under uic | settle_us | 32.6 s |
+| offset | op with mismatch, 40 samples | offset_mv | 33.7 s for the 40 |
 
 The small deck writes the differential gain's magnitude over its sweep to response.txt and the input-referred density to noise.txt, and the post script (`cmut_amp_post.tcl response 10e6 noise 1e6:15e6`) takes the figures from them:
 
@@ -69,7 +69,7 @@ The small deck writes the differential gain's magnitude over its sweep to respon
 
 `tests/bench.test` holds the gain and the crossings of a written band-pass response, and the noise of a flat and a 1/f density, to hand calculations. It gives a failing f_lower for a response without a rise and a failing f_upper for one without a fall, and it fails a missing, empty or garbled data file.
 
-ngspice solves the operating point again before the AC and the noise analysis, each time from the nodesets and through gmin stepping, so the small deck solves three operating points where the four decks it replaced solved seven. We ran the old op, gain, band and noise decks (as of commit 603a596) and the small deck on candidate 963 at two conditions, with a scratch configuration holding all five decks: tt, 3.3 V, 27 °C on the schematic (`taskset -c 0,1 signoff sim CONFIG BENCH --schematic --corner tt --at vdd=3.3 --at temp=27`) and ss, 3.0 V, 125 °C on the C extraction (`taskset -c 2-5 signoff sim CONFIG BENCH --corner ss --at vdd=3.0 --at temp=125`), both on 2026-12-25.
+ngspice solves the operating point again before the AC and the noise analysis, each time from the nodesets, so the small deck solves three operating points where the four decks it replaced solved seven. Until the nodeset gave the stacks' inner nodes (Extraction), each of them went through gmin stepping. We ran the old op, gain, band and noise decks (as of commit 603a596) and the small deck on candidate 963 at two conditions, with a scratch configuration holding all five decks: tt, 3.3 V, 27 °C on the schematic (`taskset -c 0,1 signoff sim CONFIG BENCH --schematic --corner tt --at vdd=3.3 --at temp=27`) and ss, 3.0 V, 125 °C on the C extraction (`taskset -c 2-5 signoff sim CONFIG BENCH --corner ss --at vdd=3.0 --at temp=125`), both on 2026-12-25.
 
 | Figure | tt, old decks | tt, small deck | ss, 125 °C, old decks | ss, 125 °C, small deck |
 |---|---|---|---|---|
@@ -87,7 +87,7 @@ Every figure but the noise agrees within 0.001 %. The noise differs by +0.075 % 
 
 We keep the integral of the input-referred density, which is the figure that the noise row states. The four old decks took 40.0 s of CPU together at tt and the small deck 14.3 s.
 
-The hd3 and offset times are of candidate 555 (`taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --schematic --corner tt --at vdd=3.3 --at temp=27` on 2026-12-24, and the whole offset run), the startup time of candidate 963, and the small deck's time that of candidate 963 in the first run of the comparison above (tt, 3.3 V, 27 °C, 2026-12-25, wall time). 20 points a decade move f_lower by 0.06 % from 40; the noise needs 40, where 20 read 2.6 % low and 80 agreed within 0.02 % (the old band and noise decks, 2026-12-24). `doc/cmut_amp_hd3.md` holds the study of periods and steps, and `doc/cmut_amp_startup.md` the start-up bench and its convergence settings.
+The times are the wall time of `taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --corner tt -j 2` on the RC extraction of candidate 963, extraction included (2026-12-25, 07:47 to 07:50 UTC). 20 points a decade move f_lower by 0.06 % from 40; the noise needs 40, where 20 read 2.6 % low and 80 agreed within 0.02 % (the old band and noise decks, 2026-12-24). `doc/cmut_amp_hd3.md` holds the study of periods and steps, and `doc/cmut_amp_startup.md` the start-up bench and its convergence settings.
 
 ## Schematic sign-off
 
@@ -177,6 +177,112 @@ The first three patch the generator, so the copy writes its layout script again 
 
 The gain deck was meant to print a floored gain for shorted outputs. It did not, and nor does the small deck that replaced it: `tests/bench.test` runs the small deck under `signoff sim --schematic` on the committed netlist with OUTN joined to OUTP inside the block, and ngspice finds no DC point (trouble with node ibias), so the run prints no gain. A run without a value still fails the row, and the test stands in for the gain entry of the fault, which stays open in `signoff/pending` as a tool item.
 
+## Extraction
+
+The amplifier signs off on signoff's RC extraction (`parasitics = "rc"` in `signoff/cmut_amp.common.toml`). Its netlist of candidate 963 holds 7,304 resistors, 1,651 capacitors and 660 devices. The capacitors add up to 1,837 fF, and each of the 575 net pairs holds the same capacitance as in the C-only extraction. We read the netlist that `signoff extract` wrote for a scratch configuration with `parasitics = "rc"` on 2026-12-25, and Magic's own network beside it (`flat.spice` of the same extraction, 8,367 resistors on 4,966 nodes).
+
+### The resistor network
+
+The kit's Magic extraction style gives a sheet resistance to the metals and the well alone (110 mΩ per square on Metal1, 88 on Metal2 to Metal5, 18 and 11 on TopMetal1 and TopMetal2) and a fixed resistance to each cut (17 Ω a diffusion contact, 15 Ω a poly contact, 9 Ω Via1 to Via4, 2.2 Ω TopVia1, 1.1 Ω TopVia2). Poly, diffusion and the MIM plates carry none. No net of ours can therefore lean on a poly, diffusion or plate path, and the largest resistor of Magic's network is 62 Ω.
+
+signoff keeps the pieces that touch a device and eliminates the other nodes of Magic's network, and every eliminated node joins its neighbours to each other. That fill-in makes the large values. A pair drain on OUTN (OUTN__label10xt57) hangs on one 21.2 Ω resistor in Magic's network and on four in signoff's (47.2, 47.2, 560 and 1,680 Ω). The elimination is exact at DC. Seen from its net's main node every node has the same resistance in both networks, and no piece lies further than 96 Ω from its main node.
+
+Resistors of signoff's RC netlist by net and value, and the largest resistance from a node of the net to its main node (`$PYTHON_EXE doc/rc_network.py bands` and `ports` on the netlist of 2026-12-25):
+
+| Net | Resistors | < 1 Ω | 1–100 Ω | 0.1–1 kΩ | 1–10 kΩ | 10–100 kΩ | 0.1–1 MΩ | 1 MΩ–1 GΩ | > 1 GΩ | To main node |
+|---|---|---|---|---|---|---|---|---|---|---|
+| VSS | 2,847 | 188 | 1,094 | 297 | 290 | 254 | 124 | 335 | 265 | 68.8 Ω |
+| VDD | 721 | 55 | 346 | 140 | 103 | 38 | 27 | 12 | 0 | 48.2 Ω |
+| G2 | 487 | 16 | 323 | 90 | 55 | 0 | 3 | 0 | 0 | 80.9 Ω |
+| G1 | 480 | 16 | 329 | 76 | 49 | 6 | 4 | 0 | 0 | 95.9 Ω |
+| OUTN | 467 | 18 | 208 | 159 | 65 | 13 | 3 | 1 | 0 | 69.8 Ω |
+| OUTP | 467 | 18 | 206 | 164 | 60 | 15 | 3 | 1 | 0 | 70.2 Ω |
+| TAIL | 423 | 1 | 244 | 96 | 74 | 5 | 3 | 0 | 0 | 56.1 Ω |
+| INN | 297 | 0 | 191 | 92 | 13 | 1 | 0 | 0 | 0 | 77.6 Ω |
+| INP | 262 | 0 | 191 | 68 | 1 | 2 | 0 | 0 | 0 | 75.5 Ω |
+| NW | 234 | 0 | 113 | 40 | 80 | 0 | 1 | 0 | 0 | 79.7 Ω |
+| IBIAS | 225 | 0 | 106 | 40 | 74 | 3 | 1 | 1 | 0 | 71.6 Ω |
+| NP | 64 | 1 | 34 | 7 | 22 | 0 | 0 | 0 | 0 | 69.4 Ω |
+| G3, G4 | 56 each | 1 | 18 | 23, 22 | 14, 15 | 0 | 0 | 0 | 0 | 71.3, 76.0 Ω |
+| 150 stack joints | 218 | 0 | 218 | 0 | 0 | 0 | 0 | 0 | 0 | 6.1 Ω |
+
+No resistor joins two nets. `doc/rc_network.py compare` on both networks gives every net the same largest resistance to its main node, and no node differs by more than 1.4·10⁻⁴ Ω (G4). `tests/rc_network.test` holds the script to hand calculations on a star and its delta, band edges and failing inputs.
+
+The 13 resistors over 10 kΩ on G1 and G2, and the 65 kΩ join of OUTN, are such fill-in. Each stands beside a metal path of tens of ohms, so no piece of a nanoamp node hangs on them.
+
+### What stalled the transient
+
+ngspice's KLU solver. The hd3 deck on signoff's RC netlist runs with Sparse 1.3 in the steps of the C-only run, and under KLU it stalls with either nodeset. The kit's own `.spiceinit` notes that KLU does not yet work for every simulation. On the C-only netlist KLU already needed 9.9 Newton iterations a step, against 3.0 for Sparse.
+
+We ran the whole deck as signoff wrote it at tt, 3.3 V, 27 °C, six runs at once on cores 2 to 7, each on one core, on 2026-12-25 at 07:27 UTC. The old nodeset gives the ten main nodes from VDD, the new one adds the stacks' inner nodes and gives IBIAS and NW from VSS (The operating point, below).
+
+| Netlist | Solver | Nodeset | Wall time | Steps (rejected) | Transient iterations | HD3 |
+|---|---|---|---|---|---|---|
+| C only | KLU | old | 18.96 s | 615 (3) | 6,084 | −51.889 dBc |
+| C only | Sparse | old | 15.35 s | 608 (0) | 1,801 | −51.982 dBc |
+| C only | Sparse | new | 7.44 s | 608 (0) | 1,798 | −51.984 dBc |
+| RC | KLU | new | not finished in 900 s | | | |
+| RC | Sparse | old | 56.77 s | 608 (0) | 1,795 | −51.803 dBc |
+| RC | Sparse | new | 19.15 s | 608 (0) | 1,795 | −51.810 dBc |
+
+The first row is the deck as it stood, on the netlist that signoff simulated. The last is the deck as it now stands, at 1.0 times that time and 2.6 times the new deck's time on the C-only netlist.
+
+### Attempts
+
+We tried the remedies in the order of the plan (germid architecture, Extraction) and stopped at the second.
+
+1. **Layout.** There was nothing to strap, because every net already runs on metal (above). We emulated a stronger strap on the netlist instead, under KLU, on the first 50 ns of the hd3 deck (one core, 2026-12-25). With every resistor of G1 and G2 divided by 10 the op failed gmin and source stepping and went on to ngspice's transient op, and the run was not finished in 400 s. Divided by 100, the op passed by gmin stepping and the 50 ns were not finished in 400 s. Only merging every resistor of G1 and G2, which no layout can do, ran the window (35 steps). Magic's own network before signoff's elimination, read into ngspice as it stands (with the capacitors of attempt 3), stalled under KLU as well, with "timestep too small" at OUTN__label10xt57 after 0.94 ns. The layout was not changed.
+2. **Decks.** Without `.option klu` (Sparse 1.3), the same 50 ns took 35 steps, and the whole deck ran as in the table. At review, a tighter reltol, a tighter abstol with vntol, and gear integration had all failed under KLU, and a looser abstol (1e-10) under KLU failed its op into the transient op (2026-12-25). We took Sparse. The hd3 deck was the only one that set KLU.
+3. **Our own RC netlist.** Not built, because the second remedy served. Magic's `flat.spice` could not stand in unchanged. Beside its coupling capacitors it puts each node's whole capacitance to the substrate again (472 fF from G1 to VSS, against 132 fF in both of signoff's netlists).
+
+Every figure at tt, 3.3 V, 27 °C on both netlists of the same layout, with the decks as they now stand (`taskset -c 2-7 signoff sim CONFIG BENCH --corner tt`, 2026-12-25; CONFIG is `signoff/cmut_amp.toml` for RC and a scratch copy with `parasitics = "c"` for C only):
+
+| Figure | C only | RC | RC against C |
+|---|---|---|---|
+| idd_ua | 157.62 | 157.76 | +0.09 % |
+| diode_vsg_v | 0.41846 | 0.41846 | 0 |
+| gain_10mhz_db | 25.183 | 25.193 | +0.010 dB |
+| f_upper_mhz | 35.386 | 35.075 | −0.88 % |
+| f_lower_mhz | 0.20548 | 0.20585 | +0.18 % |
+| noise_uv | 19.187 | 19.861 | +3.5 % |
+| hd3_dbc | −51.984 | −51.809 | +0.175 dB |
+| settle_us | 11.691 | 11.710 | +0.16 % |
+| offset_mv, σ of 40 | 3.7416 | 3.7417 | 0 |
+
+The noise rises by the thermal noise of the wiring resistance, which the C-only netlist lacks. We did not split it by net.
+
+### The operating point
+
+Every op of every deck went through dynamic gmin stepping, on the C-only netlist as well as on RC, where one op took 18 s on one core. The plan took the pieces without a nodeset for the cause. They were not:
+
+| Op only, RC, tt, Sparse, one core (2026-12-25) | Iterations | Time |
+|---|---|---|
+| the ten main nodesets | 1,906, by gmin stepping | 18.0 s |
+| and every piece given its net's nodeset (1,105 more) | 1,707, by gmin stepping | 51.5 s |
+| and the inner nodes of the stacks at their source end instead (120 more) | 20 | 1.4 s |
+
+With the pieces' nodesets the matrix load time rose from 5.4 to 41 s, so they cost more than they save, and a command bench that wrote them (design review, E1) would not have paid. The inner nodes of the long stacks (MF1, MF2, MF7, MF8, MW, MW1, MWQ and MR, 15 each) started at 0 V, and direct Newton did not converge from there (on the C-only netlist not even with itl1=1000). On the C-only netlist the same nodesets took the op from 2,008 iterations to 19.
+
+`germid netlist` now writes those nodes into `netlists/cmut_amp.nodeset` and zeroes them in `netlists/cmut_amp.ic`. It gives the nodes of every single-chain stack the nodeset of the stack's source end. It leaves out stacks of parallel chains (M5, MB), whose inner nodes the extraction does not name, because signoff refuses a start-up run with an `.ic` on a missing node. IBIAS and NW, which a gate-source drop holds above VSS, are now given from VSS, because as offsets from VDD they missed by 0.3 V at 3.0 V. With both, 43 of the 45 conditions of the full grid solve their op by direct Newton on RC (small deck, `signoff sim signoff/cmut_amp_full.toml small`, 2026-12-25). ss at −40 °C with 3.3 and 3.6 V still step.
+
+### Figures after RC extraction
+
+Short form of CI (`taskset -c 0,1 signoff run signoff/cmut_amp.toml`, 2026-12-25 at 07:28 UTC) and full grid (`make signoff-full` on six cores, 07:40 UTC, table in `doc/signoff/cmut_amp_full.md`), both on RC, against the full grid on the C extraction of the same layout (commit 1e3fcb7):
+
+| Row | Limit | Full grid, C only | Full grid, RC | Condition, RC | Short form, RC |
+|---|---|---|---|---|---|
+| gain_10mhz | ≥ 20 dB | 23.82 dB | 23.83 dB | ff, 3.6 V, 125 °C | 23.83 dB, ff_hot |
+| f_upper | ≥ 25 MHz | 22.83 MHz, 3 of 45 missed | 22.68 MHz, 4 of 45 missed | ss, 3.0 V, 125 °C | 22.68 MHz, ss_hot, missed |
+| f_lower | ≤ 1 MHz | 0.268 MHz | 0.273 MHz | sf, 3.0 V, −40 °C | 0.273 MHz, sf_cold |
+| noise | ≤ 40 µV | 26.43 µV | 27.10 µV | ss, 3.0 V, 125 °C | 27.10 µV, ss_hot |
+| hd3 | ≤ −30 dBc | −49.53 dBc | −49.40 dBc | ff, 3.0 V, −40 °C | −49.44 dBc, sf_cold |
+| idd | ≤ 220 µA | 164.85 µA | 165.03 µA | ff, 3.6 V, −40 °C | 165.03 µA, ff_cold |
+| settle | ≤ 200 µs | 16.01 µs | 16.03 µs | ss, 3.0 V, −40 °C | 16.02 µs, ss_cold |
+| diode_vsg (own) | ≥ 0.0839 V | 0.165 V | 0.165 V | ff, 3.0 V, 125 °C | 0.166 V, ff_hot |
+| offset (stretch) | σ ≤ 15 mV | σ 3.74 mV | σ 3.74 mV | tt, 40 samples | σ 3.74 mV |
+
+On RC the upper corner misses at ss, 3.0 V, 125 °C (22.68 MHz), fs, 3.0 V, 125 °C (24.26), ss, 3.3 V, 125 °C (24.43) and tt, 3.0 V, 125 °C (24.86). Both f_upper rows stay in `signoff/pending` with those figures. HD3 is now worst at ff, 3.0 V, −40 °C, outside the short form, 0.04 dB from its value at sf_cold, which the short form runs. The short form took 280 s on two cores (spec 215 s, faults 64 s), where it took 9.3 minutes on the C extraction (`doc/ci.md`).
+
 ## Model corrections: noise, tail current and output pole
 
 An independent simulation at review traced germid's errors to four causes, which germid now corrects, each with a test against a second simulation:
@@ -230,6 +336,8 @@ The run on 2026-12-24 (`taskset -c 2-7 bin/germid predict cmut_amp` on the value
 | idd | −0.02 % (fs, 3.0 V, −40 °C) to −0.01 % (ff, 3.0 V, 125 °C) | −0.01 % | −0.02 to −0.01 % | −0.02 to −0.01 % |
 
 On the values of the sign-off of the layout (2026-12-24 at 20:42 UTC, C extraction), `taskset -c 6,7 bin/germid predict cmut_amp` again found no miss in 345 comparisons. Over the 45 conditions the committed sizing read gain +0.19 to +0.46 dB, noise −4.0 to −2.9 %, f_lower −1.0 to +5.2 %, f_upper +36.6 to +40.6 % and hd3 −1.5 to +2.8 dB from the extracted netlist. The upper corner is over-predicted by the output wiring that the sizing underestimates (Layout).
+
+On the RC values of 2026-12-25 (the short form and the full grid of Extraction), `taskset -c 2-7 bin/germid predict cmut_amp` found no miss in 345 comparisons. The noise now reads −8.2 to −5.5 % from the extracted netlist, because the sizing has no wiring resistance, and f_upper +37.6 to +41.9 %.
 
 After the noise, tail current and output pole corrections alone (candidate 963 with 92 CIN units, same day), the comparison over the 45 conditions gave gain −0.05 to +0.40 dB, noise +0.4 to +6.4 %, f_lower −6.4 to −2.5 %, f_upper −18.2 to −13.5 %, hd3 −10.2 to −2.9 dB and idd −0.02 to +0.18 %, and the sizing cases' gain read +0.29 to +1.17 dB.
 

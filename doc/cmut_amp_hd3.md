@@ -92,8 +92,10 @@ ss and sf are no slower than tt here, and no corner is clearly the slowest. A co
 
 Most of that time was not the transient. The deck's op and the transient's own operating point each took about 8 s, because ngspice used Sparse 1.3 for this circuit of 2633 equations, the 12 periods about 9 s and signoff about 3 s. The deck therefore sets `.option klu`. With it the same condition took 6.2 s and read −47.782 dBc against −47.805 dBc with Sparse (`taskset -c 0,1 signoff sim signoff/cmut_amp.toml hd3 --schematic --corner tt --at vdd=3.0 --at temp=-40`, 2026-12-24). We set KLU in this deck alone: ngspice 45 refuses a noise analysis under KLU, and the op, gain and band decks ran no faster with it (2.26 against 2.25 s and 3.91 against 4.09 s at tt, 3.3 V, 27 °C). The study above was run with Sparse.
 
+The deck runs Sparse again since the amplifier signs off on the RC extraction (`doc/cmut_amp.md`, Extraction). KLU stalls on the RC netlist, and the nodeset of the stacks' inner nodes has taken the op out of gmin stepping, which was what made Sparse slow. The times above and below are of the KLU deck.
+
 At 125 °C a condition takes longer. With KLU on the schematic of candidate 963, `taskset -c 6,7 signoff sim CONFIG hd3 --schematic --corner ss --at vdd=3.0 --at temp=125 -j 2` (CONFIG as above) took 18.9 and 19.8 s on 2026-12-25 at 03:40 UTC, where tt, 3.0 V, −40 °C took 12.2 s on the same cores at 03:10 UTC (`tests/cases/hd3/hd3.toml`, bench hd3 alone).
 
 ## Test
 
-`tests/hd3.test` runs the bench and `tests/cases/hd3/cmut_amp_hd3_reference.sp` through `signoff sim` with `tests/cases/hd3/hd3.toml`, both at once, at tt, 3.0 V, −40 °C. It passes when they agree within 0.5 dB and fails when either run fails. The reference deck is the bench over 100 periods at 100 steps, with the DFT over the last 10, which took half the time of 200 steps and read 0.013 dB away; both use KLU. On 2026-12-24 the test passed in 48.5 s on two cores (`taskset -c 0,1 tclsh tests/all.tcl -file hd3.test`), and on 2026-12-25 at 03:41 UTC in 93.8 s on cores 6 and 7 (`taskset -c 6,7 tclsh tests/all.tcl -file hd3.test`), with the short form of `signoff/cmut_amp.limits.toml` included unchanged.
+`tests/hd3.test` runs the bench and `tests/cases/hd3/cmut_amp_hd3_reference.sp` through `signoff sim` with `tests/cases/hd3/hd3.toml`, both at once, at tt, 3.0 V, −40 °C. It passes when they agree within 0.5 dB and fails when either run fails. The reference deck is the bench over 100 periods at 100 steps, with the DFT over the last 10, which took half the time of 200 steps and read 0.013 dB away. Both used KLU in the runs below, and both run Sparse since the RC extraction. On 2026-12-24 the test passed in 48.5 s on two cores (`taskset -c 0,1 tclsh tests/all.tcl -file hd3.test`), and on 2026-12-25 at 03:41 UTC in 93.8 s on cores 6 and 7 (`taskset -c 6,7 tclsh tests/all.tcl -file hd3.test`), with the short form of `signoff/cmut_amp.limits.toml` included unchanged.
