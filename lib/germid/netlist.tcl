@@ -263,13 +263,17 @@ proc ::germid::netlist::nodeset_nodes {sizing} {
         if {![identifier $node] || ![string is double -strict $volts]} {
             ::germid::fail "netlist $block" "nodeset entry $node $volts is not a node and a voltage"
         }
-        set name [string tolower $node]
-        if {$node ni [dict get $sizing ports]} {
-            set name xdut.$name
-        }
-        lappend nodes $name $volts
+        lappend nodes [bench_name $sizing $node] $volts
     }
     return $nodes
+}
+
+# A node as the bench names it: a port net, or a node inside XDUT
+proc ::germid::netlist::bench_name {sizing node} {
+    if {$node in [dict get $sizing ports]} {
+        return [string tolower $node]
+    }
+    return xdut.[string tolower $node]
 }
 
 # The nodeset nodes, as named in the bench, that are given from VSS
@@ -283,7 +287,7 @@ proc ::germid::netlist::grounded {sizing} {
         if {![dict exists [dict get $nodeset nodes] $node]} {
             ::germid::fail "netlist [dict get $sizing block]" "nodeset ground node $node is not a nodeset node"
         }
-        lappend names [expr {$node in [dict get $sizing ports] ? [string tolower $node] : "xdut.[string tolower $node]"}]
+        lappend names [bench_name $sizing $node]
     }
     return $names
 }
@@ -302,10 +306,7 @@ proc ::germid::netlist::stack_nodes {sizing nodes} {
     foreach {name description} [dict get $sizing devices] {
         set nser [dict get $description nser]
         set source [dict get $description s]
-        set key [expr {$source in [dict get $sizing ports] ? [string tolower $source] : "xdut.[string tolower $source]"}]
-        if {$source in {VSS VDD}} {
-            set key $source
-        }
+        set key [expr {$source in {VSS VDD} ? $source : [bench_name $sizing $source]}]
         if {$nser < 2 || [dict get $description npar] != 1 || ![dict exists $ends $key]} {
             continue
         }

@@ -267,7 +267,7 @@ With the pieces' nodesets the matrix load time rose from 5.4 to 41 s, so they co
 
 ### Figures after RC extraction
 
-Short form of CI (`taskset -c 0,1 signoff run signoff/cmut_amp.toml`, 2026-12-25 at 07:28 UTC) and full grid (`make signoff-full` on six cores, 07:40 UTC, table in `doc/signoff/cmut_amp_full.md`), both on RC, against the full grid on the C extraction of the same layout (commit 1e3fcb7):
+Short form of CI (`taskset -c 0,1 signoff run signoff/cmut_amp.toml`, 2026-12-25 at 07:28 UTC) and full grid (`make signoff-full` on six cores, 07:40 UTC, and again on commit d6742ab at 08:05 UTC with the same figures to the digits shown, table in `doc/signoff/cmut_amp_full.md`), both on RC, against the full grid on the C extraction of the same layout (commit 1e3fcb7):
 
 | Row | Limit | Full grid, C only | Full grid, RC | Condition, RC | Short form, RC |
 |---|---|---|---|---|---|
