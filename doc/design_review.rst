@@ -178,7 +178,7 @@ Three cases were filed against the plan after the findings above, and a further 
      - One channel run took 42 to 67 s and a 2.5 ms start-up run 5 min 22 s, so the plan's 57 minutes became at least 65.
      - open, measured for cmut_amp.
        On two cores (``taskset -c 0,1``, 2026-12-24) ``signoff run signoff/cmut_amp.toml`` took 18 min 35 s on the schematic, with the start-up bench at 250 µs under ngspice's step control (135 s for its 20 conditions) and the hd3 bench at 12 periods under KLU. The whole ``.ci/run`` of the same day, with the prediction check and the two cmut_amp faults, took 37 min 47 s on two cores. bootstrap_sh and the channel are not built, so the whole budget is not measured yet.
-       With the short form in CI (six conditions, C extraction) the whole ``.ci/run`` of a clean clone took 33 min 48 s on two cores on 2026-12-25, of which ``signoff run signoff/cmut_amp.toml`` took 9.3 minutes (``doc/ci.md``).
+       With the short form in CI (six conditions, C extraction) the whole ``.ci/run`` of a clean clone took 33 min 48 s on two cores on 2026-12-25, of which ``signoff run signoff/cmut_amp.toml`` took 9.3 minutes. On the RC extraction the same run of commit d6742ab took 20 min 54 s, with 4.3 minutes for cmut_amp (``doc/ci.md``).
 
 
 Third round
@@ -198,7 +198,7 @@ The third review (E) read the plan after the split into a short form in CI and a
      - On the RC netlist the amplifier's short form costs about 2,000 to 2,300 core-seconds (40 offset ops at 9.5 to 17 s each, input_pair's reruns, three extractions), and channel_unbuffered had no row, so CI reaches at least 62 minutes.
      - The two-core time of each part of ``.ci/run`` in ``doc/ci.md``, renewed by every issue that adds a bench, and benches that give every NET__ piece the nodeset of its net.
      - partly covered.
-       On the RC extraction the short form of cmut_amp took 280 s on two cores, spec 215 s and faults 64 s (``doc/ci.md``).
+       On the RC extraction the short form of cmut_amp took 4.3 minutes on two cores in the clean-clone ``.ci/run`` of commit d6742ab, spec 195 s and faults 62 s (``doc/ci.md``).
        Nodesets on the NET__ pieces were tried and made the op slower (51.5 against 18.0 s, still by gmin stepping); the nodeset of the stacks' inner nodes took it to 20 iterations instead (``doc/cmut_amp.md``, Extraction).
        bootstrap_sh and the channel are not built, so their share is not measured.
    * - E2. gate_stress is never run where the boost is greatest (high)

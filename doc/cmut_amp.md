@@ -162,7 +162,7 @@ A first tiling interleaved CIN1 and CIN2 in a checkerboard, with two lines of ea
 
 On 2026-12-25 the full grid (`make signoff-full`, table in `doc/signoff/cmut_amp_full.md`) and the short form of CI (`taskset -c 0,1 signoff run signoff/cmut_amp.toml`) ran with the small deck on the same layout. Their worst figures equal those above to the digits shown, but for the noise, 26.43 µV at ss, 3.0 V, 125 °C, which the small deck integrates as given under Benches, and the start-up, 16.01 µs at ss, 3.0 V, −40 °C. The short form's six conditions hold the worst condition of every locked row. The own diode_vsg row is worst at ff, 3.0 V, 125 °C (0.165 V), which lies outside them.
 
-The upper corner misses because each output carries about 130 fF of wiring where the sizing assumed 30 fF, on top of the 100 fF load. The sizing is not yet redone with the extracted wiring, so the row stays in `signoff/pending` with that figure.
+The upper corner misses because each output carries about 130 fF of wiring where the sizing assumed 30 fF, on top of the 100 fF load. The sizing is not yet redone with the extracted wiring, so the row stays in `signoff/pending`, now with its figure on the RC extraction (Extraction).
 
 ### Faults of the layout
 
@@ -281,7 +281,7 @@ Short form of CI (`taskset -c 0,1 signoff run signoff/cmut_amp.toml`, 2026-12-25
 | diode_vsg (own) | ≥ 0.0839 V | 0.165 V | 0.165 V | ff, 3.0 V, 125 °C | 0.166 V, ff_hot |
 | offset (stretch) | σ ≤ 15 mV | σ 3.74 mV | σ 3.74 mV | tt, 40 samples | σ 3.74 mV |
 
-On RC the upper corner misses at ss, 3.0 V, 125 °C (22.68 MHz), fs, 3.0 V, 125 °C (24.26), ss, 3.3 V, 125 °C (24.43) and tt, 3.0 V, 125 °C (24.86). Both f_upper rows stay in `signoff/pending` with those figures. HD3 is now worst at ff, 3.0 V, −40 °C, outside the short form, 0.04 dB from its value at sf_cold, which the short form runs. The short form took 280 s on two cores (spec 215 s, faults 64 s), where it took 9.3 minutes on the C extraction (`doc/ci.md`).
+On RC the upper corner misses at ss, 3.0 V, 125 °C (22.68 MHz), fs, 3.0 V, 125 °C (24.26), ss, 3.3 V, 125 °C (24.43) and tt, 3.0 V, 125 °C (24.86). Both f_upper rows stay in `signoff/pending` with those figures. HD3 is now worst at ff, 3.0 V, −40 °C, outside the short form, 0.04 dB from its value at sf_cold, which the short form runs. The short form of 07:28 UTC took 280 s on two cores (spec 215 s, faults 64 s). In the clean-clone `.ci/run` of commit d6742ab it took 4.3 minutes, where it took 9.3 minutes on the C extraction (`doc/ci.md`).
 
 ## Model corrections: noise, tail current and output pole
 
