@@ -11,15 +11,22 @@ set load 100e-15           ;# on each output
 set swing 0.02             ;# peak differential input of the hd3 bench
 set band {1e6 15e6}        ;# noise integration
 
-# ESTIMATES BEFORE LAYOUT
-set unit_cap 151.6e-15     ;# cap_cmim 10 x 10 um at cap_typ, 1 MHz
-set gate_wiring 30e-15     ;# each input and load gate
-set output_wiring 30e-15   ;# each output
-set well_cap 3e-15         ;# n-well of one diode finger to the substrate
+# ESTIMATES FROM THE LAYOUT
+# Wiring as germid wiring reads it from the RC extraction of the floorplan
+# below (doc/cmut_amp.md, Estimates). The kit's Magic style gives the n-well
+# no junction capacitance, so well_cap stays an estimate.
+set unit_cap 151.6e-15         ;# cap_cmim 10 x 10 um at cap_typ, 1 MHz
+set input_gate_wiring 260e-15  ;# G1 or G2 to all but its CIN's other plate
+set load_gate_wiring 75e-15    ;# G3 or G4
+set output_wiring 18e-15       ;# each output, apart from its drain tracks
+set drain_wiring 0.9e-15       ;# each output, per input or load finger
+set well_cap 3e-15             ;# n-well of one diode finger to the substrate
+set output_budget 50e-15       ;# most wiring on each output
 
 # SIZING TARGETS
 set section_corner 0.3e6   ;# each high-pass section at its worst condition
 set divider 0.9            ;# least CIN / (CIN + gate load)
+set supply_target 170e-6   ;# most supply current at any condition, under the row's 220 uA
 
 # SEARCH SPACE
 set space {
@@ -67,24 +74,25 @@ set capacitors {
 
 # FLOORPLAN
 # Transistor groups from the bottom up, each in its own guard ring; CC below
-# them, the channel of Metal4 lines to their right and CIN beyond it. A device
+# them, the channel of Metal4 lines to their right and CIN beyond it. The
+# pair, the loads, the diodes and MR, which carry the outputs, stand next to
+# each other, and the diodes that share an output share one well. A device
 # named twice in a chains group has its chains split between both places.
-# The channel keeps a quiet line between the two lines of each differential
-# pair, and VSS last for the ring ties of the capacitor arrays.
+# The outputs take the channel's first lines, with a quiet line between them
+# and every other differential pair, and VSS last for the ring ties of the
+# capacitor arrays.
 set floorplan {
     below {mim {CC1 CC2} rows 2}
     column {
-        {chains {M5 MB M5} rows 3}
-        {pair M1 M2 rows 6}
         {chains {MW1 MW MF1 MF2 MF7 MF8} rows 6}
-        {pair M3 M4 rows 2}
-        {chains {MF3} rows 1}
-        {chains {MF5} rows 1}
-        {chains {MF4} rows 1}
-        {chains {MF6} rows 1}
+        {chains {M5 MB M5} rows 3}
+        {pair M1 M2 rows 3}
+        {pair M3 M4 rows 1}
+        {chains {MF3 MF5} rows 1}
+        {chains {MF4 MF6} rows 1}
         {chains {MR MWQ} rows 2}
         {chains {MWP} rows 1}
     }
-    right {mim {CIN1 CIN2} rows 19}
+    right {mim {CIN1 CIN2} rows 13}
     channel {OUTN TAIL OUTP IBIAS G1 NW G2 VDD G3 NP G4 VSS}
 }

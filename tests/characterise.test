@@ -146,6 +146,14 @@ test characterise-no-transient-op "no characterisation sweep starts from a trans
     return $found
 } -result {}
 
+test characterise-source-stepping "a log in which a sweep needed source stepping fails with its line" -body {
+    germid::characterise::check_stepping [file join $cases ngspice source_stepping.out]
+} -returnCodes error -match glob -result "*source_stepping.out:16: ngspice needed source stepping, which spoils the later sweeps of the run"
+
+test characterise-gmin-stepping "a log in which gmin stepping found every point passes" -body {
+    germid::characterise::check_stepping [file join $cases ngspice gmin_rescued.out]
+} -result {}
+
 # LOOKUPS ON A SMALL TABLE
 set small [germid::tables::load [file join $cases tables small.csv] small]
 

@@ -352,7 +352,7 @@ test layout-mim-short "columns short of full hold dummies, and every unit is pla
     germid::layout::clear
     germid::layout::mim $sizing $leaves {C1 C2} 2 0 0 left
     set counts {}
-    foreach item $germid::layout::uses {
+    foreach item $::germid::layout::uses {
         lassign $item cell x y name
         dict incr counts [expr {$name eq "" ? "dummy" : [regsub {_\d+$} $name ""]}]
     }
@@ -360,3 +360,53 @@ test layout-mim-short "columns short of full hold dummies, and every unit is pla
 } -result {dummy 22 C1 5 C2 5}
 
 cleanupTests
+
+# TRACKS OF A ROW
+proc slot {d g s} {
+    dict create d $d g $g s $s
+}
+
+test layout-tracks-pair "a pair row keeps a free track on each side of both outputs, the tail above and the gates over the fingers" -body {
+    germid::layout::row_tracks [list [slot OUTN G1 TAIL] [slot OUTP G2 TAIL] [slot OUTP G2 TAIL] [slot OUTN G1 TAIL]] VSS
+} -result {G1 TG G2 T5 OUTN T0 OUTP T2 TAIL T4}
+
+test layout-tracks-mirrored "the mirrored row gives its first drain and first gate the same tracks" -body {
+    germid::layout::row_tracks [list [slot OUTP G2 TAIL] [slot OUTN G1 TAIL]] VSS
+} -result {G2 TG G1 T5 OUTP T0 OUTN T2 TAIL T4}
+
+test layout-tracks-diodes "two diodes of one well put their gate-drain nets on T4 and T2 and leave the bulk source to the rail" -body {
+    germid::layout::row_tracks [list [slot G1 G1 OUTN] [slot G3 G3 OUTN]] OUTN
+} -result {G1 T4 G3 T2}
+
+test layout-tracks-source "a row of one drain puts its source on T2, away from the gate's track" -body {
+    germid::layout::row_tracks [list [slot OUTP VSS OUTN]] VDD
+} -result {VSS TG OUTP T0 OUTN T2}
+
+test layout-tracks-three-gates "three gate nets in one row fail" -body {
+    germid::layout::row_tracks [list [slot A G1 VSS] [slot B G2 VSS] [slot C G3 VSS]] VSS
+} -returnCodes error -result {row: three gate nets in one row: G1 G2 G3}
+
+test layout-tracks-full "six source and drain nets in one row fail" -body {
+    germid::layout::row_tracks [list [slot A G VSS1] [slot B G VSS2] [slot C G VSS3]] VSS
+} -returnCodes error -match glob -result {row: more source and drain nets in one row than its five tracks}
+
+# GROUPS ON THE CHANNEL
+test layout-groups-aligned "the guard rings of the column start at several edges and all end at one on the channel's side" -body {
+    set sizing [germid::netlist::read_sizing [file join $root tests fixtures cmut_amp_sizing.tcl] cmut_amp]
+    germid::layout::build $sizing [germid::size::design $root cmut_amp] $leaves
+    set edges {}
+    set starts {}
+    foreach item $::germid::layout::uses {
+        lassign $item cell x y name
+        if {$cell in {ptap_ring ntap_ring}} {
+            set right [expr {$x + 680}]
+            if {![dict exists $edges $y] || $right > [dict get $edges $y]} {
+                dict set edges $y $right
+            }
+            if {![dict exists $starts $y] || $x < [dict get $starts $y]} {
+                dict set starts $y $x
+            }
+        }
+    }
+    list [llength [lsort -unique -integer [dict values $edges]]] [expr {[llength [lsort -unique -integer [dict values $starts]]] > 3}]
+} -result {1 1}

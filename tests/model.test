@@ -56,13 +56,15 @@ test model-idd "supply current within 1 % of ngspice's op" -body {
 test model-output "output conductance and capacitance within 5 % of a test current in ngspice" -body {
     set simulated [simulate output.sp $netlistPath {g_out_us c_out_ff}]
     set conductance [expr {(1.0 / [dict get $point rout]) * 1e6 + [dict get $figures feedback_us]}]
-    set capacitance [expr {([dict get $point cout] - [dict get $design load] - [dict get $design output_wiring] \
-        - 2 * [dict get $design well_cap]) * 1e15}]
+    set fingers [expr {[dict get $candidate input_fingers] + [dict get $candidate load_fingers]}]
+    set wiring [expr {[dict get $design output_wiring] + $fingers * [dict get $design drain_wiring]}]
+    set capacitance [expr {([dict get $point cout] - [dict get $design load] - $wiring - 2 * [dict get $design well_cap]) * 1e15}]
     list [within $conductance [dict get $simulated g_out_us] 0.05] [within $capacitance [dict get $simulated c_out_ff] 0.05]
 } -result {within within}
 
 # NOISE REFERRAL
-# A drain current beside M1 against the differential input at 10 MHz: the
+# A drain current beside M1 against the differential input at 10 MHz, with
+# the estimated gate wiring on G1 and G2 to VSS as germid takes it: the
 # input that gives the same output is the current over gm1 times CIN over CIN
 # and the gate's own load, not the signal divider with its Miller term
 test model-referral "referral of the pair's noise to the input within 2 % of ngspice" -body {
@@ -72,6 +74,9 @@ test model-referral "referral of the pair's noise to the input within 2 % of ngs
         lappend lines $line
         if {[string match ".subckt cmut_amp *" $line]} {
             lappend lines "IT OUTN TAIL dc 0 ac {it_ac}"
+            foreach gate {G1 G2} {
+                lappend lines "CW$gate $gate VSS [dict get $design input_gate_wiring]"
+            }
         }
     }
     close $channel

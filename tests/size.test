@@ -217,7 +217,8 @@ test size-cout "Cout sums the load, both drains, both couplings, the wells, a qu
     dict with real {}
     set p [dict get [condition tt_3.3_27] pmos]
     set quarter [expr {[germid::tables::value $p cgg 16 $vout 0.05 [expr {3.3 - $vout}]] / 4}]
-    set hand [expr {100e-15 + $cdb1 + $cdb3 + $miller + $loadCouple + 2 * 3e-15 + $quarter + 30e-15}]
+    set wiring [expr {[dict get $design output_wiring] + ([dict get $candidate input_fingers] + [dict get $candidate load_fingers]) * [dict get $design drain_wiring]}]
+    set hand [expr {100e-15 + $cdb1 + $cdb3 + $miller + $loadCouple + 2 * 3e-15 + $quarter + $wiring}]
     list [within $cout $hand 1e-9] [within $resistorCap $quarter 1e-9] [expr {$cWellInput > 0 && $cWellLoad > 0}]
 } -result {1 1 1}
 

@@ -9,6 +9,7 @@ namespace eval ::germid::characterise {
     variable vds {0.05 0.1 0.2 0.35 0.5 0.7 1.0 1.3 1.65 2.0 2.5 3.0 3.6}
     variable vsb {0 0.6 1.2 1.8 2.4}
     variable steps {vgs 0.001 vds 0.01 vsb 0.001}   ;# forward-difference steps of the composites
+    variable coldTolerance 1e-5   ;# vntol of the weak-inversion sweeps below 0 C
 
     # Columns of a table, with units
     variable columns {
@@ -58,11 +59,18 @@ proc ::germid::characterise::psp {device copy finger} {
 # four times, at the bias itself and with VGS, VDS and VSB each moved up by a
 # small step, so that gm, gds and gmb are forward differences of the sweep.
 # The sweeps run down from strong inversion, where the stacks converge at once.
+#
+# Below 0 C the weak sweeps run with vntol 10 uV instead of the default 1 uV.
+# Deep in weak inversion the inner nodes of the stacks carry femtoamperes, and
+# Newton seldom settles all of them to 1 uV at once. ngspice then goes on to
+# source stepping, which leaves 1/gmin from every inner node to ground for the
+# rest of the run.
 proc ::germid::characterise::deck {device corner temp} {
     variable nser
     variable vds
     variable vsb
     variable steps
+    variable coldTolerance
     set info [device $device]
     check_condition $corner $temp
     set sign [dict get $info sign]
@@ -135,8 +143,12 @@ proc ::germid::characterise::deck {device corner temp} {
     lappend lines "alter VD dc = [expr {$sign > 0 ? {$vds_value} : {-$vds_value}}]"
     lappend lines "let vb_value = [expr {$sign > 0 ? {-$vsb_value} : {$vsb_value}}]"
     lappend lines "alter VB dc = \$&vb_value"
-    foreach range [list {3.6 1.25 -0.05} {1.2 0 -0.025}] {
+    set weakTolerance [expr {$temp < 0 ? $coldTolerance : ""}]
+    foreach {range tolerance} [list {3.6 1.25 -0.05} {} {1.2 0 -0.025} $weakTolerance] {
         lassign $range from to by
+        if {$tolerance ne ""} {
+            lappend lines "option vntol=$tolerance"
+        }
         lappend lines "dc VG [expr {$sign * $from}] [expr {$sign * $to}] [expr {$sign * $by}]"
         set index 0
         foreach column $columns {
@@ -144,6 +156,9 @@ proc ::germid::characterise::deck {device corner temp} {
             lappend lines "let c$index = $column"
         }
         lappend lines "wrdata sweep.txt [join $names { }]"
+        if {$tolerance ne ""} {
+            lappend lines "option vntol=1e-6"
+        }
     }
     lappend lines "end" "end"
     lappend lines "show n.xf1.n$device : lp_ef"
@@ -313,6 +328,22 @@ proc ::germid::characterise::write_table {path rows title} {
     file rename -force $temporary $path
 }
 
+# Source stepping leaves 1/gmin from every inner node to ground for the rest
+# of the run, so a sweep that needed it spoils every sweep after it
+proc ::germid::characterise::check_stepping {log} {
+    set channel [open $log r]
+    fconfigure $channel -translation lf
+    set number 0
+    while {[gets $channel line] >= 0} {
+        incr number
+        if {[string match "*Starting source stepping*" $line]} {
+            close $channel
+            ::germid::fail $log:$number "ngspice needed source stepping, which spoils the later sweeps of the run"
+        }
+    }
+    close $channel
+}
+
 # One table job: deck, ngspice, collection
 proc ::germid::characterise::table {root device corner temp {kit ihp-sg13g2}} {
     ::germid::kit::root $kit
@@ -326,6 +357,7 @@ proc ::germid::characterise::table {root device corner temp {kit ihp-sg13g2}} {
     puts -nonewline $channel [deck $device $corner $temp]
     close $channel
     set log [::germid::ngspice::run $deck $folder $kit]
+    check_stepping $log
     set rows [collect $device [file join $folder sweep.txt] $log]
     set path [table_path $root $device $corner $temp]
     write_table $path $rows "$device $corner $temp C, written by germid characterise"

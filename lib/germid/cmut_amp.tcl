@@ -185,10 +185,11 @@ proc ::germid::cmut_amp::point {design candidate condition} {
     # the diodes' gate, drain and well capacitance ties each gate to its output
     set miller [expr {$cgd1 + $cDiodeInput + $cWellInput}]
     set loadCouple [expr {$cgd3 + $cDiodeLoad + $cWellLoad}]
-    set gateOwn [expr {$cgs1 + $miller + $gate_wiring + $cSinkDrain}]
-    set gateRest [expr {$cgs1 + (1 + $a0) * $miller + $gate_wiring + $cSinkDrain}]
-    set loadGateRest [expr {$cgs3 + $loadCouple + $gate_wiring + $cSinkDrain}]
-    set cout [expr {$load + $cdb1 + $cdb3 + $miller + $loadCouple + 2 * $well_cap + $resistorCap + $output_wiring}]
+    set gateOwn [expr {$cgs1 + $miller + $input_gate_wiring + $cSinkDrain}]
+    set gateRest [expr {$cgs1 + (1 + $a0) * $miller + $input_gate_wiring + $cSinkDrain}]
+    set loadGateRest [expr {$cgs3 + $loadCouple + $load_gate_wiring + $cSinkDrain}]
+    set wiring [expr {$output_wiring + ($input_fingers + $load_fingers) * $drain_wiring}]
+    set cout [expr {$load + $cdb1 + $cdb3 + $miller + $loadCouple + 2 * $well_cap + $resistorCap + $wiring}]
 
     foreach name {gm1 gds1 cgs1 cgd1 cdb1 gm3 gds3 cgs3 cgd3 cdb3 gmId1 gmInputDiode gmLoadDiode
             gdsInputDiode gdsLoadDiode gdsSink nutLoadDiode resistor resistorCap rout a0 miller gateRest
@@ -328,7 +329,7 @@ proc ::germid::cmut_amp::figures {design point cinUnits ccUnits} {
     set roomDown [expr {$vds1 - $shift - $vdsat1 - $amplitude}]
 
     return [dict create gain_10mhz_db $gainDb f_upper_mhz [expr {$fh / 1e6}] f_lower_mhz [expr {$fl / 1e6}] \
-        noise_uv $noise hd3_dbc $hd3 idd_ua [expr {$idd * 1e6}] \
+        noise_uv $noise hd3_dbc $hd3 idd_ua [expr {$idd * 1e6}] supply_room_ua [expr {($supply_target - $idd) * 1e6}] \
         hd3_pair_dbc [expr {20 * log10(abs($pairHarmonic) * $toOutput)}] \
         hd3_load_dbc [expr {20 * log10(max(abs($loadHarmonic), 1e-30) * $toOutput)}] \
         a0 $a0 divider $divide noise_divider $noiseDivide feedback_us [expr {$feedback * 1e6}] fin_mhz [expr {$fin / 1e6}] fload_mhz [expr {$fload / 1e6}] \
@@ -413,7 +414,15 @@ proc ::germid::cmut_amp::log_bessel_i0 {x} {
 
 # Extra rows that the sizing holds besides the specification: headroom, in volts
 proc ::germid::cmut_amp::constraints {} {
-    return {headroom_tail_v headroom_load_v headroom_pair_v headroom_diode_v room_up_v room_down_v}
+    return {headroom_tail_v headroom_load_v headroom_pair_v headroom_diode_v room_up_v room_down_v supply_room_ua}
+}
+
+# The design without the layout's wiring and wells, as the schematic stands
+proc ::germid::cmut_amp::schematic {design} {
+    foreach name {input_gate_wiring load_gate_wiring output_wiring drain_wiring well_cap} {
+        dict set design $name 0.0
+    }
+    return $design
 }
 
 # Figures of the specification that these equations do not give, and why

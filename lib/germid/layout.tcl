@@ -1,6 +1,6 @@
 namespace eval ::germid::layout {
     # Coordinates are integer nanometres until the script is written.
-    variable tracks {T0 800 T1 1230 T2 1660 T3 2090 T4 2520 TG 2950}
+    variable tracks {T0 800 T1 1230 T2 1660 T3 2090 T4 2520 TG 2950 T5 3380}
     variable bridge_y {1550 1750}
     variable finger_height 3100
     variable ring_gap 1000        ;# rows to the inner edge of their ring
@@ -297,9 +297,10 @@ proc ::germid::layout::group_rows {sizing leaves group} {
 }
 
 # ROUTING TRACKS OF A ROW
-# Gates take TG, or T4 when a second gate net or a diode needs it. Drains
-# take T0 and T2 first and sources T3 and T1, so that the two outputs of a
-# pair keep a free track between them and off the gate tracks.
+# Gates take TG and T5 above the fingers; a gate that is also a drain takes
+# T4, or T2 for a second one, so that its drain reaches it. Drains take T0
+# and T2 first, and a source the next of T2 and T4, so that the two outputs
+# of a pair have a free track on each side, away from the gates and the tail.
 proc ::germid::layout::row_tracks {row bulk} {
     set gates {}
     set drains {}
@@ -317,25 +318,29 @@ proc ::germid::layout::row_tracks {row bulk} {
             lappend gates $net
         }
     }
-    set ends [concat $drains $sources]
-    set map {}
     if {[llength $gates] > 2} {
         ::germid::fail row "three gate nets in one row: $gates"
     }
-    if {[llength $gates] == 2} {
-        foreach net $gates {
-            if {$net in $ends} {
-                ::germid::fail row "gate net $net of a two-gate row on a source or drain"
-            }
+    set ends [concat $drains $sources]
+    set map {}
+    set above {TG T5}
+    set below {T4 T2}
+    foreach net $gates {
+        if {$net in $ends} {
+            dict set map $net [lindex $below 0]
+            set below [lrange $below 1 end]
+        } else {
+            dict set map $net [lindex $above 0]
+            set above [lrange $above 1 end]
         }
-        dict set map [lindex $gates 0] TG
-        dict set map [lindex $gates 1] T4
-    } elseif {[llength $gates] == 1} {
-        set net [lindex $gates 0]
-        dict set map $net [expr {$net in $ends ? "T4" : "TG"}]
     }
-    set free {T0 T1 T2 T3}
-    foreach list [list $drains $sources] order {{T0 T2 T1 T3} {T3 T1 T2 T0}} {
+    set free {}
+    foreach track {T0 T1 T2 T3 T4} {
+        if {$track ni [dict values $map]} {
+            lappend free $track
+        }
+    }
+    foreach list [list $drains $sources] order {{T0 T2 T1 T3 T4} {T2 T4 T1 T3 T0}} {
         foreach net $list {
             if {[dict exists $map $net]} continue
             set track ""
@@ -346,7 +351,7 @@ proc ::germid::layout::row_tracks {row bulk} {
                 }
             }
             if {$track eq ""} {
-                ::germid::fail row "more than four source and drain nets in one row"
+                ::germid::fail row "more source and drain nets in one row than its five tracks"
             }
             dict set map $net $track
             set free [lsearch -all -inline -not -exact $free $track]
@@ -395,7 +400,7 @@ proc ::germid::layout::row {leaves cell bulk slots width x0 y0} {
             set pad [expr {$y0 + $gate_y}]
             set y [expr {$y0 + [dict get $tracks [dict get $map $net]]}]
             cut via1 $centre $pad 200
-            rect m2 [expr {$centre - 105}] [expr {min($pad - 550, $y - 150)}] [expr {$centre + 105}] [expr {$pad + 150}]
+            rect m2 [expr {$centre - 105}] [expr {min($pad - 550, $y - 150)}] [expr {$centre + 105}] [expr {max($pad + 150, $y + 150)}]
             cut via2 $centre $y 200
             lappend reach $net $centre
 
@@ -420,11 +425,27 @@ proc ::germid::layout::row {leaves cell bulk slots width x0 y0} {
     return [list $result $x]
 }
 
+# Tap columns and levels of a group's guard ring
+proc ::germid::layout::ring_size {leaves spec} {
+    variable ring_gap
+    variable finger_height
+    set cell [dict get $spec cell]
+    set rows [dict get $spec rows]
+    set tap [expr {[string match hvp* $cell] ? "ntap_ring" : "ptap_ring"}]
+    lassign [dict get [leaf $leaves $tap group] pitch] step
+    set most 0
+    foreach row $rows {
+        set most [expr {max($most, [llength $row])}]
+    }
+    set across [expr {$most * [dict get $spec width] + 2 * $ring_gap}]
+    set up [expr {([llength $rows] - 1) * [dict get $spec height] + $finger_height + 2 * $ring_gap}]
+    return [list [expr {int(ceil(double($across) / $step)) + 2}] [expr {int(ceil(double($up) / $step)) + 2}] $step]
+}
+
 # ONE GROUP IN ITS GUARD RING
 # Returns the track requests {net y x} and the ring's outer box
 proc ::germid::layout::group {leaves spec x0 y0} {
     variable ring_gap
-    variable finger_height
     set cell [dict get $spec cell]
     set bulk [dict get $spec bulk]
     set rows [dict get $spec rows]
@@ -433,18 +454,11 @@ proc ::germid::layout::group {leaves spec x0 y0} {
     set tap [expr {[string match hvp* $cell] ? "ntap_ring" : "ptap_ring"}]
     lassign [dict get [leaf $leaves $tap group] pitch] step
 
-    set most 0
-    foreach row $rows {
-        set most [expr {max($most, [llength $row])}]
-    }
+    lassign [ring_size $leaves $spec] columns levels
     set inner_x [expr {$x0 + $step}]
     set inner_y [expr {$y0 + $step}]
     set rows_x [expr {$inner_x + $ring_gap}]
     set rows_y [expr {$inner_y + $ring_gap}]
-    set across [expr {$most * $width + 2 * $ring_gap}]
-    set up [expr {([llength $rows] - 1) * $height + $finger_height + 2 * $ring_gap}]
-    set columns [expr {int(ceil(double($across) / $step)) + 2}]
-    set levels [expr {int(ceil(double($up) / $step)) + 2}]
     set x1 [expr {$x0 + $columns * $step}]
     set y1 [expr {$y0 + $levels * $step}]
 
@@ -707,10 +721,18 @@ proc ::germid::layout::build {sizing design leaves} {
     set y [expr {[lindex $box 3] + $group_gap}]
     set column_right [lindex $box 2]
 
-    # transistor groups, bottom first
+    # transistor groups, bottom first, their right edges on the channel's
+    # side so that no track runs over an empty stretch
+    set specs {}
     foreach group [dict get $plan column] {
         set spec [group_rows $sizing $leaves $group]
-        lassign [group $leaves $spec 0 $y] found box
+        lassign [ring_size $leaves $spec] columns levels step
+        set column_right [expr {max($column_right, $columns * $step)}]
+        lappend specs [list $spec [expr {$columns * $step}]]
+    }
+    foreach item $specs {
+        lassign $item spec across
+        lassign [group $leaves $spec [expr {$column_right - $across}] $y] found box
         lappend requests {*}$found
         set column_right [expr {max($column_right, [lindex $box 2])}]
         set y [expr {[lindex $box 3] + $group_gap}]

@@ -7,10 +7,16 @@ namespace eval ::germid::predict {
     }
     # Figures whose differences are printed without a tolerance
     variable shown {f_upper_mhz hd3_dbc idd_ua}
+    # Held in the comparison with signoff's run of the extracted layout only
+    variable extractedChecks {f_upper_mhz {ratio 0.2}}
     # Benches run on the sizing cases, which leave hd3 to the committed sizing
     variable benches {small}
     # Conditions of the sizing cases
     variable caseConditions {vdd 3.3 temp 27}
+    # Nets of the wiring comparison and what each is estimated as
+    variable wiringNets {G1 input_gate G2 input_gate G3 load_gate G4 load_gate OUTN output OUTP output}
+    # Factor a wiring estimate may be off from the extraction, either way
+    variable wiringFactor 1.5
 }
 
 # COMPARISON
@@ -47,10 +53,12 @@ proc ::germid::predict::difference {figure predicted simulated} {
 # simulated, as dicts with sizing, figure, condition, predicted, simulated
 # and status (within, miss or shown). A simulated condition without one of
 # the figures fails, and so do simulations at none of the conditions.
-proc ::germid::predict::judge {sizing predictions simulations where {shown ""}} {
-    variable checks
+proc ::germid::predict::judge {sizing predictions simulations where {shown ""} {checks ""}} {
     if {$shown eq ""} {
         set shown $::germid::predict::shown
+    }
+    if {$checks eq ""} {
+        set checks $::germid::predict::checks
     }
     set results {}
     dict for {condition figures} $predictions {
@@ -78,6 +86,26 @@ proc ::germid::predict::judge {sizing predictions simulations where {shown ""}} 
         ::germid::fail $where "no simulation at any condition that $sizing is predicted at"
     }
     return $results
+}
+
+# The committed sizing against signoff's runs of the extracted layout, given
+# as path and limits pairs, a later run's figure kept where two have it. The
+# comparison is named extracted, and f_upper is held to a tolerance in it.
+proc ::germid::predict::extracted {predictions runs} {
+    variable checks
+    variable shown
+    variable extractedChecks
+    set simulations [dict create]
+    foreach {path limits} $runs {
+        set simulations [merge $simulations [simulated $path $limits layout]]
+        set where $path
+    }
+    set held [dict merge $checks $extractedChecks]
+    set printed [lmap figure $shown {
+        if {[dict exists $held $figure]} continue
+        set figure
+    }]
+    return [judge extracted $predictions $simulations $where $printed $held]
 }
 
 # Least and greatest difference of each figure, with their conditions:
@@ -109,8 +137,9 @@ proc ::germid::predict::ranges {results} {
 # signoff's values.csv as condition -> figure -> value, where limits is the
 # limits file of the run. Its conditions read "tt temp=27.0 vdd=3.3" where a
 # row has an at table, or only the corner's name, and each row is named
-# after its figure here.
-proc ::germid::predict::simulated {path limits} {
+# after its figure here. Where netlist is given, every row of the file must
+# name it in its netlist column.
+proc ::germid::predict::simulated {path limits {netlist ""}} {
     variable checks
     variable shown
     set rows {}
@@ -122,14 +151,36 @@ proc ::germid::predict::simulated {path limits} {
             dict set figures [dict get $row name] $figure
         }
     }
+    set values [::germid::worst::values $path $rows]
+    if {$netlist ne ""} {
+        check_netlist $path $netlist
+    }
     set result [dict create]
-    dict for {name entries} [::germid::worst::values $path $rows] {
+    dict for {name entries} $values {
         foreach entry $entries {
             lassign $entry where text value
             dict set result [condition $where $path $limits] [dict get $figures $name] $value
         }
     }
     return $result
+}
+
+# Each row of a values file must be of the given netlist. worst::values has
+# read the file first, so every line after the header has five fields.
+proc ::germid::predict::check_netlist {path netlist} {
+    package require csv
+    set lines [::germid::worst::lines $path]
+    if {[split [lindex $lines 0] ,] ne $::germid::worst::signoffColumns} {
+        ::germid::fail $path:1 "not signoff's values, so no netlist column"
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        lassign [::csv::split $line] name where text unit kind
+        if {$kind ne $netlist} {
+            ::germid::fail $path:$number "row $name at $where is of the '$kind' netlist, not the $netlist"
+        }
+    }
 }
 
 # Simulations of two runs as one, the second's figure kept where both have it
@@ -271,6 +322,81 @@ proc ::germid::predict::simulate {folder block} {
     return $paths
 }
 
+# WIRING
+# The design's wiring estimates against an extracted netlist, net by net, as
+# results named wiring: condition estimate holds each estimate within a
+# factor of the extraction, condition budget each output within the design's
+# output_budget. An input gate is measured apart from its coupling to the
+# other plate of its CIN, which the estimate leaves to CIN.
+proc ::germid::predict::wiring {root block design sizing netlist} {
+    variable wiringNets
+    variable wiringFactor
+    set designPath [expr {[dict exists $design path] ? [dict get $design path] : [file join $root designs $block.tcl]}]
+    set sizingPath [file join $root build $block sizing.tcl]
+    foreach name {input_gate_wiring load_gate_wiring output_wiring drain_wiring output_budget} {
+        if {![dict exists $design $name]} {
+            ::germid::fail $designPath "no $name"
+        }
+    }
+    foreach name {input_fingers load_fingers} {
+        if {![dict exists $sizing candidate $name]} {
+            ::germid::fail $sizingPath "the candidate has no $name"
+        }
+    }
+    if {![file exists $netlist]} {
+        ::germid::fail $netlist "no such netlist; signoff run signoff/$block.toml writes it"
+    }
+    set couplings [::germid::wiring::couplings $netlist]
+
+    set fingers [expr {[dict get $sizing candidate input_fingers] + [dict get $sizing candidate load_fingers]}]
+    set results {}
+    foreach {net kind} $wiringNets {
+        set apart {}
+        switch -- $kind {
+            input_gate {
+                set estimate [dict get $design input_gate_wiring]
+                set apart [cin_plates $sizing $net $sizingPath]
+            }
+            load_gate {
+                set estimate [dict get $design load_gate_wiring]
+            }
+            output {
+                set estimate [expr {[dict get $design output_wiring] + $fingers * [dict get $design drain_wiring]}]
+            }
+        }
+        set extracted [::germid::wiring::total $couplings $net $apart $netlist]
+        set status [expr {[within factor $wiringFactor $estimate $extracted] ? "within" : "miss"}]
+        lappend results [dict create sizing wiring figure $net condition estimate \
+            predicted $estimate simulated $extracted status $status]
+        if {$kind eq "output"} {
+            set budget [dict get $design output_budget]
+            lappend results [dict create sizing wiring figure $net condition budget \
+                predicted $budget simulated $extracted status [expr {$extracted <= $budget ? "within" : "miss"}]]
+        }
+    }
+    return $results
+}
+
+# The nets on the other plate of each CIN capacitor of the sizing that has
+# a plate on gate; a gate on no CIN fails
+proc ::germid::predict::cin_plates {sizing gate where} {
+    set plates {}
+    dict for {name capacitor} [dict get $sizing capacitors] {
+        if {![string match -nocase CIN* $name]} continue
+        set top [dict get $capacitor top]
+        set bottom [dict get $capacitor bottom]
+        if {[string equal -nocase $top $gate]} {
+            lappend plates $bottom
+        } elseif {[string equal -nocase $bottom $gate]} {
+            lappend plates $top
+        }
+    }
+    if {![llength $plates]} {
+        ::germid::fail $where "$gate is on no CIN capacitor"
+    }
+    return $plates
+}
+
 # RUN
 # The committed sizing, unless scope is cases, and each sizing case at the
 # five corners, 3.3 V and 27 C, against signoff sim
@@ -296,8 +422,13 @@ proc ::germid::predict::run {root block {scope all}} {
             lappend caseConditionsList $condition
         }
     }
+    # the cases run on the schematic, which holds no wiring
+    set schematic [::germid::${block}::schematic $design]
     foreach path [lsort [glob -nocomplain -directory [file join $root tests cases predict] *.tcl]] {
         set name [file rootname [file tail $path]]
+        if {$name in {extracted wiring}} {
+            ::germid::fail $path "a sizing case may not be named $name, a comparison with signoff's run"
+        }
         lassign [candidate [read_case $path] $path] candidate caps
         set folder [file join $root build predict $name]
         file mkdir $folder
@@ -309,7 +440,7 @@ proc ::germid::predict::run {root block {scope all}} {
         foreach values [simulate [case_root $root [file join $folder root] $sizing] $block] {
             set simulations [merge $simulations [simulated $values $limits]]
         }
-        lappend results {*}[judge $name [predictions $design $candidate $caps $caseConditionsList] \
+        lappend results {*}[judge $name [predictions $schematic $candidate $caps $caseConditionsList] \
             $simulations $folder {f_upper_mhz idd_ua}]
     }
     write [file join $root build $block prediction.csv] $results
@@ -367,6 +498,13 @@ proc ::germid::predict::report {root results} {
         dict lappend bySizing [dict get $result sizing] $result
     }
     dict for {sizing entries} $bySizing {
+        if {$sizing eq "wiring"} {
+            foreach result $entries {
+                if {[dict get $result condition] ne "estimate"} continue
+                puts "wiring [dict get $result figure]: [wiring_text $result]"
+            }
+            continue
+        }
         dict for {figure range} [ranges $entries] {
             lassign $range least low greatest high
             set unit [expr {[string match *_db* $figure] ? "dB" : "%"}]
@@ -381,9 +519,13 @@ proc ::germid::predict::report {root results} {
     foreach result $results {
         dict with result {}
         if {$status ne "miss"} continue
-        set key germid:predict:$sizing:$figure:$condition
+        set key [key $result]
         lappend keys $key
-        set line "$key, predicted [format %.4g $predicted], simulated [format %.4g $simulated] ([difference $figure $predicted $simulated])"
+        if {$sizing eq "wiring"} {
+            set line "$key, [wiring_text $result]"
+        } else {
+            set line "$key, predicted [format %.4g $predicted], simulated [format %.4g $simulated] ([difference $figure $predicted $simulated])"
+        }
         if {$key in $listed} {
             puts "listed miss: $line"
         } else {
@@ -403,9 +545,34 @@ proc ::germid::predict::report {root results} {
     return $unlisted
 }
 
+# A result's name in signoff/pending
+proc ::germid::predict::key {result} {
+    dict with result {}
+    if {$sizing ne "wiring"} {
+        return germid:predict:$sizing:$figure:$condition
+    }
+    if {$condition eq "budget"} {
+        return germid:predict:wiring:budget:$figure
+    }
+    return germid:predict:wiring:$figure
+}
+
+# A wiring result in fF, the difference relative to the extraction
+proc ::germid::predict::wiring_text {result} {
+    dict with result {}
+    set extracted [format %.2f [expr {$simulated * 1e15}]]
+    if {$condition eq "budget"} {
+        return "extracted $extracted fF, budget [format %.2f [expr {$predicted * 1e15}]] fF"
+    }
+    return "estimate [format %.2f [expr {$predicted * 1e15}]] fF, extracted $extracted fF\
+        ([difference $figure $predicted $simulated])"
+}
+
 # The committed sizing at every condition, against signoff's run of the
 # short form, which must be of the views in place, and against the full
-# grid where its run is of them too; limits is the design's, the full grid's
+# grid where its run is of them too; limits is the design's, the full grid's.
+# Both runs must be of the extracted layout. The wiring estimates are held
+# against the short form's extracted netlist.
 proc ::germid::predict::committed {root block design limits conditions} {
     set sizingPath [file join $root build $block sizing.tcl]
     set sizing [::germid::netlist::read_sizing $sizingPath $block]
@@ -415,7 +582,7 @@ proc ::germid::predict::committed {root block design limits conditions} {
         ::germid::fail $values "no such file; signoff run signoff/$block.toml (make signoff-amp) writes it"
     }
     fresh $root $block
-    set simulations [simulated $values [::germid::limits::read [file join $root signoff $block.limits.toml]]]
+    set runs [list $values [::germid::limits::read [file join $root signoff $block.limits.toml]]]
 
     # FULL GRID
     set full ${block}_full
@@ -425,8 +592,9 @@ proc ::germid::predict::committed {root block design limits conditions} {
     } elseif {[catch {fresh $root $block $full} message]} {
         puts "note: the run of signoff/$full.toml is not compared: $message"
     } else {
-        set simulations [merge $simulations [simulated $fullValues $limits]]
-        set values $fullValues
+        lappend runs $fullValues $limits
     }
-    return [judge $block [predictions $design $candidate $caps $conditions] $simulations $values]
+    set results [extracted [predictions $design $candidate $caps $conditions] $runs]
+    set netlist [file join $root build signoff $block netlists $block.spice]
+    return [list {*}$results {*}[wiring $root $block $design $sizing $netlist]]
 }

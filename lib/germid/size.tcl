@@ -40,12 +40,13 @@ proc ::germid::size::design {root block} {
 # A block's design equations, lib/germid/BLOCK.tcl
 proc ::germid::size::equations {where block} {
     set missing {}
-    foreach name {point capacitors figures constraints unpredicted} {
+    set names {point capacitors figures constraints unpredicted schematic}
+    foreach name $names {
         if {[namespace which ::germid::${block}::$name] eq ""} {
             lappend missing $name
         }
     }
-    if {[llength $missing] == 5} {
+    if {[llength $missing] == [llength $names]} {
         ::germid::fail $where "block $block has no design equations (no lib/germid/$block.tcl)"
     }
     if {[llength $missing]} {
@@ -464,7 +465,8 @@ proc ::germid::size::report {root result} {
                 set where $name
             }
         }
-        puts "$constraint  least [format %.4g $least] V at $where"
+        set unit [expr {[string match *_ua $constraint] ? "uA" : "V"}]
+        puts "$constraint  least [format %.4g $least] $unit at $where"
     }
 
     # input-pair fault

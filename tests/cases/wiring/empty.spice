@@ -1,0 +1,3 @@
+* a cell with no element
+.subckt empty A B
+.ends empty

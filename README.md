@@ -25,8 +25,9 @@ make test     # runs the tests, ending with "N passed, N failed"
 | `make layout-png` | the layout | `doc/cmut_amp_layout.png`, through `$PYTHON_EXE doc/layout_png.py` |
 | `make signoff-amp` (`signoff run signoff/cmut_amp.toml`) | the netlist, its nodeset, the layout, `benches/cmut_amp_*`, at the six conditions of the short form, with the faults | `build/signoff/cmut_amp/` |
 | `make signoff-full` (`signoff run signoff/cmut_amp_full.toml`, all cores) | the same at the full grid of 45 conditions, without faults | `build/signoff/cmut_amp_full/`, and its table in `doc/signoff/cmut_amp_full.md` |
-| `make predict` (`bin/germid predict cmut_amp [--cases]`) | the sizing, signoff's values of it, `tests/cases/predict/` | `build/cmut_amp/prediction.csv`, the sizing cases under `build/predict/`, and each miss |
+| `make predict` (`bin/germid predict cmut_amp [--cases]`) | the sizing, signoff's values and extracted netlist of it, `tests/cases/predict/` | `build/cmut_amp/prediction.csv`, the sizing cases under `build/predict/`, the wiring of each node against its estimate, and each miss |
 | `bin/germid worst FILE LIMITS` | predictions or signoff's `spec/values.csv` | the worst condition of each row and its margin |
+| `bin/germid wiring FILE [NET ...]` | an extracted netlist, RC or C only | the wiring capacitance of each net to everything else, in fF |
 | `bin/germid help` | | the usage |
 
 The tables span VGS from 0 to 3.6 V (25 mV steps to 1.2 V, 50 mV above), VDS at 0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 1.0, 1.3, 1.65, 2.0, 2.5, 3.0 and 3.6 V and VSB at 0, 0.6, 1.2, 1.8 and 2.4 V, for the single finger and for chains of 2, 4, 8 and 16 fingers. A lookup between grid points is linear along VGS, a monotone cubic in log VDS through the four nearest VDS points, and along VSB it compares the two neighbours at equal VGS − VTH, with vth a monotone cubic in sqrt(VSB + 0.9 V). id, id_w, gm, gds, gmb, sid and sfl are interpolated in their logarithm. A lookup off the grid stops with an error that names the device, the condition and the value. `tests/offgrid.test` compares 30 off-grid points of a fixed seed with direct ngspice runs (doc/germid.md).

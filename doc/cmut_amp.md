@@ -18,36 +18,38 @@ INP and INN must never carry the CMUT bias. CIN is a MIM capacitor whose breakdo
 
 ## Sizing
 
-`germid size cmut_amp` on 2026-12-24 searched 1120 candidates at the 45 conditions and chose candidate 963, with the model corrections below. Before the HD3 and grid-point corrections it chose the same candidate with 92 units in CIN; the new tables raise CIN to 95. Every device is built of the leaf fingers, npar chains of nser fingers.
+`germid size cmut_amp` on 2026-12-25 searched 1120 candidates at the 45 conditions with the wiring estimates of the new floorplan (Layout, Wiring estimates) and chose candidate 171. Every device is built of the leaf fingers, npar chains of nser fingers.
 
 | Device | Cell | npar × nser | W/L (µm) |
 |---|---|---|---|
-| M1, M2 | hvn_finger | 60 × 1 | 120/0.6 |
-| M3, M4 | hvp_finger | 8 × 1 | 16/0.5 |
+| M1, M2 | hvn_finger | 40 × 1 | 80/0.6 |
+| M3, M4 | hvp_finger | 10 × 1 | 20/0.5 |
 | M5 | hvn_finger | 28 × 2 | 56/1.2 |
 | MB | hvn_finger | 2 × 2 | 4/1.2 |
 | MW1, MW, MF1, MF2, MF7, MF8 | hvn_finger | 1 × 16 | 2/9.6 |
 | MWP | hvp_finger | 4 × 1 | 8/0.5 |
 | MWQ | hvp_finger | 1 × 16 | 2/8 |
-| MF3 to MF6 | hvp_finger | 4 × 1 | 8/0.5, each well on its output |
+| MF3 to MF6 | hvp_finger | 4 × 1 | 8/0.5, MF3 and MF5 in one well on OUTN, MF4 and MF6 on OUTP |
 | MR | hvp_finger | 1 × 16 | 2/8, gate on VSS, well on VDD |
-| CIN1, CIN2 | cmim_unit | 95 units | 14.40 pF |
+| CIN1, CIN2 | cmim_unit | 78 units | 11.82 pF |
 | CC | cmim_unit | two halves of 2 units | 0.61 pF |
 
-The predicted worst condition of each row, from `germid worst` on that run's predictions, is given below. These are schematic predictions with estimated wiring, not signed-off figures.
+The predicted worst condition of each row, from `germid worst` on that run's predictions, is given below. These are predictions with the estimated wiring, not signed-off figures.
 
 | Row | Limit | Worst | Condition |
 |---|---|---|---|
-| gain_10mhz | ≥ 20 dB | 24.20 dB | ff, 3.6 V, 125 °C |
-| f_upper | ≥ 25 MHz | 31.42 MHz | ss, 3.0 V, 125 °C |
-| f_lower | ≤ 1 MHz | 0.269 MHz | ss, 3.0 V, −40 °C |
-| noise | ≤ 40 µV | 25.60 µV | ss, 3.0 V, 125 °C |
-| hd3 | ≤ −30 dBc | −47.2 dBc | fs, 3.0 V, −40 °C |
-| idd | ≤ 220 µA | 164.8 µA | ff, 3.6 V, −40 °C |
+| gain_10mhz | ≥ 20 dB | 23.20 dB | ff, 3.6 V, 125 °C |
+| f_upper | ≥ 25 MHz | 29.39 MHz | ss, 3.0 V, 125 °C |
+| f_lower | ≤ 1 MHz | 0.294 MHz | ss, 3.0 V, −40 °C |
+| noise | ≤ 40 µV | 29.11 µV | ss, 3.0 V, 125 °C |
+| hd3 | ≤ −30 dBc | −47.9 dBc | ss, 3.0 V, −40 °C |
+| idd | ≤ 220 µA | 165.1 µA | ff, 3.6 V, −40 °C |
 
-The tightest headroom is that of the loads, 29 mV beyond Vdsat3 plus 100 mV at fs, 3.6 V, −40 °C. The HD3 figure sums the input pair's third-order term and the loads' third harmonic, whose drains swing towards the knee (Model corrections: HD3 and the tables between grid points). The output swing is held separately by the rectified headroom of MF5, which leaves 72 mV at ss, 3.0 V, −40 °C. germid does not predict the settle row; the start-up bench measures it.
+The sizing holds the supply current under 170 µA at every condition (supply_target), so that the narrower pair and the shorter outputs, not more current, meet the upper corner. Without that target the search chose candidate 411 (44 input, 32 tail and 14 load fingers) at 187.5 µA, for a worst normalised margin of 0.107 in f_upper. Candidate 171 scores 0.160, set by the gain at ff, 3.6 V, 125 °C. The search space starts at 36 input fingers, and a scratch run of the same equations at 28 and 32 fingers (tail 28, 8 to 14 load fingers) scored 0.147 at best, so the choice does not sit against the edge of the space.
 
-Quartering the input pair leaves 21.75 dB at ff, 3.6 V, 125 °C, over the gain row, because the Miller load on CIN falls with the width. signoff's run of the input_pair fault (`tests/faults/input_pair.patch`, 15 of 60 fingers in M1 and M2) gave 21.65 dB there on the schematic on 2026-12-24, so the fault passes, and it stands in `signoff/pending` with that analysis. The noise_square fault passes `germid predict` too: dropping the square leaves the prediction of wide_load 22.9 to 23.4 % under ngspice, inside the 25 % tolerance.
+The tightest headroom is that of the loads, 27 mV beyond Vdsat3 plus 100 mV at ff, 3.0 V, −40 °C. The HD3 figure sums the input pair's third-order term and the loads' third harmonic, whose drains swing towards the knee (Model corrections: HD3 and the tables between grid points). The output swing is held separately by the rectified headroom of MF5, which leaves 72 mV at ss, 3.0 V, −40 °C. germid does not predict the settle row; the start-up bench measures it.
+
+Quartering the input pair leaves 20.27 dB at ff, 3.6 V, 125 °C, over the gain row, because the Miller load on CIN falls with the width. signoff's run of the input_pair fault (10 of 40 fingers) gave 20.10 dB there on the RC extraction, so the fault passes, and it stands in `signoff/pending` with that analysis.
 
 ## Benches
 
@@ -111,58 +113,82 @@ The upper corner is still predicted 14.5 to 16.2 % low, because germid adds 30 f
 
 ![cmut_amp layout](cmut_amp_layout.png)
 
-`germid layout cmut_amp` writes `layout/cmut_amp.tcl` from the sizing and the floorplan in `designs/cmut_amp.tcl`, and `make layout` has Magic run it to tile the leaf cells of `cells/` into `build/cmut_amp/cmut_amp.mag`. Every instance is a finger, a dummy, a ring segment or a MIM unit, and each finger carries the name of its schematic instance (M1_12_1). The picture is `make layout-png` (`doc/layout_png.py`, KLayout). signoff gives the area as 58,331 µm² (221.1 × 263.8 µm).
+`germid layout cmut_amp` writes `layout/cmut_amp.tcl` from the sizing and the floorplan in `designs/cmut_amp.tcl`, and `make layout` has Magic run it to tile the leaf cells of `cells/` into `build/cmut_amp/cmut_amp.mag`. Every instance is a finger, a dummy, a ring segment or a MIM unit, and each finger carries the name of its schematic instance (M1_12_1). The picture is `make layout-png` (`doc/layout_png.py`, KLayout). signoff gives the area of candidate 171 as 47,372 µm² (245.5 × 193.0 µm), against 58,331 µm² (221.1 × 263.8 µm) for the first floorplan of candidate 963.
 
 | Group, bottom up | Devices | Rows | Ring and well |
 |---|---|---|---|
 | CC array | CC1, CC2 | 2 columns of 2 units, AB, 12 dummy units | dummies on VSS |
-| tail | M5, MB | 3 rows of 10 chains of 2, MB's chains in the middle of the middle row | p+ on VSS |
-| input pair | M1, M2 | 6 rows of 20, ABBA and BAAB in turn | p+ on VSS |
 | sinks | MW1, MW, MF1, MF2, MF7, MF8 | one chain of 16 a row | p+ on VSS |
-| loads | M3, M4 | 2 rows of 8, ABBA and BAAB | n+, well on VDD |
-| diodes | MF3, MF5, MF4, MF6 | 1 row of 4 each | n+, each its own well, on OUTN or OUTP |
+| tail | M5, MB | 3 rows of 10 chains of 2, MB's chains in the middle of the middle row | p+ on VSS |
+| input pair | M1, M2 | 3 rows of 28, 24 and 28, ABBA, BAAB, ABBA | p+ on VSS |
+| loads | M3, M4 | 1 row of 20, ABBA | n+, well on VDD |
+| diodes on OUTN | MF3, MF5 | 1 row of 8 | n+, one well on OUTN |
+| diodes on OUTP | MF4, MF6 | 1 row of 8 | n+, one well on OUTP |
 | resistor and mirror | MR, MWQ | one chain of 16 a row | n+, well on VDD |
 | mirror diode | MWP | 1 row of 4 | n+, well on VDD |
-| CIN array | CIN1, CIN2 | 10 columns of 19 units, ABBAABBAAB, 62 dummy units | dummies on VSS |
+| CIN array | CIN1, CIN2 | 12 columns of 13 units, ABBAABBAABBA, 54 dummy units | dummies on VSS |
 
-Every row has a dummy at each end, and every group sits in a closed ring of tap segments at 0.68 µm. Where the chains or ABBA units do not divide among the rows, the outer rows take one more, so a group stays symmetric about its middle row. Where a capacitor's units do not fill its columns, its outer columns end in dummy units strapped to the ring. With both, `germid layout` also tiled candidate 633 of a trial sizing (48 input, 36 tail and 14 load fingers, 99 CIN units in columns of 19), clean in DRC and LVS under signoff on 2026-12-24. The fingers stand at the pitch of `cells/pitch.tcl` (1.49 or 1.39 µm by 3.26 µm), the MIM units at 11.8 µm. The centroids of M1 and M2 coincide, and the fault `pitch_cmut_amp` moves the pair's fingers one grid step closer.
+The pair, the loads, the diodes and MR, which carry the outputs, stand next to each other, so the outputs' channel lines span those groups only (53 µm, against 115 µm before). The diodes that share an output share one well. Each group's ring ends on the channel's side at the edge of the widest group (the input pair, 48.3 µm), so that no track runs over the empty stretch of a narrower group. Every row has a dummy at each end, and every group sits in a closed ring of tap segments at 0.68 µm. Where the chains or ABBA units do not divide among the rows, the outer rows take one more, so a group stays symmetric about its middle row. Where a capacitor's units do not fill its columns, its outer columns end in dummy units strapped to the ring. The fingers stand at the pitch of `cells/pitch.tcl` (1.49 or 1.39 µm by 3.26 µm), the MIM units at 11.8 µm. The centroids of M1 and M2 coincide, and the fault `pitch_cmut_amp` moves the pair's fingers one grid step closer.
 
-- **Rows.** Six Metal3 tracks run over each row. The gate takes the top one, and a second gate net or a diode's gate the one below it. Drains take the lowest and the third and sources the fourth, so that the two outputs of a pair keep an empty track between them and stay off the gate tracks. A finger reaches its track through stacked Via1 and Via2 on its strip or gate pad. A source on the bulk net goes straight down to the row's rail on Metal1, the fingers of a chain join drain to source on Metal1, and each rail joins the ring at both ends.
-- **Channel.** The tracks run right into a channel of vertical Metal4 lines, one a net, in the order OUTN TAIL OUTP IBIAS G1 NW G2 VDD G3 NP G4 VSS. A quiet line stands between the two lines of each differential pair, and each line spans only its own connections. Each ring joins its line through four via stacks on its bottom row.
+- **Rows.** Seven Metal3 tracks run over each row, at 0.80 to 3.38 µm in steps of 0.43 µm; the top two lie above the fingers' strips. Gates take the top two, and a gate that is also a drain (a diode's) the fifth, or the third for a second one. Drains take the lowest and the third, and a source the next free of the third and the fifth. The two outputs of a pair row therefore keep an empty track on each side, the tail sits two tracks above them and the gates above that. A finger reaches its track through stacked Via1 and Via2 on its strip or gate pad. A source on the bulk net goes straight down to the row's rail on Metal1, the fingers of a chain join drain to source on Metal1, and each rail joins the ring at both ends.
+- **Channel.** The tracks run right into a channel of vertical Metal4 lines, one a net, in the order OUTN TAIL OUTP IBIAS G1 NW G2 VDD G3 NP G4 VSS. The outputs take the lines next to the transistor column, furthest from the CIN array, a quiet line stands between the two lines of each differential pair, and each line spans only its own connections. Each ring joins its line through four via stacks on its bottom row.
 - **Capacitors.** Each column holds units of one capacitor only. A Metal4 line under the column's left margin takes the bottom plates through Via4, and a TopMetal2 line over its middle takes the top plates through TopVia2, so that no line passes a plate of the other capacitor. The first capacitor's bottom plates leave downwards to a Metal3 bus and its top plates upwards to a TopMetal1 bus, the second's the other way. The top-plate buses drop to their channel lines through TopVia1 and Via4 on a small Metal5 pad. The dummy plates are strapped into one ring on Metal5 and TopMetal1 and tied to VSS at the corner next to the channel.
 - **Pins.** VDD, VSS, OUTP, OUTN and IBIAS, and the probed nets G1 to G4, TAIL, NW and NP, are labelled on their Metal4 lines, and INP and INN on the bottom-plate buses of CIN.
 
-The top plates need the two layers above Metal5, so TopMetal1 and TopMetal2 carry their lines and buses, and Metal3 also serves the tracks inside the rows.
+The top plates need the two layers above Metal5, so TopMetal1 and TopMetal2 carry their lines and buses, and Metal3 also serves the tracks inside the rows. The CIN array takes 13 rows, so that it stands about as tall as the transistor column (177 µm) and 78 units fill six columns of each capacitor.
 
-A first tiling interleaved CIN1 and CIN2 in a checkerboard, with two lines of each kind a column. Its extraction put 606 fF between G1 and G2 and 609 fF between INP and INN, where each line crossed the other capacitor's plates, and 115 fF between the outputs, whose tracks and channel lines ran side by side. At ss, 3.0 V, −40 °C its upper corner fell from 60.0 MHz on the schematic to 23.6 MHz. The column tiling, the spread tracks and the quiet lines between the pairs leave the wiring below.
+A first tiling interleaved CIN1 and CIN2 in a checkerboard, with two lines of each kind a column. Its extraction put 606 fF between G1 and G2 and 609 fF between INP and INN, where each line crossed the other capacitor's plates. The column tiling and the quiet lines between the pairs removed that.
+
+### Output wiring
+
+The first floorplan (candidate 963, 60 input and 8 load fingers) carried 130.7 fF on OUTN and 133.2 fF on OUTP after RC extraction, where the sizing assumed 30 fF. Most of it lay in the pair's rows, not on the channel lines. Extracted alone with its tracks (Magic, C only, 2026-12-25), the pair group gave each output 70 fF, 42 fF of it to TAIL, whose track ran next to the second drain's, and 14 fF between the outputs. We changed the floorplan in steps and read each step's RC extraction with `germid wiring` (`signoff extract` of a scratch configuration, 2026-12-25). Each side is given as OUTN, OUTP.
+
+| Step | Input / load fingers | Output wiring |
+|---|---|---|
+| first floorplan | 60 / 8 | 130.7, 133.2 fF |
+| groups carrying the outputs placed together, the diodes of one output in one well, gates moved to the two top tracks and the tail to the fifth | 60 / 8 | 110.4, 107.7 fF |
+| MR's source (OUTN) moved off the track beside its gate (VSS) | 60 / 8 | 102.0, 108.6 fF |
+| groups ending at the channel's edge | 44 / 14 | 76.3, 81.0 fF |
+| the same floorplan at 60 input fingers | 60 / 14 | 88.6, 93.7 fF |
+| sized again with the extracted wiring (candidate 11), 6 pair rows and 2 load rows | 36 / 10 | 64.6, 68.6 fF |
+| the pair in 3 rows and the loads in 1 | 36 / 10 | 57.4, 58.0 fF |
+| the pair in 2 rows (the column widens, not kept) | 36 / 10 | 55.9, 60.7 fF |
+| candidate 171, sized on the estimates below | 40 / 10 | 61.7, 62.4 fF |
+
+Two probes on the pair group alone did not pay and were not kept. Output tracks on Metal4 over the rows (0.2 µm wide, stacked on Via3) gave each output 55 to 66 fF against 52 to 89 fF on Metal3 for the same track order, because the stacked pads and stubs couple as before. No order of the five nets on the six tracks of the first floorplan left both outputs without a neighbour. The seventh track did.
+
+Each output still carries about 0.9 fF a drain finger, in the strips, stubs and tracks of the pair and the loads, and 18 fF besides. Under 50 fF needs fewer than 36 drain fingers a side. 28 input fingers with 10 load fingers gave 51.6 and 52.1 fF, and that candidate's worst normalised margin is 0.133 against candidate 171's 0.160. The budget of 50 fF is therefore not met and stands in `signoff/pending` with its figures, while f_upper holds at every condition with the wiring as it is (Sign-off of the layout).
+
+### Wiring estimates
+
+The estimates in `designs/cmut_amp.tcl` are fitted to the RC extractions of the new floorplan at four sizings (28/10, 36/10, 36/14 and 44/10 input and load fingers, 78 CIN units). `germid predict` reads signoff's extraction of the committed layout and compares each node with its estimate. The extracted column is that comparison on signoff's short form of candidate 171 (2026-12-25, 10:20 UTC); G1 and G2 are counted without their coupling to the other plate of their own CIN, which adds to CIN rather than load it.
+
+| Node | Estimate before layout | First floorplan, candidate 963 | Estimate now | New floorplan, candidate 171 |
+|---|---|---|---|---|
+| G1, G2 | 30 fF | 367, 366 fF | 260 fF | 288.8, 257.4 fF |
+| G3, G4 | 30 fF | 91, 101 fF | 75 fF | 66.8, 75.4 fF |
+| OUTN, OUTP | 30 fF | 131, 133 fF | 18 fF + 0.9 fF a drain finger, 63 fF | 61.7, 62.4 fF |
+| each diode well | 3 fF | not extracted | 3 fF | not extracted |
+
+Every wiring estimate was off by more than a factor of 1.5 and was corrected. The output wiring now grows with the pair's and the loads' fingers, so the sizing trades width for wiring. The n-well of the diodes has no junction capacitance in the kit's Magic extraction style (its extraction section leaves well capacitance to be done), so the extraction cannot check the well estimate, and we keep it. The gate wiring of G1 and G2 depends on the CIN array, which the fits held at 78 units.
 
 ### Sign-off of the layout
 
-`taskset -c 2-5 signoff run signoff/cmut_amp.toml` on 2026-12-24 at 20:42 UTC passed DRC (the kit's KLayout deck), LVS and the C extraction. Its rows ran on the extracted netlist, without wire resistance. The largest wiring capacitances of that extraction were these:
+`taskset -c 0-4 signoff run signoff/cmut_amp.toml` on candidate 171 (2026-12-25, 10:20 UTC) passed DRC (the kit's KLayout deck), LVS and the RC extraction, and every row at the short form's six conditions. `make signoff-full` on six cores (11:40 UTC, table in `doc/signoff/cmut_amp_full.md`) met every row at all 45 conditions and ended SIGNOFF PASS.
 
-| Net | Wiring | Largest parts |
-|---|---|---|
-| G1, G2 | 472, 471 fF | 159 fF between G1 and G2, 132 fF to VSS, 105 fF to the own input |
-| INP, INN | 441, 436 fF | 212 fF to VSS, 112 fF between them |
-| TAIL | 217 fF | 53 fF to each output |
-| OUTN, OUTP | 131, 133 fF | 53 fF to TAIL, 29 fF between them, 21 fF to VSS |
-| G3, G4 | 91, 101 fF | 37 fF between them |
+| Row | Limit | Short form, worst | Full grid, worst | Condition | Margin | First floorplan, candidate 963 |
+|---|---|---|---|---|---|---|
+| gain_10mhz | ≥ 20 dB | 23.17 dB, ff_hot | 23.17 dB | ff, 3.6 V, 125 °C | 3.17 dB | 23.83 dB |
+| f_upper | ≥ 25 MHz | 31.12 MHz, ss_hot | 31.12 MHz | ss, 3.0 V, 125 °C | 6.12 MHz | 22.68 MHz, missed |
+| f_lower | ≤ 1 MHz | 0.311 MHz, sf_cold | 0.311 MHz | sf, 3.0 V, −40 °C | 0.689 MHz | 0.273 MHz |
+| noise | ≤ 40 µV | 30.04 µV, ss_hot | 30.04 µV | ss, 3.0 V, 125 °C | 9.96 µV | 27.10 µV |
+| hd3 | ≤ −30 dBc | −47.84 dBc, ss_cold | −47.79 dBc | fs, 3.0 V, −40 °C | 17.79 dB | −49.40 dBc |
+| idd | ≤ 220 µA | 165.25 µA, ff_cold | 165.25 µA | ff, 3.6 V, −40 °C | 54.75 µA | 165.03 µA |
+| settle | ≤ 200 µs | 16.43 µs, ss_cold | 16.43 µs | ss, 3.0 V, −40 °C | 183.6 µs | 16.03 µs |
+| diode_vsg (own) | ≥ 0.0839 V | 0.166 V, ff_hot | 0.165 V | ff, 3.0 V, 125 °C | 0.081 V | 0.165 V |
+| offset (stretch) | σ ≤ 15 mV | σ 3.07 mV, tt, 40 samples | not run | | 11.93 mV | σ 3.74 mV |
 
-| Row | Limit | Worst, extracted | Condition |
-|---|---|---|---|
-| gain_10mhz | ≥ 20 dB | 23.82 dB | ff, 3.6 V, 125 °C |
-| f_upper | ≥ 25 MHz | 22.83 MHz, missed at 3 of 45 | ss, 3.0 V, 125 °C |
-| f_lower | ≤ 1 MHz | 0.268 MHz | ss, 3.0 V, −40 °C |
-| noise | ≤ 40 µV | 26.48 µV | ss, 3.0 V, 125 °C |
-| hd3 | ≤ −30 dBc | −49.5 dBc | sf, 3.0 V, −40 °C |
-| idd | ≤ 220 µA | 164.9 µA | ff, 3.6 V, −40 °C |
-| settle | ≤ 200 µs | 15.99 µs | ss, 3.0 V, −40 °C |
-| diode_vsg (own) | ≥ 0.0839 V | 0.165 V | ff, 3.0 V, 125 °C |
-| offset (stretch) | σ ≤ 15 mV | σ 3.74 mV | tt, 40 samples |
-
-On 2026-12-25 the full grid (`make signoff-full`, table in `doc/signoff/cmut_amp_full.md`) and the short form of CI (`taskset -c 0,1 signoff run signoff/cmut_amp.toml`) ran with the small deck on the same layout. Their worst figures equal those above to the digits shown, but for the noise, 26.43 µV at ss, 3.0 V, 125 °C, which the small deck integrates as given under Benches, and the start-up, 16.01 µs at ss, 3.0 V, −40 °C. The short form's six conditions hold the worst condition of every locked row. The own diode_vsg row is worst at ff, 3.0 V, 125 °C (0.165 V), which lies outside them.
-
-The upper corner misses because each output carries about 130 fF of wiring where the sizing assumed 30 fF, on top of the 100 fF load. The sizing is not yet redone with the extracted wiring, so the row stays in `signoff/pending`, now with its figure on the RC extraction (Extraction).
+The last column is the worst of the full grid on the RC extraction of candidate 963 (Extraction). The narrower pair costs 0.66 dB of gain and 2.9 µV of noise, and the supply current stays where it was (165.03 µA before and 165.25 µA now, both at ff, 3.6 V, −40 °C). HD3 is worst at fs, 3.0 V, −40 °C, outside the short form, 0.06 dB from its value at ss_cold. The sizing holds a supply target of 170 µA at every condition, because without it the search chose candidate 411 (44 input, 32 tail and 14 load fingers) for a larger margin in f_upper, at 187.5 µA predicted.
 
 ### Faults of the layout
 
@@ -170,16 +196,17 @@ The upper corner misses because each output carries about 130 fF of wiring where
 |---|---|---|---|
 | outputs_shorted_lvs | germid layout joins the OUTN and OUTP lines with a Metal5 bar over the TAIL line | lvs | caught: "the ports OUTP and OUTN are shorted" |
 | outputs_shorted_gain | the same | spec gain_10mhz | not caught: signoff will not extract a layout whose ports are shorted, so every gain run gives no value |
-| pitch_cmut_amp | germid layout places the pair's fingers at 1.485 µm | drc | caught: 126 Act.b errors, 0.205 µm between the diffusions of neighbours |
-| input_pair | 15 of 60 fingers in M1 and M2, in the netlist and the layout script | spec gain_10mhz | not caught: 21.18 dB at ff, 3.6 V, 125 °C on the extracted layout |
+| pitch_cmut_amp | germid layout places the pair's fingers at 1.485 µm | drc | caught: 83 Act.b errors, 0.205 µm between the diffusions of neighbours |
+| input_pair | 10 of 40 fingers in M1 and M2, in the netlist and the layout script | spec gain_10mhz | not caught: 20.10 dB at ff, 3.6 V, 125 °C on the extracted layout |
+| noise_square | the load term of the gate noise divided by gm1 once | germid predict --cases | caught: wide_load's noise predicted 25.0 % under ngspice at ss, 3.3 V, 27 °C |
 
-The first three patch the generator, so the copy writes its layout script again and Magic tiles it. The input_pair patch, written by `tests/faults/input_pair.tcl`, removes the same fingers from the committed netlist and script, so that LVS still matches and the gain row sees the narrow pair. It stays uncaught for the reason given under Sizing, and noise_square likewise.
+The first three patch the generator, so the copy writes its layout script again and Magic tiles it. The input_pair patch, written by `tests/faults/input_pair.tcl`, removes the same fingers from the committed netlist and script, so that LVS still matches and the gain row sees the narrow pair. It stays uncaught for the reason given under Sizing. noise_square is caught since the sizing cases are predicted without the layout's estimates, as their schematic runs hold no wiring (Prediction check), but only just past the 25 % tolerance.
 
 The gain deck was meant to print a floored gain for shorted outputs. It did not, and nor does the small deck that replaced it: `tests/bench.test` runs the small deck under `signoff sim --schematic` on the committed netlist with OUTN joined to OUTP inside the block, and ngspice finds no DC point (trouble with node ibias), so the run prints no gain. A run without a value still fails the row, and the test stands in for the gain entry of the fault, which stays open in `signoff/pending` as a tool item.
 
 ## Extraction
 
-The amplifier signs off on signoff's RC extraction (`parasitics = "rc"` in `signoff/cmut_amp.common.toml`). Its netlist of candidate 963 holds 7,304 resistors, 1,651 capacitors and 660 devices. The capacitors add up to 1,837 fF, and each of the 575 net pairs holds the same capacitance as in the C-only extraction. We read the netlist that `signoff extract` wrote for a scratch configuration with `parasitics = "rc"` on 2026-12-25, and Magic's own network beside it (`flat.spice` of the same extraction, 8,367 resistors on 4,966 nodes).
+The amplifier signs off on signoff's RC extraction (`parasitics = "rc"` in `signoff/cmut_amp.common.toml`). This section studies the first floorplan, whose netlist of candidate 963 holds 7,304 resistors, 1,651 capacitors and 660 devices. The capacitors add up to 1,837 fF, and each of the 575 net pairs holds the same capacitance as in the C-only extraction. We read the netlist that `signoff extract` wrote for a scratch configuration with `parasitics = "rc"` on 2026-12-25, and Magic's own network beside it (`flat.spice` of the same extraction, 8,367 resistors on 4,966 nodes).
 
 ### The resistor network
 
@@ -314,7 +341,11 @@ The last misses the test's 3 dB and stands in `signoff/pending`. Sizing takes lo
 
 ## Prediction check
 
-`germid predict cmut_amp` (`make predict`) evaluates germid's equations on the committed sizing at the 45 conditions and compares them with the values of signoff's runs of the same netlist, on the extracted layout since the layout exists. The run of the short form (`signoff/cmut_amp.toml`) gives six of the conditions and must be current. A run of the full grid (`signoff/cmut_amp_full.toml`, `make signoff-full`) gives all 45 where it is current too, and a note says when it is absent or of other views. A run is current only where the sha256 of the netlist, nodeset and layout in signoff's report equal those of the files in place. It also sizes each case in `tests/cases/predict/` into a root of its own under `build/predict/` and runs the small bench on it with `signoff sim signoff/cmut_amp_full.toml` at the five corners, 3.3 V and 27 °C. Gain must lie within 1.5 dB, noise within 25 % and f_lower within a factor of 1.5; f_upper, HD3 and IDD are printed without a tolerance. A miss prints as `germid:predict:SIZING:FIGURE:CONDITION` with both values, and one not in `signoff/pending` fails the run. The comparisons go to `build/cmut_amp/prediction.csv`.
+`germid predict cmut_amp` (`make predict`) evaluates germid's equations on the committed sizing at the 45 conditions and compares them with the values of signoff's runs of the same netlist, on the extracted layout. This comparison is named `extracted`, and every row of its values must be of the layout. The run of the short form (`signoff/cmut_amp.toml`) gives six of the conditions and must be current. A run of the full grid (`signoff/cmut_amp_full.toml`, `make signoff-full`) gives all 45 where it is current too, and a note says when it is absent or of other views. A run is current only where the sha256 of the netlist, nodeset and layout in signoff's report equal those of the files in place. Gain must lie within 1.5 dB, noise within 25 %, f_lower within a factor of 1.5 and f_upper within 20 %; HD3 and IDD are printed without a tolerance.
+
+The wiring step then reads the short form's extracted netlist (`build/signoff/cmut_amp/netlists/cmut_amp.spice`) and compares G1 to G4, OUTN and OUTP with their estimates (Layout, Wiring estimates), each within a factor of 1.5, and each output with its 50 fF budget.
+
+It also sizes each case in `tests/cases/predict/` into a root of its own under `build/predict/` and runs the small bench on it with `signoff sim signoff/cmut_amp_full.toml` at the five corners, 3.3 V and 27 °C, on the schematic. Their predictions leave out the wiring and well estimates, which the schematic does not hold. Gain, noise and f_lower keep the tolerances above, and f_upper and IDD are printed. A miss prints as `germid:predict:SIZING:FIGURE:CONDITION` (SIZING is `extracted`, `wiring` or the case) with both values, and one not in `signoff/pending` fails the run. The comparisons go to `build/cmut_amp/prediction.csv`.
 
 The cases push gm3/gm1 up towards 2, where the load's share of the noise is large:
 
@@ -335,6 +366,19 @@ The run on 2026-12-24 (`taskset -c 2-7 bin/germid predict cmut_amp` on the value
 | hd3 | −4.1 dB (ff, 3.0 V, 125 °C) to +1.3 dB (ff, 3.6 V, −40 °C) | not run | not run | not run |
 | idd | −0.02 % (fs, 3.0 V, −40 °C) to −0.01 % (ff, 3.0 V, 125 °C) | −0.01 % | −0.02 to −0.01 % | −0.02 to −0.01 % |
 
+On candidate 171 and its layout, `taskset -c 0-4 bin/germid predict cmut_amp` on the RC values of the short form and the full grid of 2026-12-25 (Layout, Sign-off of the layout) made 353 comparisons and found the two listed misses of the output budget. Prediction minus extraction over the 45 conditions:
+
+| Figure | Least | Greatest |
+|---|---|---|
+| gain_10mhz | −0.05 dB (ss, 3.3 V, −40 °C) | +0.08 dB (fs, 3.0 V, −40 °C) |
+| noise | −5.3 % (fs, 3.0 V, −40 °C) | −3.0 % (sf, 3.0 V, 125 °C) |
+| f_lower | −13.2 % (tt, 3.3 V, −40 °C) | −0.8 % (ss, 3.0 V, 125 °C) |
+| f_upper | −6.5 % (ff, 3.0 V, 125 °C) | −4.6 % (ss, 3.6 V, 27 °C) |
+| hd3 | −5.9 dB (ff, 3.0 V, 125 °C) | +0.2 dB (fs, 3.6 V, −40 °C) |
+| idd | −0.11 % (fs, 3.0 V, −40 °C) | −0.06 % (ss, 3.6 V, 125 °C) |
+
+The sizing cases, now predicted without the layout's estimates, read f_upper −2.2 to −1.0 % from their schematic runs, where the 30 fF estimate had put them 15 to 18 % low.
+
 On the values of the sign-off of the layout (2026-12-24 at 20:42 UTC, C extraction), `taskset -c 6,7 bin/germid predict cmut_amp` again found no miss in 345 comparisons. Over the 45 conditions the committed sizing read gain +0.19 to +0.46 dB, noise −4.0 to −2.9 %, f_lower −1.0 to +5.2 %, f_upper +36.6 to +40.6 % and hd3 −1.5 to +2.8 dB from the extracted netlist. The upper corner is over-predicted by the output wiring that the sizing underestimates (Layout).
 
 On the RC values of 2026-12-25 (the short form and the full grid of Extraction), `taskset -c 2-7 bin/germid predict cmut_amp` found no miss in 345 comparisons. The noise now reads −8.2 to −5.5 % from the extracted netlist, because the sizing has no wiring resistance, and f_upper +37.6 to +41.9 %.
@@ -346,4 +390,4 @@ Before any of these corrections, on candidate 555 (`bin/germid predict cmut_amp`
 
 ## Driving the sample-and-hold
 
-The amplifier cannot drive bootstrap_sh directly. `tests/channel.test` loads each output with 1.1 pF (CH and its wiring) at tt, 3.3 V, 27 °C and finds, on candidate 963, a time constant of 14.9 ns where 2.7 ns settles a step to 1 % in the 12.5 ns track phase, at a common mode of 2.74 V where bootstrap_sh takes 1.25 to 2.05 V. A level-shifting buffer between the blocks, with its own supply budget, is not designed yet, and the case stands in `signoff/pending` as a failing test.
+The amplifier cannot drive bootstrap_sh directly. `tests/channel.test` loads each output with 1.1 pF (CH and its wiring) at tt, 3.3 V, 27 °C and finds, on candidate 171, a time constant of 15.0 ns where 2.7 ns settles a step to 1 % in the 12.5 ns track phase, at a common mode of 2.78 V where bootstrap_sh takes 1.25 to 2.05 V (candidate 963 gave 14.9 ns and 2.74 V). A level-shifting buffer between the blocks, with its own supply budget, is not designed yet, and the case stands in `signoff/pending` as a failing test.

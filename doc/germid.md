@@ -21,6 +21,22 @@ Each table holds one row for each chain length, VGS, VDS and VSB of the grid (RE
 
 The first row is the test run on a copy of the project before the change (its tables and lookups, with the test files added), the second `tests/offgrid.test` itself, both on 2026-12-24. With the new grid and the old lookups, two points still missed (id −22.0 % and −15.2 %, both PMOS between VSB points at 125 °C).
 
+### Weak sweeps at −40 °C
+
+Each deck solves the single finger and all 16 composites (104 inner nodes) as one circuit, so Newton must settle every inner node in the same iteration. At −40 °C, deep in weak inversion and at high VSB, the lowest inner nodes of the stacks carry femtoamperes and their iterates wander by 0.1 to 1 µV, as much as ngspice's default vntol of 1 µV. At the tt point of VGS 0.6 V, VDS 1.0 V and VSB 2.4 V Newton took 465 iterations at vntol 1 µV, 23 at 2 µV and 8 at 5 µV, against itl2's 50. ngspice then stepped gmin and the sources and, in eight of the ten −40 °C runs, went on from its transient op. A run that has been through source stepping behaves to its end as if 1 TΩ joined every inner node to ground (a lone stack with those shunts gives the same node voltages to five digits), so every later point of the run was spoiled as well, in nmos ss and pmos fs too, which stepped the sources without reaching the transient op.
+
+Below 0 °C the weak sweeps now run at vntol 10 µV, which reltol already allows a 1 V node, and the strong sweeps and the 27 and 125 °C decks are unchanged. `::germid::ngspice::run` fails a log that holds ngspice's `Transient op started`, and a characterisation log that holds `Starting source stepping` fails too (`tests/ngspice.test`, `tests/characterise.test`). A .nodeset or a stepped start would act at the start of a sweep only, which converged already, and itl2 at 500 or 2000 still left two or three runs on the transient op.
+
+`taskset -c 5,6,7 bin/germid characterise -j 3` before and after (2026-12-25, 09:32 and 10:42 UTC) gave the 20 tables at 27 and 125 °C byte for byte, and changed all ten at −40 °C. Rows of those ten tables, by their place against the first stepping of the old run, with the relative change |a − b| / max(|a|, |b|):
+
+| Rows | Count | Over 1e-3 | Change |
+|---|---|---|---|
+| at the transient-op points | 50 | 47 | the old drain currents were 3 to 11 nA where 0.02 to 3.2 fA is right |
+| after the first stepping | 194,440 | 57,027 | the old values were wrong, almost all at id under 1 nA; at id of 1 nA or more 71 of 97,000 composite rows and no single-finger row move over 1e-3 |
+| before it | 120,760 | 7,579 | the new vntol only, in the forward differences of composites under 7.7 fA, where neither run resolves gm (2.5e-17 S); id moves by at most 6.2e-4 |
+
+Each of the 650 blocks of the new −40 °C runs, run on its own, gives the full run's values byte for byte, and the 577 blocks that need no source stepping alone with the old deck agree with the new tables within 6.2e-4 in id. The sizing of candidate 171 on the new tables chose the same candidate, and its predictions moved by at most 6.6e-5 (the loads' headroom at ff, 3.0 V, −40 °C).
+
 ## Design description
 
 `designs/BLOCK.tcl` is a Tcl script. germid sources it in a separate interpreter and keeps the scalar variables it sets. An error in it is reported with the file and line, and a missing required variable stops the run with `no NAME`.
@@ -36,7 +52,7 @@ The first row is the test run on a copy of the project before the change (its ta
 
 Each of npar, nser and units is a list of words whose product is the count. A word is a positive integer, a search variable, or one of the solved capacitor counts cin_units and cc_units (cmut_amp's MR has `nser {resistor_nser resistor_chain}`). Other design variables cannot appear there. The cells, counts and nets are checked by `germid netlist`, not by `germid size`. Names must be plain identifiers, device and capacitor names must differ in more than case, a net must reach two different terminals or a port, and each port must reach a terminal.
 
-Any other variable the description sets is passed to the equations. cmut_amp sets bench conditions (ibias, load, swing, band), estimates before layout (unit_cap, gate_wiring, output_wiring, well_cap) and sizing targets (section_corner, divider). Its equations open the design, the candidate and the condition into one scope in that order, so a design variable there must not share a name with a search variable or a condition key.
+Any other variable the description sets is passed to the equations. cmut_amp sets bench conditions (ibias, load, swing, band), estimates from the layout (unit_cap, input_gate_wiring, load_gate_wiring, output_wiring, drain_wiring, well_cap, output_budget) and sizing targets (section_corner, divider, supply_target). Its equations open the design, the candidate and the condition into one scope in that order, so a design variable there must not share a name with a search variable or a condition key.
 
 The description sets no conditions. They come from the limits file:
 
@@ -48,15 +64,16 @@ Each corner is crossed with each supply and temperature, which gives cmut_amp 45
 
 ## Design equations
 
-`lib/germid/BLOCK.tcl` defines the namespace `::germid::BLOCK` with the five procedures below (and optionally nodes), and we add BLOCK to the list of parts that `lib/germid/germid.tcl` sources. A design whose block has none of them stops with the one line `block BLOCK has no design equations (no lib/germid/BLOCK.tcl)`, and one that lacks only some is told which.
+`lib/germid/BLOCK.tcl` defines the namespace `::germid::BLOCK` with the six procedures below (and optionally nodes), and we add BLOCK to the list of parts that `lib/germid/germid.tcl` sources. A design whose block has none of them stops with the one line `block BLOCK has no design equations (no lib/germid/BLOCK.tcl)`, and one that lacks only some is told which.
 
 | Procedure | Arguments | Returns |
 |---|---|---|
 | point | design, candidate, condition | a dict of the DC point at the condition, or a GERMID error from `::germid::fail` where the candidate has no DC point |
 | capacitors | design, points | the solved capacitor unit counts, from the DC points of the conditions that have one |
 | figures | design, point, then the counts | a dict with one entry for the figure name of each binding row (the part after the dot in `figure`) and any extra named values |
-| constraints | none | the names of extra figures that must stay positive, headroom in volts |
+| constraints | none | the names of extra figures that must stay positive, headroom in volts (or room in µA where the name ends in _ua) |
 | unpredicted | none | a dict from figure name to the reason germid does not predict it |
+| schematic | design | the design with its layout estimates set to zero, for `germid predict`'s sizing cases, which run on the schematic |
 | nodes (optional) | point, vdd | a dict from node to volts; `germid size` keeps it for tt, 3.3 V, 27 °C in the sizing, and `germid netlist` writes it as `netlists/BLOCK.nodeset` |
 
 The design is a dict of the variables of the description and the candidate a dict of one value for each search variable. The condition holds name, corner, vdd and temp, and nmos and pmos, the handles of the sg13_hv_nmos and sg13_hv_pmos tables at that corner and temperature. The equations read them with `::germid::tables::value` and solve for VGS with `::germid::tables::vgs_for`, with nser one of 1, 2, 4, 8 and 16.
@@ -68,7 +85,7 @@ The design is a dict of the variables of the description and the candidate a dic
 
 ### Search and report
 
-A candidate scores its least normalised margin over the predicted rows and conditions, and each constraint counts as its value over 0.1 V. A candidate without a DC point at some condition scores −1e9, the highest score wins, and the first of equals is kept. If the chosen candidate still lacks a DC point, the run stops and names the condition.
+A candidate scores its least normalised margin over the predicted rows and conditions, and each constraint counts as its value over 0.1 (V or µA), so a room in µA binds only once it is nearly spent. A candidate without a DC point at some condition scores −1e9, the highest score wins, and the first of equals is kept. If the chosen candidate still lacks a DC point, the run stops and names the condition.
 
 The report prints the chosen candidate, the worst condition of each row as `germid worst` finds it, the unpredicted rows, the least value of each constraint and the input-pair fault. Each row or constraint that misses at a condition must stand in `signoff/pending` as `germid:size:ROW/CONDITION`. A miss that is not listed, or a listed one that is met, makes `germid size` exit with 1.
 
