@@ -24,11 +24,11 @@ let vsg_mf6 = v(outp) - v(xdut.g4)
 let vcm_dc = (v(outp) + v(outn)) / 2
 print vsg_mf3 vsg_mf4 vsg_mf5 vsg_mf6 vcm_dc > dc.txt
 
-* The start converged at every corner for tstep 5 to 20 ns with tmax 50 to
-* 200 ns, and not for tstep 1 ns or 100 ns or for tmax 500 ns. On the
-* extracted layout tmax 200 ns settled within 0.03 us of 100 ns at all 20
-* conditions, in three quarters of the time.
-tran 10n 250u 0 200n uic
+* Signoff's RC extraction differs from run to run, and with tmax 200 ns some
+* extractions end on timestep too small at node ibias near 4 us (tt and ff,
+* 3.6 V, -40 C). Steps of 5 ns with tmax 100 ns ran all 20 conditions on
+* three extractions.
+tran 5n 250u 0 100n uic
 let vcm = (v(outp) + v(outn)) / 2
 set wr_singlescale
 set wr_vecnames

@@ -13,8 +13,8 @@ set band {1e6 15e6}        ;# noise integration
 
 # ESTIMATES FROM THE LAYOUT
 # Wiring as germid wiring reads it from the RC extraction of the floorplan
-# below (doc/cmut_amp.md, Estimates). The kit's Magic style gives the n-well
-# no junction capacitance, so well_cap stays an estimate.
+# below (doc/cmut_amp.md, Layout, Wiring estimates). The kit's Magic style
+# gives the n-well no junction capacitance, so well_cap stays an estimate.
 set unit_cap 151.6e-15         ;# cap_cmim 10 x 10 um at cap_typ, 1 MHz
 set input_gate_wiring 260e-15  ;# G1 or G2 to all but its CIN's other plate
 set load_gate_wiring 75e-15    ;# G3 or G4

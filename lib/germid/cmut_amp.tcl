@@ -412,7 +412,8 @@ proc ::germid::cmut_amp::log_bessel_i0 {x} {
     return [expr {$x - 0.5 * log(2 * acos(-1) * $x) + log(1 + 1 / (8.0 * $x) + 9 / (128.0 * $x * $x))}]
 }
 
-# Extra rows that the sizing holds besides the specification: headroom, in volts
+# Extra rows that the sizing holds besides the specification: headroom in volts
+# and the supply's room in µA
 proc ::germid::cmut_amp::constraints {} {
     return {headroom_tail_v headroom_load_v headroom_pair_v headroom_diode_v room_up_v room_down_v supply_room_ua}
 }

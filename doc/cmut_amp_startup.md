@@ -75,7 +75,22 @@ Those trials ran on candidate 555 with trapezoidal integration. On candidate 963
 
 The deck now sets method=gear as well as reltol 1e-4. `taskset -c 4,5 signoff sim signoff/cmut_amp.toml startup --schematic` then met the row at all 20 conditions, worst 21.34 µs at ss, 3.0 V, −40 °C.
 
-Once the rows ran on the extracted layout, `taskset -c 6,7 signoff sim` of a copy of the deck with tmax 200 ns ran all 20 conditions of candidate 963 on 2026-12-24 and settled within 0.03 µs of the sign-off run with 100 ns (worst 16.01 µs against 15.99 µs at ss, 3.0 V, −40 °C). One condition took 17.5 s against 22.6 s, so the deck now runs with tmax 200 ns.
+Once the rows ran on the extracted layout, `taskset -c 6,7 signoff sim` of a copy of the deck with tmax 200 ns ran all 20 conditions of candidate 963 on 2026-12-24 and settled within 0.03 µs of the sign-off run with 100 ns (worst 16.01 µs against 15.99 µs at ss, 3.0 V, −40 °C). One condition took 17.5 s against 22.6 s, so the deck ran with tmax 200 ns until candidate 171.
+
+Signoff's RC extraction is not the same from run to run. Three short-form `signoff sim signoff/cmut_amp.toml startup` runs of candidate 171 on 2026-12-25 gave three netlists that differ in which piece of a net each device and capacitor joins, and a `make signoff-full` on commit 02b323b ended at ff, 3.6 V, −40 °C on "timestep too small" at node ibias at 4.03 µs, where the same condition had run before. We copied the signoff deck of each of the three extractions to every one of the 20 conditions and ran them with one ngspice thread each and the kit's .spiceinit beside each deck (2026-12-25, 12:12 to 12:37 UTC):
+
+| Deck | Extraction | Conditions that failed |
+|---|---|---|
+| tstep 10 ns, tmax 200 ns | first | tt, 3.6 V, −40 °C at 4.20 µs, of the 10 conditions at −40 °C that were run |
+| tstep 10 ns, tmax 200 ns | second | tt, 3.6 V, −40 °C at 4.18 µs |
+| tstep 10 ns, tmax 200 ns | third | none at tt, 3.6 V, −40 °C, the only condition run |
+| tstep 5 ns, tmax 200 ns | first | tt, 3.6 V, −40 °C at 4.18 µs |
+| tstep 10 ns, tmax 100 ns | first | none at tt, 3.6 V, −40 °C |
+| tstep 5 ns, tmax 100 ns | each of the three | none of 20 |
+
+Shuffling the order of the elements in the first extraction's netlist (five orders) did not change any outcome, so the topology of the pieces matters and the element order does not. To see how much room each deck has, we also ramped IB with VDD, which starts the bias node with no current. That made the start harder rather than easier. With tstep 10 ns and tmax 200 ns it failed at fs, 3.0 V, −40 °C (4 of 5 orders) and at sf, 3.6 V, −40 °C (5 of 5). With tstep 10 ns and tmax 100 ns fs, 3.0 V, −40 °C still failed, and with tstep 5 ns and tmax 200 ns sf, 3.6 V, −40 °C still failed. With tstep 5 ns and tmax 100 ns both ran.
+
+The deck therefore runs `tran 5n 250u 0 100n uic`, and IB stays the fixture's 10 µA from the start. On the three extractions the 20 settle times agree within 0.005 µs of each other, and the worst, 16.39 µs at ss, 3.0 V, −40 °C, is 0.03 µs under the 16.43 µs of the tmax 200 ns deck. Alone on cores 0 and 1 that condition took 56.9 s against 33.1 s before.
 
 Every failure named node ibias. In one failing trial, which also ramped VCM and IB, removing the MW1 stack from a copy of the netlist let the run through. We suspect the 16-finger stacks near zero bias, but the cause is not settled. The short steps do not limit the measurement. A rerun at ss, 3.0 V, −40 °C with tstep 5 ns and tmax 20 ns gave 21.475 µs against 21.493 µs.
 
