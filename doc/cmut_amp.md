@@ -59,7 +59,7 @@ Each bench is a plain ngspice deck in `benches/` that signoff runs from `signoff
 |---|---|---|---|
 | small | op, AC at 20 points a decade from 100 Hz to 10 GHz, noise at 40 points a decade from 1 to 15.85 MHz | idd_ua, diode_vsg_v, gain_10mhz_db, f_upper_mhz, f_lower_mhz, noise_uv | 8.7 s |
 | hd3 | transient, 10 + 2 periods at 50 steps, Sparse; our DFT | hd3_dbc | 21.2 s |
-| startup | VDD ramp from 0 V in 10 µs, 250 µs under uic | settle_us | 32.6 s |
+| startup | VDD ramp from 0 V in 10 µs, 250 µs under uic | settle_us | 60.2 s |
 | offset | op with mismatch, 40 samples | offset_mv | 33.7 s for the 40 |
 
 The small deck writes the differential gain's magnitude over its sweep to response.txt and the input-referred density to noise.txt, and the post script (`cmut_amp_post.tcl response 10e6 noise 1e6:15e6`) takes the figures from them:
@@ -89,7 +89,7 @@ Every figure but the noise agrees within 0.001 %. The noise differs by +0.075 % 
 
 We keep the integral of the input-referred density, which is the figure that the noise row states. The four old decks took 40.0 s of CPU together at tt and the small deck 14.3 s.
 
-The times are the wall time of `taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --corner tt -j 2` on the RC extraction of candidate 963, extraction included (2026-12-25, 07:47 to 07:50 UTC). 20 points a decade move f_lower by 0.06 % from 40; the noise needs 40, where 20 read 2.6 % low and 80 agreed within 0.02 % (the old band and noise decks, 2026-12-24). `doc/cmut_amp_hd3.md` holds the study of periods and steps, and `doc/cmut_amp_startup.md` the start-up bench and its convergence settings.
+The times are the wall time of `taskset -c 0,1 signoff sim signoff/cmut_amp.toml BENCH --corner tt -j 2` on the RC extraction of candidate 963, extraction included (2026-12-25, 07:47 to 07:50 UTC). The startup time is that of candidate 171 with the deck's 5 ns steps (12:41 UTC), 32.6 s before. 20 points a decade move f_lower by 0.06 % from 40; the noise needs 40, where 20 read 2.6 % low and 80 agreed within 0.02 % (the old band and noise decks, 2026-12-24). `doc/cmut_amp_hd3.md` holds the study of periods and steps, and `doc/cmut_amp_startup.md` the start-up bench and its convergence settings.
 
 ## Schematic sign-off
 
