@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LEAVES := hvn_finger hvp_finger hvn_dummy hvp_dummy ptap_ring ntap_ring cmim_unit
 ARRAYS := hvn_finger_2x2 hvp_finger_2x2 hvn_dummy_2x2 hvp_dummy_2x2 cmim_unit_2x2 ptap_ring_loop ntap_ring_loop
 
-.PHONY: all cells characterise size netlist layout-script layout mag views layout-png signoff-leaf signoff-amp signoff-full predict test clean
+.PHONY: all cells characterise size netlist layout-script layout mag views layout-png signoff-leaf signoff-amp signoff-full mc predict test clean
 
 all: netlist layout signoff-leaf signoff-amp
 
@@ -61,10 +61,29 @@ signoff-amp: netlist layout
 	signoff run signoff/cmut_amp.toml
 
 # FULL GRID
-# Outside CI, on every core; the table of each run goes to doc/signoff.
+# Outside CI, on every core; the table of each run goes to doc/signoff and
+# the datasheet plots to doc (gnuplot).
 signoff-full: netlist layout
 	start=$$(date +%s); signoff run signoff/cmut_amp_full.toml; status=$$?; \
-	tclsh doc/signoff/table.tcl cmut_amp_full $$(( $$(date +%s) - start )) $$(nproc) && exit $$status
+	tclsh doc/signoff/table.tcl cmut_amp_full $$(( $$(date +%s) - start )) $$(nproc) && \
+	tclsh doc/cmut_amp_plots.tcl build/signoff/cmut_amp_full && exit $$status
+
+# MISMATCH
+# The offset bench on the extracted layout with more samples than CI's 40.
+# build/mc/mc.md holds the table for doc/cmut_amp.md.
+MC_SAMPLES := 200
+MC_SEED := 1
+MC_JOBS := $(shell nproc)
+MC_RUN := signoff sim signoff/cmut_amp.toml offset --corner tt --samples $(MC_SAMPLES) --seed $(MC_SEED) -j $(MC_JOBS) --out build/mc
+
+mc: mag
+	start=$$(date +%s); $(MC_RUN) && \
+	{ bin/germid mc build/mc/spec/values.csv --markdown && \
+	printf '| signoff seed | %s | |\n| Commit | %s | |\n| Run | %s, %s s on %s cores | |\n| Command | `%s` | |\n' \
+		$(MC_SEED) "$$(git describe --always --dirty)" "$$(date -u -d @$$start '+%Y-%m-%d %H:%M UTC')" \
+		$$(( $$(date +%s) - start )) $(MC_JOBS) '$(MC_RUN)'; } > build/mc/mc.md.part
+	mv build/mc/mc.md.part build/mc/mc.md
+	bin/germid mc build/mc/spec/values.csv
 
 # PREDICTION CHECK
 # Reads the sizing and signoff's run of it; runs the sizing cases itself.

@@ -398,6 +398,59 @@ foreach name {noise_square input_pair} {
     } -result {1 0 {}}
 }
 
+# NOISE_SQUARE ON ITS CASE
+# germid's noise of load_dominated at the case conditions, as predict runs it
+set caseNoise {
+    proc caseNoise {root} {
+        set design [germid::cmut_amp::schematic [germid::size::design $root cmut_amp]]
+        set limitsPath [file join $root [dict get $design limits]]
+        set limits [germid::limits::read $limitsPath]
+        lassign [germid::size::split_rows cmut_amp [germid::size::rows $limits $limitsPath]] rows
+        set conditions {}
+        foreach condition [germid::size::conditions $limits $rows $limitsPath] {
+            if {[dict get $condition vdd] == [dict get $germid::predict::caseConditions vdd]
+                    && [dict get $condition temp] == [dict get $germid::predict::caseConditions temp]} {
+                lappend conditions $condition
+            }
+        }
+        set path [file join $root tests cases predict load_dominated.tcl]
+        lassign [germid::predict::candidate [germid::predict::read_case $path] $path] candidate caps
+        set predictions [germid::predict::predictions $design $candidate $caps \
+            [germid::size::open_tables $root $conditions]]
+        set noise {}
+        dict for {name figures} $predictions {
+            dict set noise $name [dict get $figures noise_uv]
+        }
+        return $noise
+    }
+}
+eval $caseNoise
+
+# The child loads germid and then the patched equations over them
+test predict-load-dominated-fault "load_dominated's predicted noise falls at least 35 % under noise_square at one condition" -setup {
+    set folder [file join $root build tests scratch noise_square]
+    file delete -force $folder
+    file mkdir [file join $folder lib germid]
+    file copy [file join $root lib germid cmut_amp.tcl] [file join $folder lib germid]
+    exec patch -p1 -s -d $folder -i [file join $root tests faults noise_square.patch]
+    set child [interp create]
+} -body {
+    $child eval [list set auto_path $auto_path]
+    $child eval {package require germid}
+    $child eval [list source [file join $folder lib germid cmut_amp.tcl]]
+    $child eval $caseNoise
+    set patched [$child eval [list caseNoise $root]]
+    set plain [caseNoise $root]
+    set largest 0
+    dict for {name noise} $plain {
+        set largest [expr {max($largest, 1 - [dict get $patched $name] / $noise)}]
+    }
+    list [dict size $plain] [expr {$largest >= 0.35}]
+} -cleanup {
+    interp delete $child
+    file delete -force $folder
+} -result {5 1}
+
 # FRESHNESS OF SIGNOFF'S RUN
 # A root of its own with a netlist, a layout and signoff's report of them
 proc freshRoot {report} {

@@ -234,15 +234,26 @@ test size-bessel "ln I0 against its series at 2 and its asymptote at 40" -body {
 } -result {1 1}
 
 # MISSES
+# two conditions a and b, and a row's own conditions as the limits give them
+set twoConditions [list [dict create name a corner tt vdd 3.3 temp 27] [dict create name b corner ss vdd 3.0 temp -40]]
+proc own {args} {
+    set keys {}
+    foreach condition $args {
+        dict set keys [germid::limits::key {*}$condition test] 1
+    }
+    return $keys
+}
+
 test size-misses "a figure past its limit is a miss at its condition, and one inside is not" -body {
     set figures [dict create a [dict create gain_10mhz_db 19.99 f_upper_mhz 30] b [dict create gain_10mhz_db 20.01 f_upper_mhz 24.9]]
-    set twoRows [list [dict create name gain_10mhz short gain_10mhz_db min 20] [dict create name f_upper short f_upper_mhz min 25]]
-    germid::size::misses $twoRows [list [dict create name a] [dict create name b]] $figures {}
+    set both [own {tt 3.3 27} {ss 3.0 -40}]
+    set twoRows [list [dict create name gain_10mhz short gain_10mhz_db min 20 own $both] [dict create name f_upper short f_upper_mhz min 25 own $both]]
+    germid::size::misses $twoRows $twoConditions $figures {}
 } -result {gain_10mhz/a 19.99 f_upper/b 24.9}
 
 test size-misses-max "a maximum row misses above its limit" -body {
     set figures [dict create a [dict create noise_uv 40.1] b [dict create noise_uv 39.9]]
-    germid::size::misses [list [dict create name noise short noise_uv max 40]] [list [dict create name a] [dict create name b]] $figures {}
+    germid::size::misses [list [dict create name noise short noise_uv max 40 own [own {tt 3.3 27} {ss 3.0 -40}]]] $twoConditions $figures {}
 } -result {noise/a 40.1}
 
 # LIMITS AND SEARCH
@@ -272,6 +283,148 @@ test size-unnamed-figure "a binding row whose figure the block neither gives nor
     set extra [dict create name stray figure stray.stray_v short stray_v min 0 at {vdd 3.3 temp 27}]
     germid::size::evaluate $design [list {*}$rows $extra] [list [condition tt_3.3_27]] $candidate
 } -returnCodes error -result "cmut_amp: the figures give no stray_v for row stray, and ::germid::cmut_amp::unpredicted does not name it"
+
+# FIGURE NAMES
+test size-figure-name "a figure name splits at its first dot" -body {
+    list [germid::limits::figure small.gain.10mhz x] [germid::limits::figure bench.sub.figure x]
+} -result {{small gain.10mhz} {bench sub.figure}}
+
+test size-figure-two-dots "size and worst read one figure from a two-dot name" -body {
+    set path [file join $cases two_dots.toml]
+    set row [lindex [germid::size::rows [germid::limits::read $path] $path] 0]
+    set result [lindex [germid::worst::report [file join $cases two_dots.csv] $path] 0]
+    list [dict get $row short] [dict get $result worst]
+} -result {gain.10mhz 20.5}
+
+test size-figure-no-dot "a figure name without a bench fails" -body {
+    set path [file join $cases no_dot.toml]
+    germid::size::rows [germid::limits::read $path] no_dot.toml
+} -returnCodes error -result "no_dot.toml: row gain_10mhz: figure {gain_10mhz_db} is not BENCH.FIGURE"
+
+foreach name {.gain small.} {
+    test size-figure-empty-$name "a figure name with an empty bench or figure fails" -body {
+        germid::limits::figure $name x
+    } -returnCodes error -result "x: figure {$name} is not BENCH.FIGURE"
+}
+
+# OWN CONDITIONS
+test size-own-conditions "the conditions are those of the rows, not every supply by every temperature" -body {
+    set path [file join $cases own_conditions.toml]
+    set limits [germid::limits::read $path]
+    set names {}
+    foreach condition [germid::size::conditions $limits [germid::size::rows $limits $path] $path] {
+        lappend names [dict get $condition name]
+    }
+    set names
+} -result {tt_3.3_27 tt_3.0_-40}
+
+test size-own-corners "a row's corners narrow its processes, and two corners of one process give it once" -body {
+    set path [file join $cases own_corners.toml]
+    set limits [germid::limits::read $path]
+    set names {}
+    foreach condition [germid::size::conditions $limits [germid::size::rows $limits $path] $path] {
+        lappend names [dict get $condition name]
+    }
+    set names
+} -result {tt_3.3_27 tt_3.3_125 ss_3.3_27}
+
+test size-own-misses "a row past its limit only at the other row's condition is no miss" -body {
+    set path [file join $cases own_conditions.toml]
+    set ownRows [germid::size::rows [germid::limits::read $path] $path]
+    set figures [dict create \
+        tt_3.3_27 [dict create gain_10mhz_db 21.0 idd_ua 250.0] \
+        tt_3.0_-40 [dict create gain_10mhz_db 19.0 idd_ua 200.0]]
+    set ownConditions [list [dict create name tt_3.3_27 corner tt vdd 3.3 temp 27] [dict create name tt_3.0_-40 corner tt vdd 3.0 temp -40]]
+    list [germid::size::misses $ownRows $ownConditions $figures {}] \
+        [germid::size::misses $ownRows $ownConditions [dict replace $figures tt_3.3_27 {gain_10mhz_db 19.5 idd_ua 250.0}] {}]
+} -result {{} {gain_10mhz/tt_3.3_27 19.5}}
+
+test size-own-score "a candidate scores on each row at that row's own conditions" -setup {
+    rename germid::cmut_amp::constraints germid::cmut_amp::constraints_kept
+    proc germid::cmut_amp::constraints {} {}
+    rename germid::cmut_amp::figures germid::cmut_amp::figures_kept
+    proc germid::cmut_amp::figures {design point args} {
+        set values [germid::cmut_amp::figures_kept $design $point {*}$args]
+        if {[dict get $point vdd] < 3.1} {
+            return [dict replace $values gain_10mhz_db 19.0 idd_ua 200.0]
+        }
+        return [dict replace $values gain_10mhz_db 21.0 idd_ua 250.0]
+    }
+    rename germid::cmut_amp::point germid::cmut_amp::point_kept
+    proc germid::cmut_amp::point {design candidate condition} {
+        return [dict replace [germid::cmut_amp::point_kept $design $candidate $condition] vdd [dict get $condition vdd]]
+    }
+} -body {
+    set path [file join $cases own_conditions.toml]
+    set ownRows [germid::size::rows [germid::limits::read $path] $path]
+    set result [germid::size::evaluate $design $ownRows [list [condition tt_3.3_27] [condition tt_3.0_-40]] $candidate]
+    list [format %.4f [lindex $result 0]] [lindex $result 3]
+} -cleanup {
+    rename germid::cmut_amp::constraints {}
+    rename germid::cmut_amp::constraints_kept germid::cmut_amp::constraints
+    rename germid::cmut_amp::figures {}
+    rename germid::cmut_amp::figures_kept germid::cmut_amp::figures
+    rename germid::cmut_amp::point {}
+    rename germid::cmut_amp::point_kept germid::cmut_amp::point
+} -result {0.0500 {}}
+
+test size-own-key "a supply of 3 and of 3.0 is one condition" -body {
+    expr {[germid::limits::key tt 3 -40 x] eq [germid::limits::key tt 3.0 -40.0 x]}
+} -result 1
+
+test size-own-key-garbled "a supply that is not a number fails" -body {
+    germid::limits::key tt 3,3 27 x
+} -returnCodes error -result "x: not a number: {3,3}"
+
+# DESIGN VARIABLES
+test size-design-clash "design variables named like the equations' own fail, each named" -body {
+    set folder [file join $root build tests size clash]
+    file delete -force $folder
+    file mkdir [file join $folder designs]
+    set text ""
+    foreach path [list [file join $root designs cmut_amp.tcl] [file join $cases clash.tcl]] {
+        set channel [open $path r]
+        append text [read $channel] \n
+        close $channel
+    }
+    set channel [open [file join $folder designs cmut_amp.tcl] w]
+    puts -nonewline $channel $text
+    close $channel
+    germid::size::design $folder cmut_amp
+} -returnCodes error -result "[file join $root build tests size clash designs cmut_amp.tcl]: candidate, cinUnits, pi: named like the cmut_amp equations' own variables; rename them"
+
+test size-design-startup "only the variables that the design sets are kept" -body {
+    list [dict exists $design tcl_version] [dict exists $design auto_path] [dict get $design block]
+} -result {0 0 cmut_amp}
+
+# LEAF CELLS
+test size-nocell "germid size stops at a cell that cells/ does not hold, and names it" -body {
+    set folder [file join $root build tests scratch size_nocell]
+    file delete -force $folder
+    file mkdir [file join $folder designs]
+    foreach part {bin lib} {
+        file copy [file join $root $part] $folder
+    }
+    file copy [file join $cases nocell.tcl] [file join $folder designs cmut_amp.tcl]
+    set code [catch {exec [file join $folder bin germid] size -j 1 cmut_amp 2>@1} output]
+    list $code [regsub {\nchild process exited abnormally$} $output ""]
+} -result [list 1 "germid: [file join $root build tests scratch size_nocell designs cmut_amp.tcl]: device M5: no leaf cell nocell_finger, not one of hvn_finger, hvp_finger"]
+
+test size-no-cell "a device without a cell fails" -body {
+    germid::size::leaf_cells [dict replace $design devices {M1 {npar 1 nser 1 d A g B s C b D}}]
+} -returnCodes error -result "[file join $root designs cmut_amp.tcl]: device M1 has no cell"
+
+test size-capacitor-cell "a capacitor of a transistor's cell fails" -body {
+    germid::size::leaf_cells [dict replace $design capacitors {C1 {cell hvn_finger units 1 top A bottom B}}]
+} -returnCodes error -result "[file join $root designs cmut_amp.tcl]: capacitor C1: no leaf cell hvn_finger, not one of cmim_unit"
+
+test size-schematics "a leaf cell without its schematic fails" -body {
+    germid::size::schematics $design $cases
+} -returnCodes error -result "[file join $cases hvn_finger.spice]: no schematic of leaf cell hvn_finger, which M1 uses"
+
+test size-schematics-found "the design's leaf cells all have schematics in cells/" -body {
+    germid::size::schematics $design [file join $root cells]
+} -result {}
 
 # WORKERS' SCORES
 test size-best-later "the greater score wins when it comes later" -body {

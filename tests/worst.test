@@ -74,6 +74,24 @@ test worst-two-sided-max "a two-sided row near its maximum is judged on the maxi
     worstOf worst_first.csv hd3
 } -result {ss_3.0_-40 -36.5 max 6.5 met}
 
+# OWN CONDITIONS
+test worst-own "each row is judged at its own at table and corners only" -body {
+    set found {}
+    foreach result [germid::worst::report [file join $cases own.csv] [file join $cases own.toml]] {
+        lappend found [dict get $result row] [dict get $result where] [dict get $result worst] \
+            [dict get $result status] [dict get $result count]
+    }
+    set found
+} -result {gain_10mhz tt_3.3_27 21.0 met 2 idd tt_3.0_-40 210.0 met 2 hd3 ss_3.0_-40 -40.0 met 1}
+
+test worst-own-absent "a row whose column has no line at its own conditions fails" -body {
+    germid::worst::report [file join $cases own_absent.csv] [file join $cases own.toml]
+} -returnCodes error -match glob -result "*own_absent.csv: no line at the conditions of row gain_10mhz"
+
+test worst-unknown-corner "a row that names a corner the limits file lacks fails" -body {
+    germid::worst::report [file join $cases own.csv] [file join $cases unknown_corner.toml]
+} -returnCodes error -match glob -result "*unknown_corner.toml: row idd names no corner ss_cold"
+
 # SIGNOFF VALUES
 test worst-values "signoff's values with two rows interleaved" -body {
     set found {}

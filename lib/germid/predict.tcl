@@ -145,7 +145,7 @@ proc ::germid::predict::simulated {path limits {netlist ""}} {
     set rows {}
     set figures [dict create]
     foreach row [dict get $limits spec] {
-        set figure [lindex [split [dict get $row figure] .] end]
+        set figure [lindex [::germid::limits::figure [dict get $row figure] $path] 1]
         if {[dict exists $checks $figure] || $figure in $shown} {
             lappend rows $row
             dict set figures [dict get $row name] $figure

@@ -9,6 +9,7 @@ proc ::germid::size::design {root block} {
         ::germid::fail $path "no such design"
     }
     set child [interp create]
+    set startup [$child eval {info vars}]
     if {[catch {$child eval [list source $path]} message options]} {
         interp delete $child
         set where $path
@@ -21,11 +22,12 @@ proc ::germid::size::design {root block} {
     }
     set design [dict create path $path]
     foreach name [$child eval {info vars}] {
-        if {[$child eval [list array exists $name]]} continue
+        if {$name in $startup || [$child eval [list array exists $name]]} continue
         dict set design $name [$child eval [list set $name]]
     }
     interp delete $child
-    foreach name {block limits space devices capacitors ports} {
+    set required {block limits space devices capacitors ports}
+    foreach name $required {
         if {![dict exists $design $name]} {
             ::germid::fail $path "no $name"
         }
@@ -34,7 +36,68 @@ proc ::germid::size::design {root block} {
         ::germid::fail $path "block [dict get $design block], not $block as its file name says"
     }
     equations $path $block
+
+    # The equations open the design into the scope of their own arguments
+    # and namespace variables, so a design variable of one of those names
+    # would replace it there
+    set clashing {}
+    foreach name [equation_names $block] {
+        if {$name ni $required && [dict exists $design $name]} {
+            lappend clashing $name
+        }
+    }
+    if {$clashing ne ""} {
+        ::germid::fail $path "[join $clashing {, }]: named like the $block equations' own variables; rename them"
+    }
+    leaf_cells $design
     return $design
+}
+
+# Argument names of the equations that take the design, and the variables
+# of the block's namespace
+proc ::germid::size::equation_names {block} {
+    set names {}
+    foreach name {point capacitors figures schematic} {
+        lappend names {*}[info args ::germid::${block}::$name]
+    }
+    foreach variable [info vars ::germid::${block}::*] {
+        lappend names [namespace tail $variable]
+    }
+    return [lsort -unique $names]
+}
+
+# Every device and capacitor names a leaf cell that germid netlist takes
+proc ::germid::size::leaf_cells {design} {
+    set path [dict get $design path]
+    dict for {kind rules} $::germid::netlist::kinds {
+        set label [dict get $rules label]
+        set entries [dict get $design $kind]
+        if {![string is list $entries] || [llength $entries] % 2} {
+            ::germid::fail $path "$kind is not a list of names and descriptions"
+        }
+        foreach {name description} $entries {
+            if {![string is list $description] || [llength $description] % 2 || ![dict exists $description cell]} {
+                ::germid::fail $path "$label $name has no cell"
+            }
+            set cell [dict get $description cell]
+            if {$cell ni [dict get $rules cells]} {
+                ::germid::fail $path "$label $name: no leaf cell $cell, not one of [join [dict get $rules cells] {, }]"
+            }
+        }
+    }
+}
+
+# The schematic of every leaf cell that the design names, in folder
+proc ::germid::size::schematics {design folder} {
+    foreach kind {devices capacitors} {
+        foreach {name description} [dict get $design $kind] {
+            set cell [dict get $description cell]
+            set path [file join $folder $cell.spice]
+            if {![file readable $path]} {
+                ::germid::fail $path "no schematic of leaf cell $cell, which $name uses"
+            }
+        }
+    }
 }
 
 # A block's design equations, lib/germid/BLOCK.tcl
@@ -73,7 +136,8 @@ proc ::germid::size::split_rows {block rows} {
     return [list $predicted $left]
 }
 
-# Binding rows of a limits file, each with its figure's own name
+# Binding rows of a limits file, each with its figure's name (short) and
+# the conditions it is judged at (own)
 proc ::germid::size::rows {limits path} {
     set rows {}
     foreach row [dict get $limits spec] {
@@ -86,8 +150,9 @@ proc ::germid::size::rows {limits path} {
         if {![dict exists $row min] && ![dict exists $row max]} {
             ::germid::fail $path "row [dict get $row name] has neither min nor max"
         }
-        set figure [lindex [split [dict get $row figure] .] end]
-        lappend rows [dict merge $row [dict create short $figure]]
+        set figure [lindex [::germid::limits::figure [dict get $row figure] "$path: row [dict get $row name]"] 1]
+        set own [::germid::limits::conditions $limits $row $path]
+        lappend rows [dict merge $row [dict create short $figure own $own]]
     }
     if {![llength $rows]} {
         ::germid::fail $path "no binding row"
@@ -95,35 +160,47 @@ proc ::germid::size::rows {limits path} {
     return $rows
 }
 
-# Every process corner crossed with the supplies and temperatures of the rows
+# The conditions of all rows together, by corner, supply and temperature
 proc ::germid::size::conditions {limits rows path} {
     if {![dict exists $limits corner]} {
         ::germid::fail $path "no corner"
     }
     set vdds {}
     set temps {}
+    set wanted [dict create]
     foreach row $rows {
         if {![dict exists $row at]} {
             ::germid::fail $path "row [dict get $row name] has no at table"
         }
         foreach vdd [dict get $row at vdd] {
-            if {$vdd ni $vdds} {lappend vdds $vdd}
+            if {[lsearch -real $vdds $vdd] < 0} {lappend vdds $vdd}
         }
         foreach temp [dict get $row at temp] {
-            if {$temp ni $temps} {lappend temps $temp}
+            if {[lsearch -real $temps $temp] < 0} {lappend temps $temp}
         }
+        set wanted [dict merge $wanted [dict get $row own]]
     }
     set conditions {}
+    set processes {}
     foreach corner [dict get $limits corner] {
         set process [dict get $corner process]
+        if {$process in $processes} continue
+        lappend processes $process
         foreach vdd $vdds {
             foreach temp $temps {
+                if {![dict exists $wanted [::germid::limits::key $process $vdd $temp $path]]} continue
                 lappend conditions [dict create name [format %s_%.1f_%s $process $vdd $temp] \
                     corner $process vdd $vdd temp $temp]
             }
         }
     }
     return $conditions
+}
+
+# Whether a row is judged at a condition
+proc ::germid::size::judged {row condition} {
+    set key [::germid::limits::key [dict get $condition corner] [dict get $condition vdd] [dict get $condition temp] [dict get $condition name]]
+    return [dict exists [dict get $row own] $key]
 }
 
 proc ::germid::size::candidates {space} {
@@ -203,6 +280,7 @@ proc ::germid::size::evaluate {design rows conditions candidate} {
             if {![dict exists $values [dict get $row short]]} {
                 ::germid::fail $block "the figures give no [dict get $row short] for row [dict get $row name], and ::germid::${block}::unpredicted does not name it"
             }
+            if {![judged $row $condition]} continue
             set score [expr {min($score, [margin $row [dict get $values [dict get $row short]]])}]
         }
         foreach constraint $constraints {
@@ -239,6 +317,7 @@ proc ::germid::size::setup {root block} {
     set limits [::germid::limits::read $limitsPath]
     lassign [split_rows $block [rows $limits $limitsPath]] rows unpredicted
     set conditions [open_tables $root [conditions $limits $rows $limitsPath]]
+    schematics $design [file join $root cells]
     set candidates [candidates [dict get $design space]]
     return [list $design $rows $unpredicted $conditions $candidates]
 }
@@ -470,9 +549,13 @@ proc ::germid::size::report {root result} {
     }
 
     # input-pair fault
+    set limits [::germid::limits::read $limitsPath]
+    set row [::germid::limits::spec $limits gain_10mhz $limitsPath]
+    dict set row own [::germid::limits::conditions $limits $row $limitsPath]
     set quartered [dict replace $candidate input_fingers [expr {[dict get $candidate input_fingers] / 4}]]
     set least 1e99
     foreach condition $conditions {
+        if {![judged $row $condition]} continue
         if {[catch {::germid::${block}::point $design $quartered $condition} point options]} {
             if {[dict get $options -errorcode] ne "GERMID"} {
                 return -options $options $point
@@ -488,7 +571,9 @@ proc ::germid::size::report {root result} {
             set where [dict get $condition name]
         }
     }
-    set row [::germid::limits::spec [::germid::limits::read $limitsPath] gain_10mhz $limitsPath]
+    if {![info exists where]} {
+        ::germid::fail $limitsPath "row gain_10mhz is judged at none of the sizing's conditions"
+    }
     set verdict [expr {$least < [dict get $row min] ? "fails the row, so the fault is caught" : "still meets the row, so the fault would pass"}]
     puts "input_pair fault: [dict get $quartered input_fingers] fingers give [format %.2f $least] dB at $where, which $verdict"
 
@@ -521,6 +606,7 @@ proc ::germid::size::misses {rows conditions figures constraints} {
         set name [dict get $condition name]
         set values [dict get $figures $name]
         foreach row $rows {
+            if {![judged $row $condition]} continue
             set value [dict get $values [dict get $row short]]
             if {[margin $row $value] < 0} {
                 lappend misses [dict get $row name]/$name $value

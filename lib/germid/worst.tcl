@@ -4,10 +4,19 @@ namespace eval ::germid::worst {
 }
 
 # The worst condition of every spec row that the file holds, in the order of
-# the limits file. A row whose figure the file lacks is left out.
+# the limits file. A row whose figure the file lacks is left out. A row of
+# predictions is judged only at its own conditions, wherever the limits file
+# gives them.
 proc ::germid::worst::report {path limitsPath} {
     set limits [::germid::limits::read $limitsPath]
-    set rows [expr {[dict exists $limits spec] ? [dict get $limits spec] : {}}]
+    set rows {}
+    foreach row [expr {[dict exists $limits spec] ? [dict get $limits spec] : {}}] {
+        ::germid::limits::figure [dict get $row figure] "$limitsPath: row [dict get $row name]"
+        if {[dict exists $limits corner] || [dict exists $row at] || [dict exists $row corners]} {
+            dict set row own [::germid::limits::conditions $limits $row $limitsPath]
+        }
+        lappend rows $row
+    }
     set values [values $path $rows]
     if {[dict size $values] == 0} {
         ::germid::fail $path "holds no spec row of $limitsPath"
@@ -98,9 +107,13 @@ proc ::germid::worst::prediction_values {path lines rows} {
 
     # spec rows of each figure column
     set named [dict create]
+    set owns [dict create]
     foreach row $rows {
-        set figure [dict get $row figure]
-        dict lappend named [string range $figure [string first . $figure]+1 end] [dict get $row name]
+        set name [dict get $row name]
+        dict lappend named [lindex [::germid::limits::figure [dict get $row figure] "row $name"] 1] $name
+        if {[dict exists $row own]} {
+            dict set owns $name [dict get $row own]
+        }
     }
     set wanted [dict create]
     set seenColumns [dict create]
@@ -132,14 +145,22 @@ proc ::germid::worst::prediction_values {path lines rows} {
             ::germid::fail $path:$number "condition $condition is given twice (first on line [dict get $seen $condition])"
         }
         dict set seen $condition $number
-        number $vdd $path:$number vdd
-        number $temp $path:$number temp
+        set key [::germid::limits::key $corner [number $vdd $path:$number vdd] [number $temp $path:$number temp] $path:$number]
 
         dict for {index names} $wanted {
             set text [lindex $fields $index]
             set value [number $text $path:$number [lindex $header $index]]
             foreach name $names {
+                if {[dict exists $owns $name] && ![dict exists $owns $name $key]} continue
                 dict lappend values $name [list $condition $text $value]
+            }
+        }
+    }
+
+    dict for {index names} $wanted {
+        foreach name $names {
+            if {![dict exists $values $name]} {
+                ::germid::fail $path "no line at the conditions of row $name"
             }
         }
     }

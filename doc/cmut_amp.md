@@ -6,13 +6,15 @@ The sinks copy the current of the diode MW, which a reference branch derives fro
 
 ## Pins
 
-| Pin | Kind | Notes |
-|---|---|---|
-| VDD | supply | 3.0 to 3.6 V |
-| VSS | supply | ground and substrate |
-| INP, INN | input | bottom plates of CIN1 and CIN2, DC between VSS and VDD |
-| OUTP, OUTN | output | 100 fF load on each in every bench |
-| IBIAS | input | 10 µA sunk into MB, counted in the supply current |
+| Pin | Kind | DC level | Notes |
+|---|---|---|---|
+| VDD | supply | 3.0 to 3.6 V | |
+| VSS | supply | 0 V | ground and substrate |
+| INP, INN | input | set outside, between VSS and VDD | bottom plates of CIN1 and CIN2, VDD/2 in every bench |
+| OUTP, OUTN | output | VDD − 0.67 to VDD − 0.44 V (2.77 V at tt, 3.3 V, 27 °C) | 100 fF load on each in every bench |
+| IBIAS | input | 0.75 to 0.88 V (0.83 V at tt, 3.3 V, 27 °C) | 10 µA sunk into MB, counted in the supply current |
+
+The DC levels are the op of the RC extraction of candidate 171 at tt, 3.3 V, 27 °C and at the 20 conditions of 3.0 and 3.6 V, −40 and 125 °C, every corner. The deck was a copy of signoff's startup deck of a short-form extraction with the op alone (2026-12-25, 12:52 UTC). The outputs sit nearest VDD at −40 °C and farthest from it at 125 °C, and the input gates G1 and G2 stay 0.17 to 0.59 V under them (1.96 to 2.79 V).
 
 INP and INN must never carry the CMUT bias. CIN is a MIM capacitor whose breakdown voltage is 15 V at the least, and the process specification gives it no operating rating (SG13G2 Process Specification, section 2.12). A biased CMUT electrode is therefore joined through an external high-voltage capacitor, or the bias goes to the far electrode.
 

@@ -50,17 +50,17 @@ Each of the 650 blocks of the new −40 °C runs, run on its own, gives the full
 | capacitors | a name and a description for each capacitor: `cell` (cmim_unit), `units` in parallel, and the nets `top bottom` |
 | space | each search variable with its list of values, whose combinations (at most 10000) are the candidates |
 
-Each of npar, nser and units is a list of words whose product is the count. A word is a positive integer, a search variable, or one of the solved capacitor counts cin_units and cc_units (cmut_amp's MR has `nser {resistor_nser resistor_chain}`). Other design variables cannot appear there. The cells, counts and nets are checked by `germid netlist`, not by `germid size`. Names must be plain identifiers, device and capacitor names must differ in more than case, a net must reach two different terminals or a port, and each port must reach a terminal.
+Each of npar, nser and units is a list of words whose product is the count. A word is a positive integer, a search variable, or one of the solved capacitor counts cin_units and cc_units (cmut_amp's MR has `nser {resistor_nser resistor_chain}`). Other design variables cannot appear there. `germid size` stops at once on a device or capacitor whose cell is not a leaf cell that `germid netlist` takes, and, once the tables are open, on a leaf cell without its schematic in `cells/`. The counts and nets are checked by `germid netlist`. Names must be plain identifiers, device and capacitor names must differ in more than case, a net must reach two different terminals or a port, and each port must reach a terminal.
 
-Any other variable the description sets is passed to the equations. cmut_amp sets bench conditions (ibias, load, swing, band), estimates from the layout (unit_cap, input_gate_wiring, load_gate_wiring, output_wiring, drain_wiring, well_cap, output_budget) and sizing targets (section_corner, divider, supply_target). Its equations open the design, the candidate and the condition into one scope in that order, so a design variable there must not share a name with a search variable or a condition key.
+Any other variable the description sets is passed to the equations. cmut_amp sets bench conditions (ibias, load, swing, band), estimates from the layout (unit_cap, input_gate_wiring, load_gate_wiring, output_wiring, drain_wiring, well_cap, output_budget) and sizing targets (section_corner, divider, supply_target). Its equations open the design, the candidate and the condition into one scope in that order, so a design variable there must not share a name with a search variable or a condition key. A design variable named like an argument of point, capacitors, figures or schematic, or like a variable of the block's namespace (for cmut_amp candidate, condition, point, points, cinUnits, ccUnits, pi and boltzmann), would replace that name inside the equations, so germid size refuses the design and names each such variable.
 
-The description sets no conditions. They come from the limits file:
+The description sets no conditions. They come from the limits file, where each binding row has its own:
 
-- the process corners are the `process` of each `[[corner]]` (its vdd and temp are not read),
-- the supplies and temperatures are the union of the `vdd` and `temp` lists in the `at` tables of the binding rows,
+- the processes are the `process` of each `[[corner]]`, or of the corners that the row names in `corners` (the corner's vdd and temp are not read),
+- each process is crossed with the `vdd` and `temp` lists of the row's `at` table,
 - rows with `stretch = true` are left out.
 
-Each corner is crossed with each supply and temperature, which gives cmut_amp 45 conditions named like `ss_3.0_-40`. Note that a predicted row is judged at all of them, including conditions outside the at table of that row. The corners and temperatures must be ones the tables hold.
+The sizing runs at the conditions of all predicted rows together, which gives cmut_amp 45 conditions named like `ss_3.0_-40`, and judges each row only at its own. The DC point and the constraints are needed at every condition. The corners and temperatures must be ones the tables hold. `germid worst` judges each row of a predictions file at its own conditions in the same way (a row without an at table at its corners as they stand), and a row whose column has no line there fails.
 
 ## Design equations
 
@@ -70,7 +70,7 @@ Each corner is crossed with each supply and temperature, which gives cmut_amp 45
 |---|---|---|
 | point | design, candidate, condition | a dict of the DC point at the condition, or a GERMID error from `::germid::fail` where the candidate has no DC point |
 | capacitors | design, points | the solved capacitor unit counts, from the DC points of the conditions that have one |
-| figures | design, point, then the counts | a dict with one entry for the figure name of each binding row (the part after the dot in `figure`) and any extra named values |
+| figures | design, point, then the counts | a dict with one entry for the figure name of each binding row (the part after the first dot in `figure`, so `small.gain.10mhz` gives gain.10mhz) and any extra named values |
 | constraints | none | the names of extra figures that must stay positive, headroom in volts (or room in µA where the name ends in _ua) |
 | unpredicted | none | a dict from figure name to the reason germid does not predict it |
 | schematic | design | the design with its layout estimates set to zero, for `germid predict`'s sizing cases, which run on the schematic |
@@ -85,7 +85,7 @@ The design is a dict of the variables of the description and the candidate a dic
 
 ### Search and report
 
-A candidate scores its least normalised margin over the predicted rows and conditions, and each constraint counts as its value over 0.1 (V or µA), so a room in µA binds only once it is nearly spent. A candidate without a DC point at some condition scores −1e9, the highest score wins, and the first of equals is kept. If the chosen candidate still lacks a DC point, the run stops and names the condition.
+A candidate scores its least normalised margin over the predicted rows, each at its own conditions, and each constraint counts as its value over 0.1 (V or µA), so a room in µA binds only once it is nearly spent. A candidate without a DC point at some condition scores −1e9, the highest score wins, and the first of equals is kept. If the chosen candidate still lacks a DC point, the run stops and names the condition.
 
 The report prints the chosen candidate, the worst condition of each row as `germid worst` finds it, the unpredicted rows, the least value of each constraint and the input-pair fault. Each row or constraint that misses at a condition must stand in `signoff/pending` as `germid:size:ROW/CONDITION`. A miss that is not listed, or a listed one that is met, makes `germid size` exit with 1.
 
@@ -106,3 +106,9 @@ Outside the sizing, `lib/germid/netlist.tcl` accepts only the cells hvn_finger, 
 `signoff/BLOCK.limits.toml` is an exact copy of the locked specification and is never edited here. Each binding row needs name, figure, min or max, and an at table. A row not yet met after extraction goes in `signoff/pending` as `BLOCK:spec:ROW` with its reason on the same line, and so do the block's drc, lvs, pex, rebuilt and faults entries until they are built.
 
 The Makefile's size and netlist targets belong to cmut_amp. size depends on characterise and runs `bin/germid size cmut_amp`, netlist depends on size and runs `bin/germid netlist cmut_amp`, and all builds netlist. A new block gets the same pair (size_BLOCK and netlist_BLOCK) in a separate section, and its netlist target joins all.
+
+## Mismatch study
+
+`make mc` builds the layout and runs cmut_amp's offset bench on the extracted netlist at tt with `signoff sim`, 200 fixed-seed samples by default (MC_SAMPLES, MC_SEED, and MC_JOBS, which defaults to nproc). `germid mc build/mc/spec/values.csv` then prints the count, the mean and the sample sigma (n − 1) of offset_mv, each with its 95 % confidence interval. The mean's interval uses Student's t and the sigma's the chi-square distribution.
+
+signoff's values.csv holds only the sigma of a sampled row, so germid mc reads offset_mv from the post.log of every run folder beside it (offset/tt_sample_SEED), and the number of folders must equal the count of samples that the row states. The quantiles are approximations (Wilson-Hilferty for chi-square and a Cornish-Fisher series for t) that stay within 1 % of the tables from 9 degrees of freedom up. For that reason fewer than 10 samples are refused. A missing or empty file, a line that does not parse, a missing offset row or figure, and a value that is not a finite number all fail before anything is printed. With `--markdown` the command prints the table that `make mc` completes with the seed, commit, time and command in `build/mc/mc.md`.
