@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LEAVES := hvn_finger hvp_finger hvn_dummy hvp_dummy ptap_ring ntap_ring cmim_unit
 ARRAYS := hvn_finger_2x2 hvp_finger_2x2 hvn_dummy_2x2 hvp_dummy_2x2 cmim_unit_2x2 ptap_ring_loop ntap_ring_loop
 
-.PHONY: all cells characterise size netlist layout-script layout mag views layout-png signoff-leaf signoff-amp signoff-full mc predict test clean
+.PHONY: all cells characterise size netlist layout-script layout mag gds views layout-png signoff-leaf signoff-amp signoff-full mc predict test clean
 
 all: netlist layout signoff-leaf signoff-amp
 
@@ -38,6 +38,20 @@ layout-png: mag
 		'gds write build/cmut_amp/cmut_amp.gds' 'quit -noprompt' | $(MAGIC) > build/cmut_amp/gds.out 2>&1
 	test -s build/cmut_amp/cmut_amp.gds
 	$(PYTHON_EXE) doc/layout_png.py build/cmut_amp/cmut_amp.gds doc/cmut_amp_layout.png
+
+# GDS OF EVERY LAYOUT
+# Magic writes each leaf array and cmut_amp for the own layout checks
+GDS_CELLS := $(ARRAYS) cmut_amp
+
+gds: cells mag
+	mkdir -p build/gds
+	for cell in $(ARRAYS); do \
+		printf '%s\n' 'drc off' 'addpath cells' "load cells/$$cell -silent" "gds write build/gds/$$cell.gds" 'quit -noprompt' \
+			| $(MAGIC) > build/gds/$$cell.out 2>&1 && test -s build/gds/$$cell.gds || exit 1; \
+	done
+	printf '%s\n' 'drc off' 'addpath cells' 'load build/cmut_amp/cmut_amp -silent' \
+		'gds write build/gds/cmut_amp.gds' 'quit -noprompt' | $(MAGIC) > build/gds/cmut_amp.out 2>&1
+	test -s build/gds/cmut_amp.gds
 
 views: netlist layout-script
 	cp build/cmut_amp/views/cmut_amp.spice build/cmut_amp/views/cmut_amp.nodeset build/cmut_amp/views/cmut_amp.ic netlists/
