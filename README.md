@@ -24,7 +24,9 @@ make test     # runs the tests, ending with "N passed, N failed"
 | `make views` | the fresh views | the committed `netlists/cmut_amp.*` and `layout/cmut_amp.tcl` |
 | `make layout-png` | the layout | `doc/cmut_amp_layout.png`, through `$PYTHON_EXE doc/layout_png.py` |
 | `make signoff-amp` (`signoff run signoff/cmut_amp.toml`) | the netlist, its nodeset, the layout, `benches/cmut_amp_*`, at the six conditions of the short form, with the faults | `build/signoff/cmut_amp/` |
-| `make signoff-full` (`signoff run signoff/cmut_amp_full.toml`, all cores) | the same at the full grid of 45 conditions, without faults | `build/signoff/cmut_amp_full/`, and its table in `doc/signoff/cmut_amp_full.md` |
+| `make signoff-full` (`signoff run signoff/cmut_amp_full.toml`, all cores) | the same at the full grid of 45 conditions, without faults | `build/signoff/cmut_amp_full/`, its table in `doc/signoff/cmut_amp_full.md` and the datasheet plots `doc/cmut_amp_gain.png` and `doc/cmut_amp_noise.png` (gnuplot) |
+| `make mc` (`signoff sim ... offset --samples 200`, then `bin/germid mc FILE`) | the layout, `benches/cmut_amp_offset.sp` | `build/mc/`, the offset's mean and sigma with 95 % bounds in `build/mc/mc.md` |
+| `make gds` | the leaf arrays and the layout | `build/gds/CELL.gds` for the own layout checks |
 | `make predict` (`bin/germid predict cmut_amp [--cases]`) | the sizing, signoff's values and extracted netlist of it, `tests/cases/predict/` | `build/cmut_amp/prediction.csv`, the sizing cases under `build/predict/`, the wiring of each node against its estimate, and each miss |
 | `bin/germid worst FILE LIMITS` | predictions or signoff's `spec/values.csv` | the worst condition of each row and its margin |
 | `bin/germid wiring FILE [NET ...]` | an extracted netlist, RC or C only | the wiring capacitance of each net to everything else, in fF |

@@ -18,6 +18,46 @@ The DC levels are the op of the RC extraction of candidate 171 at tt, 3.3 V, 27 
 
 INP and INN must never carry the CMUT bias. CIN is a MIM capacitor whose breakdown voltage is 15 V at the least, and the process specification gives it no operating rating (SG13G2 Process Specification, section 2.12). A biased CMUT electrode is therefore joined through an external high-voltage capacitor, or the bias goes to the far electrode.
 
+## Performance
+
+The figures below are those of the RC extraction of candidate 171 over the full grid's 45 conditions (every corner at 3.0, 3.3 and 3.6 V and at −40, 27 and 125 °C, 100 fF on each output). Each is `germid worst build/signoff/cmut_amp_full/spec/values.csv signoff/cmut_amp_full.limits.toml` on the run of `make signoff-full` on commit 58eaa9a (`doc/signoff/cmut_amp_full.md`), which ended SIGNOFF PASS. The start-up row runs at the 20 conditions of 3.0 and 3.6 V and −40 and 125 °C, and the offset is the 200-sample study below.
+
+| Row | Limit | Worst after extraction | Condition | Margin |
+|---|---|---|---|---|
+| gain_10mhz | ≥ 20 dB | 23.17 dB | ff, 3.6 V, 125 °C | 3.17 dB |
+| f_upper | ≥ 25 MHz | 31.12 MHz | ss, 3.0 V, 125 °C | 6.12 MHz |
+| f_lower | ≤ 1 MHz | 0.311 MHz | sf, 3.0 V, −40 °C | 0.689 MHz |
+| noise, 1 to 15 MHz | ≤ 40 µV | 30.04 µV | ss, 3.0 V, 125 °C | 9.96 µV |
+| hd3 | ≤ −30 dBc | −47.79 dBc | fs, 3.0 V, −40 °C | 17.79 dB |
+| idd | ≤ 220 µA | 165.25 µA | ff, 3.6 V, −40 °C | 54.75 µA |
+| settle | ≤ 200 µs | 16.39 µs | ss, 3.0 V, −40 °C | 183.6 µs |
+| diode_vsg (own row) | ≥ 0.0839 V | 0.165 V | ff, 3.0 V, 125 °C | 0.081 V |
+| offset (stretch) | σ ≤ 15 mV | σ 3.50 mV, 95 % bounds 3.19 to 3.88 mV | tt, 3.3 V, 27 °C, 200 samples | 11.12 mV on the upper bound |
+
+The layout takes 47,372 µm² (245.5 × 193.0 µm, Layout).
+
+![Differential gain at the worst conditions](cmut_amp_gain.png)
+
+![Input-referred noise density](cmut_amp_noise.png)
+
+`doc/cmut_amp_plots.tcl` draws both plots with gnuplot from the response.txt and noise.txt that the small bench of the same run wrote at the worst condition of each row and at tt, 3.3 V, 27 °C. `make signoff-full` draws them again after each run. The noise plot marks the flat density that would integrate to the 40 µV limit over 1 to 15 MHz (10.7 nV/√Hz). The density at the worst condition lies above that line only from 1.00 to 1.04 MHz, and its integral over the band is the 30.04 µV of the table.
+
+### Offset
+
+We ran the offset bench on the RC extraction with 200 fixed-seed mismatch samples at tt, 3.3 V, 27 °C (`taskset -c 0,1 make mc MC_JOBS=2` in a clean clone of commit 8f318f0, signoff seed 1, ngspice seeds 10001 to 10200, 2026-12-25 13:08 UTC, 122 s). `germid mc` gives the mean and the sample sigma of offset_mv with their 95 % confidence bounds, from Student's t for the mean and the chi-square distribution for the sigma.
+
+| Figure | Value | 95 % bounds |
+|---|---|---|
+| Samples | 200 | |
+| Mean offset | −0.058 mV | −0.546 to 0.430 mV |
+| Offset sigma | 3.499 mV | 3.187 to 3.880 mV |
+
+The upper bound of sigma is a quarter of the 15 mV limit, and the mean cannot be told from zero. CI's 40 samples give a sigma whose 95 % interval spans 0.82 to 1.28 times its value, so its 3.07 mV (Sign-off of the layout) lies inside this interval.
+
+### Start-up and overload
+
+After a 10 µs ramp of VDD from 0 V the output common mode comes within 20 mV of its DC value 9.9 to 16.4 µs from the start of the ramp, the latest at ss, 3.0 V, −40 °C (`doc/cmut_amp_startup.md`). An overload that lifts an input gate is pulled back by that gate's sink alone, because the feedback diode turns off. germid predicts 9.1 nA for the sink at ss, 3.0 V, −40 °C, the least of the 45 conditions, on 13.1 pF (CIN and the gate's own 1.3 pF), so a 0.1 V excursion takes about 145 µs to recover. No bench measures the overload recovery yet.
+
 ## Sizing
 
 `germid size cmut_amp` on 2026-12-25 searched 1120 candidates at the 45 conditions with the wiring estimates of the new floorplan (Layout, Wiring estimates) and chose candidate 171. Every device is built of the leaf fingers, npar chains of nser fingers.
@@ -51,7 +91,7 @@ The sizing holds the supply current under 170 µA at every condition (supply_tar
 
 The tightest headroom is that of the loads, 27 mV beyond Vdsat3 plus 100 mV at ff, 3.0 V, −40 °C. The HD3 figure sums the input pair's third-order term and the loads' third harmonic, whose drains swing towards the knee (Model corrections: HD3 and the tables between grid points). The output swing is held separately by the rectified headroom of MF5, which leaves 72 mV at ss, 3.0 V, −40 °C. germid does not predict the settle row; the start-up bench measures it.
 
-Quartering the input pair leaves 20.27 dB at ff, 3.6 V, 125 °C, over the gain row, because the Miller load on CIN falls with the width. signoff's run of the input_pair fault (10 of 40 fingers) gave 20.10 dB there on the RC extraction, so the fault passes, and it stands in `signoff/pending` with that analysis.
+Quartering the input pair leaves 20.27 dB at ff, 3.6 V, 125 °C, over the gain row (Faults of the layout, The input_pair fault).
 
 ## Benches
 
@@ -176,7 +216,7 @@ Every wiring estimate was off by more than a factor of 1.5 and was corrected. Th
 
 ### Sign-off of the layout
 
-`taskset -c 0-4 signoff run signoff/cmut_amp.toml` on candidate 171 (2026-12-25, 10:20 UTC) passed DRC (the kit's KLayout deck), LVS and the RC extraction, and every row at the short form's six conditions. `make signoff-full` on six cores (11:40 UTC, table in `doc/signoff/cmut_amp_full.md`) met every row at all 45 conditions and ended SIGNOFF PASS.
+`taskset -c 0-4 signoff run signoff/cmut_amp.toml` on candidate 171 (2026-12-25, 10:20 UTC) passed DRC (the kit's KLayout deck), LVS and the RC extraction, and every row at the short form's six conditions. `make signoff-full` on six cores (commit 58eaa9a, table in `doc/signoff/cmut_amp_full.md`) met every row at all 45 conditions and ended SIGNOFF PASS. The settle figures are those of the start-up deck with 5 ns steps (`doc/cmut_amp_startup.md`, Convergence of the ramp), in the short form from `taskset -c 6,7 signoff sim signoff/cmut_amp.toml startup` (13:07 UTC).
 
 | Row | Limit | Short form, worst | Full grid, worst | Condition | Margin | First floorplan, candidate 963 |
 |---|---|---|---|---|---|---|
@@ -186,7 +226,7 @@ Every wiring estimate was off by more than a factor of 1.5 and was corrected. Th
 | noise | ≤ 40 µV | 30.04 µV, ss_hot | 30.04 µV | ss, 3.0 V, 125 °C | 9.96 µV | 27.10 µV |
 | hd3 | ≤ −30 dBc | −47.84 dBc, ss_cold | −47.79 dBc | fs, 3.0 V, −40 °C | 17.79 dB | −49.40 dBc |
 | idd | ≤ 220 µA | 165.25 µA, ff_cold | 165.25 µA | ff, 3.6 V, −40 °C | 54.75 µA | 165.03 µA |
-| settle | ≤ 200 µs | 16.43 µs, ss_cold | 16.43 µs | ss, 3.0 V, −40 °C | 183.6 µs | 16.03 µs |
+| settle | ≤ 200 µs | 16.39 µs, ss_cold | 16.39 µs | ss, 3.0 V, −40 °C | 183.6 µs | 16.03 µs |
 | diode_vsg (own) | ≥ 0.0839 V | 0.166 V, ff_hot | 0.165 V | ff, 3.0 V, 125 °C | 0.081 V | 0.165 V |
 | offset (stretch) | σ ≤ 15 mV | σ 3.07 mV, tt, 40 samples | not run | | 11.93 mV | σ 3.74 mV |
 
@@ -200,11 +240,31 @@ The last column is the worst of the full grid on the RC extraction of candidate 
 | outputs_shorted_gain | the same | spec gain_10mhz | not caught: signoff will not extract a layout whose ports are shorted, so every gain run gives no value |
 | pitch_cmut_amp | germid layout places the pair's fingers at 1.485 µm | drc | caught: 83 Act.b errors, 0.205 µm between the diffusions of neighbours |
 | input_pair | 10 of 40 fingers in M1 and M2, in the netlist and the layout script | spec gain_10mhz | not caught: 20.10 dB at ff, 3.6 V, 125 °C on the extracted layout |
-| noise_square | the load term of the gate noise divided by gm1 once | germid predict --cases | caught: wide_load's noise predicted 25.0 % under ngspice at ss, 3.3 V, 27 °C |
+| noise_square | the load term of the gate noise divided by gm1 once | germid predict --cases | caught: load_dominated's noise predicted 34.3 to 35.0 % under ngspice at all five corners |
 
-The first three patch the generator, so the copy writes its layout script again and Magic tiles it. The input_pair patch, written by `tests/faults/input_pair.tcl`, removes the same fingers from the committed netlist and script, so that LVS still matches and the gain row sees the narrow pair. It stays uncaught for the reason given under Sizing. noise_square is caught since the sizing cases are predicted without the layout's estimates, as their schematic runs hold no wiring (Prediction check), but only just past the 25 % tolerance.
+The first three patch the generator, so the copy writes its layout script again and Magic tiles it. The input_pair patch, written by `tests/faults/input_pair.tcl`, removes the same fingers from the committed netlist and script, so that LVS still matches and the gain row sees the narrow pair. It stays uncaught for the reason given below. noise_square is caught by the sizing case load_dominated (1 input finger, 48 tail fingers and 240 load chains of two fingers in series), which was chosen by germid's own predicted move under the patch. At tt, 3.3 V, 27 °C its pair runs at a gm/ID of 2.41 /V and its loads at 12.49 /V, so gm3/gm1 is 5.18 and the loads' thermal noise is most of the noise power. The patch lowers its predicted noise by 37.9 to 38.5 % over the five corners. In `taskset -c 3,4 bin/germid predict cmut_amp --cases` (2026-12-25) the patched copy predicted 70.1 to 76.2 µV where ngspice gave 106.8 to 117.3 µV, 34.3 to 35.0 % low at every corner, while without the patch the prediction reads 5.7 to 5.9 % high on this case. wide_load alone catches the patch only at ss, 3.3 V, 27 °C, by 0.01 %.
 
 The gain deck was meant to print a floored gain for shorted outputs. It did not, and nor does the small deck that replaced it: `tests/bench.test` runs the small deck under `signoff sim --schematic` on the committed netlist with OUTN joined to OUTP inside the block, and ngspice finds no DC point (trouble with node ibias), so the run prints no gain. A run without a value still fails the row, and the test stands in for the gain entry of the fault, which stays open in `signoff/pending` as a tool item.
+
+### The input_pair fault
+
+The patch keeps 10 of the 40 fingers of M1 and M2. It is meant to fail the gain row, and it does not. The table gives germid's DC point and small-signal figures from the tables at ff, 3.6 V, 125 °C, the worst gain condition, for candidate 171 and for the patched copy with the same capacitors (a scratch script calling `germid::cmut_amp::point` and `figures` on the committed design, 2026-12-25). The extracted gains are the full grid of commit 58eaa9a and signoff's run of the fault in the CI run of commit 1b17d82, both at ff, 3.6 V, 125 °C.
+
+| At ff, 3.6 V, 125 °C | Candidate 171, 40 fingers | Patched, 10 fingers |
+|---|---|---|
+| Current of each side of the pair | 75.4 µA | 74.9 µA |
+| gm/ID of M1 | 14.2 /V | 8.4 /V |
+| gm of M1 | 1.075 mS | 0.635 mS |
+| Gate load besides CIN | 1104 fF | 524 fF |
+| Low-frequency gain a0 | 17.31 (24.77 dB) | 11.86 (21.48 dB) |
+| Gain at 10 MHz, germid | 23.20 dB | 20.27 dB |
+| Gain at 10 MHz, RC extraction | 23.17 dB | 20.10 dB |
+
+- The tail current stays, so a quarter of the width carries four times the current density. gm/ID falls from 14.2 to 8.4 /V, and gm falls by 41 %, not by 75 %. That costs 3.29 dB of a0.
+- The narrower pair loads its gate with less cgs and Miller capacitance, so CIN passes 95.8 % of the input to the gate instead of 91.5 %. That gives back 0.40 dB.
+- The rest of the response moves the gain by −0.04 dB more. germid predicts a loss of 2.93 dB and the extraction shows 3.07 dB, which leaves 0.10 dB over the 20 dB row.
+
+The patch is caught only where the full pair keeps less than about 3.1 dB over the row at this condition, and candidate 171 keeps 3.17 dB. We do not change the design to catch it, so it stays listed in `signoff/pending`.
 
 ## Extraction
 
@@ -349,13 +409,16 @@ The wiring step then reads the short form's extracted netlist (`build/signoff/cm
 
 It also sizes each case in `tests/cases/predict/` into a root of its own under `build/predict/` and runs the small bench on it with `signoff sim signoff/cmut_amp_full.toml` at the five corners, 3.3 V and 27 °C, on the schematic. Their predictions leave out the wiring and well estimates, which the schematic does not hold. Gain, noise and f_lower keep the tolerances above, and f_upper and IDD are printed. A miss prints as `germid:predict:SIZING:FIGURE:CONDITION` (SIZING is `extracted`, `wiring` or the case) with both values, and one not in `signoff/pending` fails the run. The comparisons go to `build/cmut_amp/prediction.csv`.
 
-The cases push gm3/gm1 up towards 2, where the load's share of the noise is large:
+The cases push gm3/gm1 up, where the load's share of the noise is large. load_dominated, with a strongly inverted pair, serves the noise_square fault (Faults of the layout):
 
 | Case | input / tail / load fingers | gm3/gm1 at tt, 3.3 V, 27 °C |
 |---|---|---|
 | narrow_pair | 8 / 32 / 40 | 1.02 |
 | narrower_pair | 4 / 32 / 60 | 1.64 |
 | wide_load | 4 / 32 / 80 | 1.82 |
+| load_dominated | 1 / 48 / 240 chains of two | 5.18 |
+
+The gm3/gm1 of the first three are those written when the cases were made; today's tables give 1.04, 1.68 and 1.86.
 
 The run on 2026-12-24 (`taskset -c 2-7 bin/germid predict cmut_amp` on the values of the schematic sign-off of candidate 963 above, with the HD3 and grid-point corrections) found no miss in 345 comparisons. Prediction minus simulation, least and greatest over the conditions of each sizing:
 
