@@ -53,6 +53,26 @@ gds: cells mag
 		'gds write build/gds/cmut_amp.gds' 'quit -noprompt' | $(MAGIC) > build/gds/cmut_amp.out 2>&1
 	test -s build/gds/cmut_amp.gds
 
+# RING CONTINUITY
+# The transistor arrays are ringed only where cmut_amp places them
+RING_ARRAYS := hvn_finger_2x2 hvp_finger_2x2 hvn_dummy_2x2 hvp_dummy_2x2
+
+.PHONY: ring-check
+
+ring-check: gds
+	mkdir -p build/checks
+	$(PYTHON_EXE) checks/ring_continuity.py $(patsubst %,build/gds/%.gds,$(filter-out $(RING_ARRAYS),$(GDS_CELLS))) \
+		$(RING_ARRAYS:%=--array build/gds/%.gds) > build/checks/ring_continuity.txt; \
+		status=$$?; cat build/checks/ring_continuity.txt; exit $$status
+
+# WIDE-METAL SPACE
+# Stands in for M1.f to M5.f, which the kit's deck does not flag
+.PHONY: wide-metal-check
+wide-metal-check: gds
+	mkdir -p build/checks
+	$(PYTHON_EXE) checks/wide_metal.py $(GDS_CELLS:%=build/gds/%.gds) > build/checks/wide_metal.txt; \
+	status=$$?; cat build/checks/wide_metal.txt; exit $$status
+
 views: netlist layout-script
 	cp build/cmut_amp/views/cmut_amp.spice build/cmut_amp/views/cmut_amp.nodeset build/cmut_amp/views/cmut_amp.ic netlists/
 	cp build/cmut_amp/views/cmut_amp.tcl layout/

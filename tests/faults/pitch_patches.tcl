@@ -32,7 +32,9 @@ dict for {cell array} $arrays {
         set count [expr {$last - $first + 1}]
         set patch [open [file join $here pitch_${cell}_$axis.patch] w]
         puts $patch "Deliberate test bug: the $axis pitch of $cell is $tight um, one 5 nm grid step"
-        puts $patch "under the smallest pitch at which its copies are clean, so $array must fail DRC."
+        # the kit's deck misses M5.f between MIM plates, which the own check catches
+        set check [expr {$cell eq "cmim_unit" ? "the wide-metal check (M5.f)" : "DRC"}]
+        puts $patch "under the smallest pitch at which its copies are clean, so $array must fail $check."
         puts $patch "Written by tests/faults/pitch_patches.tcl."
         puts $patch ""
         puts $patch "--- a/cells/pitch.tcl"
