@@ -12,14 +12,16 @@ all: netlist layout signoff-leaf signoff-amp
 characterise:
 	bin/germid characterise
 
-# AMPLIFIER
+# AMPLIFIER AND SAMPLE-AND-HOLD
 size: characterise
 	bin/germid size cmut_amp
+	bin/germid size bootstrap_sh
 
 # Fresh views go to build/cmut_amp/views, where signoff holds the committed
 # ones equal to them; `make views` copies them over the committed ones.
 netlist: size
 	bin/germid netlist cmut_amp --out build/cmut_amp/views
+	bin/germid netlist bootstrap_sh --out build/bootstrap_sh/views
 
 layout-script: size
 	bin/germid layout cmut_amp --out build/cmut_amp/views
@@ -76,6 +78,7 @@ wide-metal-check: gds
 views: netlist layout-script
 	cp build/cmut_amp/views/cmut_amp.spice build/cmut_amp/views/cmut_amp.nodeset build/cmut_amp/views/cmut_amp.ic netlists/
 	cp build/cmut_amp/views/cmut_amp.tcl layout/
+	cp build/bootstrap_sh/views/bootstrap_sh.spice build/bootstrap_sh/views/bootstrap_sh.nodeset build/bootstrap_sh/views/bootstrap_sh.ic netlists/
 
 # LEAF CELLS
 cells: $(LEAVES:%=cells/%.mag) $(ARRAYS:%=cells/%.mag)

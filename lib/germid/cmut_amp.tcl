@@ -418,6 +418,11 @@ proc ::germid::cmut_amp::constraints {} {
     return {headroom_tail_v headroom_load_v headroom_pair_v headroom_diode_v room_up_v room_down_v supply_room_ua}
 }
 
+# Names of the capacitor units that ::germid::cmut_amp::capacitors solves
+proc ::germid::cmut_amp::capacitor_units {} {
+    return {cin_units cc_units}
+}
+
 # The design without the layout's wiring and wells, as the schematic stands
 proc ::germid::cmut_amp::schematic {design} {
     foreach name {input_gate_wiring load_gate_wiring output_wiring drain_wiring well_cap} {

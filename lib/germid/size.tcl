@@ -408,6 +408,11 @@ proc ::germid::size::run {root block {jobs 1}} {
     foreach {name message} $failed {
         ::germid::fail $name "the chosen candidate has no DC point: $message"
     }
+    if {[namespace which ::germid::${block}::refuse] ne ""} {
+        dict for {name values} $figures {
+            ::germid::${block}::refuse $name $values
+        }
+    }
 
     set nodeset [nodeset $design $candidate $conditions]
     set folder [file join $root build $block]
@@ -452,8 +457,10 @@ proc ::germid::size::nodeset {design candidate conditions} {
 }
 
 proc ::germid::size::write_sizing {path design candidate caps source {nodeset {}}} {
-    lassign $caps cinUnits ccUnits
-    set values [dict merge $candidate [dict create cin_units $cinUnits cc_units $ccUnits]]
+    set values $candidate
+    foreach name [::germid::[dict get $design block]::capacitor_units] units $caps {
+        dict set values $name $units
+    }
     set devices {}
     dict for {name device} [dict get $design devices] {
         dict set device npar [resolve [dict get $device npar] $values]
@@ -518,12 +525,13 @@ proc ::germid::size::report {root result} {
     lassign $result design rows conditions candidate caps figures score chosen total unpredicted
     set block [dict get $design block]
     set folder [file join $root build $block]
-    lassign $caps cinUnits ccUnits
     puts "size $block: chose candidate $chosen of $total, worst normalised margin [format %.3f $score]"
     dict for {name value} $candidate {
         puts "  $name $value"
     }
-    puts "  cin_units $cinUnits, cc_units $ccUnits (each half)"
+    foreach name [::germid::${block}::capacitor_units] units $caps {
+        puts "  $name $units"
+    }
 
     set predictions [file join $folder predicted.csv]
     set limitsPath [file join $root [dict get $design limits]]
@@ -544,38 +552,40 @@ proc ::germid::size::report {root result} {
                 set where $name
             }
         }
-        set unit [expr {[string match *_ua $constraint] ? "uA" : "V"}]
-        puts "$constraint  least [format %.4g $least] $unit at $where"
+        set unit [expr {[string match *_ua $constraint] ? " uA" : [string match *_v $constraint] ? " V" : ""}]
+        puts "$constraint  least [format %.4g $least]$unit at $where"
     }
 
-    # input-pair fault
-    set limits [::germid::limits::read $limitsPath]
-    set row [::germid::limits::spec $limits gain_10mhz $limitsPath]
-    dict set row own [::germid::limits::conditions $limits $row $limitsPath]
-    set quartered [dict replace $candidate input_fingers [expr {[dict get $candidate input_fingers] / 4}]]
-    set least 1e99
-    foreach condition $conditions {
-        if {![judged $row $condition]} continue
-        if {[catch {::germid::${block}::point $design $quartered $condition} point options]} {
-            if {[dict get $options -errorcode] ne "GERMID"} {
-                return -options $options $point
+    # input-pair fault, for a block with an input pair
+    if {[dict exists $candidate input_fingers]} {
+        set limits [::germid::limits::read $limitsPath]
+        set row [::germid::limits::spec $limits gain_10mhz $limitsPath]
+        dict set row own [::germid::limits::conditions $limits $row $limitsPath]
+        set quartered [dict replace $candidate input_fingers [expr {[dict get $candidate input_fingers] / 4}]]
+        set least 1e99
+        foreach condition $conditions {
+            if {![judged $row $condition]} continue
+            if {[catch {::germid::${block}::point $design $quartered $condition} point options]} {
+                if {[dict get $options -errorcode] ne "GERMID"} {
+                    return -options $options $point
+                }
+                puts "input_pair fault: [dict get $quartered input_fingers] fingers have no DC point at [dict get $condition name]: $point"
+                set least -1e99
+                set where [dict get $condition name]
+                break
             }
-            puts "input_pair fault: [dict get $quartered input_fingers] fingers have no DC point at [dict get $condition name]: $point"
-            set least -1e99
-            set where [dict get $condition name]
-            break
+            set gain [dict get [::germid::${block}::figures $design $point {*}$caps] gain_10mhz_db]
+            if {$gain < $least} {
+                set least $gain
+                set where [dict get $condition name]
+            }
         }
-        set gain [dict get [::germid::${block}::figures $design $point {*}$caps] gain_10mhz_db]
-        if {$gain < $least} {
-            set least $gain
-            set where [dict get $condition name]
+        if {![info exists where]} {
+            ::germid::fail $limitsPath "row gain_10mhz is judged at none of the sizing's conditions"
         }
+        set verdict [expr {$least < [dict get $row min] ? "fails the row, so the fault is caught" : "still meets the row, so the fault would pass"}]
+        puts "input_pair fault: [dict get $quartered input_fingers] fingers give [format %.2f $least] dB at $where, which $verdict"
     }
-    if {![info exists where]} {
-        ::germid::fail $limitsPath "row gain_10mhz is judged at none of the sizing's conditions"
-    }
-    set verdict [expr {$least < [dict get $row min] ? "fails the row, so the fault is caught" : "still meets the row, so the fault would pass"}]
-    puts "input_pair fault: [dict get $quartered input_fingers] fingers give [format %.2f $least] dB at $where, which $verdict"
 
     # misses
     set misses [misses $rows $conditions $figures $constraints]

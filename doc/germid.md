@@ -64,16 +64,18 @@ The sizing runs at the conditions of all predicted rows together, which gives cm
 
 ## Design equations
 
-`lib/germid/BLOCK.tcl` defines the namespace `::germid::BLOCK` with the six procedures below (and optionally nodes), and we add BLOCK to the list of parts that `lib/germid/germid.tcl` sources. A design whose block has none of them stops with the one line `block BLOCK has no design equations (no lib/germid/BLOCK.tcl)`, and one that lacks only some is told which.
+`lib/germid/BLOCK.tcl` defines the namespace `::germid::BLOCK` with the seven procedures below (and optionally nodes, grounded and refuse), and we add BLOCK to the list of parts that `lib/germid/germid.tcl` sources. A design whose block has none of them stops with the one line `block BLOCK has no design equations (no lib/germid/BLOCK.tcl)`, and one that lacks only some is told which.
 
 | Procedure | Arguments | Returns |
 |---|---|---|
 | point | design, candidate, condition | a dict of the DC point at the condition, or a GERMID error from `::germid::fail` where the candidate has no DC point |
 | capacitors | design, points | the solved capacitor unit counts, from the DC points of the conditions that have one |
 | figures | design, point, then the counts | a dict with one entry for the figure name of each binding row (the part after the first dot in `figure`, so `small.gain.10mhz` gives gain.10mhz) and any extra named values |
+| capacitor_units | none | the names of the counts that capacitors returns, in its order (cin_units cc_units for cmut_amp, cb_units ch_units for bootstrap_sh), which the sizing file and the report use |
 | constraints | none | the names of extra figures that must stay positive, headroom in volts (or room in µA where the name ends in _ua) |
 | unpredicted | none | a dict from figure name to the reason germid does not predict it |
 | schematic | design | the design with its layout estimates set to zero, for `germid predict`'s sizing cases, which run on the schematic |
+| refuse (optional) | condition name, figures | a GERMID error where the chosen candidate's figures must not be built at all; bootstrap_sh refuses a predicted stress over 3.3 V and names the device, its terminals and the condition |
 | nodes (optional) | point, vdd | a dict from node to volts; `germid size` keeps it for tt, 3.3 V, 27 °C in the sizing, and `germid netlist` writes it as `netlists/BLOCK.nodeset` |
 
 The design is a dict of the variables of the description and the candidate a dict of one value for each search variable. The condition holds name, corner, vdd and temp, and nmos and pmos, the handles of the sg13_hv_nmos and sg13_hv_pmos tables at that corner and temperature. The equations read them with `::germid::tables::value` and solve for VGS with `::germid::tables::vgs_for`, with nser one of 1, 2, 4, 8 and 16.
@@ -87,16 +89,13 @@ The design is a dict of the variables of the description and the candidate a dic
 
 A candidate scores its least normalised margin over the predicted rows, each at its own conditions, and each constraint counts as its value over 0.1 (V or µA), so a room in µA binds only once it is nearly spent. A candidate without a DC point at some condition scores −1e9, the highest score wins, and the first of equals is kept. If the chosen candidate still lacks a DC point, the run stops and names the condition.
 
-The report prints the chosen candidate, the worst condition of each row as `germid worst` finds it, the unpredicted rows, the least value of each constraint and the input-pair fault. Each row or constraint that misses at a condition must stand in `signoff/pending` as `germid:size:ROW/CONDITION`. A miss that is not listed, or a listed one that is met, makes `germid size` exit with 1.
+The report prints the chosen candidate, the worst condition of each row as `germid worst` finds it, the unpredicted rows, the least value of each constraint and, for a block with input_fingers, the input-pair fault. Each row or constraint that misses at a condition must stand in `signoff/pending` as `germid:size:ROW/CONDITION`. A miss that is not listed, or a listed one that is met, makes `germid size` exit with 1.
 
 ## Names still special to cmut_amp
 
-`lib/germid/size.tcl` still holds these, and a second block must change them before it can be sized:
+bootstrap_sh is the second block, and `lib/germid/size.tcl` now takes the counts' names from capacitor_units and runs the input-pair fault only for a block with input_fingers. Still left:
 
-- write_sizing takes the capacitor counts as two values named cin_units and cc_units. These are the only solved names npar, nser and units can use, and a third count is dropped.
-- evaluate gives the placeholder counts `{1 1}` to a candidate with no DC point at any condition.
-- report prints the counts as `cin_units N, cc_units N (each half)`.
-- report quarters the search variable input_fingers for the input-pair fault, reads gain_10mhz_db from figures and compares it with the min of the spec row gain_10mhz. Without input_fingers it stops with an internal error, and without the row with `no spec row gain_10mhz`. Both come after the sizing files are written.
+- evaluate gives the placeholder counts `{1 1}` to a candidate with no DC point at any condition, which fits two counts.
 - open_tables opens only the sg13_hv_nmos and sg13_hv_pmos tables.
 
 Outside the sizing, `lib/germid/netlist.tcl` accepts only the cells hvn_finger, hvp_finger and cmim_unit, so a block that needs another leaf cell must add it there.
