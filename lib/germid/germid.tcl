@@ -9,7 +9,7 @@ proc ::germid::fail {where text} {
     return -code error -errorcode GERMID "$where: $text"
 }
 
-foreach part {kit figures ngspice bench limits cells characterise tables offgrid cmut_amp bootstrap_sh size worst netlist dft predict layout wiring mc} {
+foreach part {kit figures ngspice bench sample limits cells characterise tables offgrid cmut_amp bootstrap_sh size worst netlist dft predict layout wiring mc} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }
 unset part

@@ -2,7 +2,7 @@
 
 germid sizes analog front ends on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). It characterises the devices with ngspice, sizes a block from its design equations, writes the netlist and a Magic Tcl script that tiles our hand-drawn leaf cells into the layout, and hands the block to sign-off. We prove it on a CMUT front-end amplifier (cmut_amp) and the bootstrapped sample-and-hold after it (bootstrap_sh).
 
-So far the leaf cells (`cells/README.md`), the device tables, and the sizing, netlist, layout, benches and sign-off of cmut_amp (`doc/cmut_amp.md`) are built. The open items stand in `signoff/pending`.
+So far the leaf cells (`cells/README.md`), the device tables, the sizing, netlist, layout, benches and sign-off of cmut_amp (`doc/cmut_amp.md`), the sizing, netlist, benches and schematic sign-off of bootstrap_sh (`doc/bootstrap_sh.md`) and the own layout checks (`doc/checks.md`) are built. The open items stand in `signoff/pending`.
 
 ## Set-up and use
 
@@ -18,8 +18,8 @@ make test     # runs the tests, ending with "N passed, N failed"
 | Command | Reads | Writes |
 |---|---|---|
 | `make characterise` (`bin/germid characterise [-j JOBS] [DEVICE/CORNER_TEMP ...]`) | the kit's models | `build/tables/DEVICE/CORNER_TEMP.csv` |
-| `make size` (`bin/germid size [-j JOBS] cmut_amp`) | the tables, `designs/cmut_amp.tcl`, `signoff/cmut_amp_full.limits.toml` (all 45 conditions) | `build/cmut_amp/sizing.tcl`, `predicted.csv` |
-| `make netlist` (`bin/germid netlist cmut_amp [--out FOLDER]`) | the sizing | `build/cmut_amp/views/cmut_amp.spice`, `.nodeset`, `.ic` (`netlists/` without `--out`) |
+| `make size` (`bin/germid size [-j JOBS] BLOCK`, for cmut_amp and bootstrap_sh) | the tables, `designs/BLOCK.tcl`, `signoff/BLOCK_full.limits.toml` (all 45 conditions) | `build/BLOCK/sizing.tcl`, `predicted.csv` |
+| `make netlist` (`bin/germid netlist BLOCK [--out FOLDER]`, for both blocks) | the sizing | `build/BLOCK/views/BLOCK.spice`, `.nodeset`, `.ic` (`netlists/` without `--out`) |
 | `make layout` (`bin/germid layout cmut_amp [--out FOLDER]`, then Magic) | the sizing, the floorplan in `designs/cmut_amp.tcl`, `cells/` | `build/cmut_amp/views/cmut_amp.tcl` (`layout/` without `--out`), and `build/cmut_amp/cmut_amp.mag` from the committed `layout/cmut_amp.tcl` |
 | `make views` | the fresh views | the committed `netlists/cmut_amp.*` and `layout/cmut_amp.tcl` |
 | `make layout-png` | the layout | `doc/cmut_amp_layout.png`, through `$PYTHON_EXE doc/layout_png.py` |
@@ -27,6 +27,8 @@ make test     # runs the tests, ending with "N passed, N failed"
 | `make signoff-full` (`signoff run signoff/cmut_amp_full.toml`, all cores) | the same at the full grid of 45 conditions, without faults | `build/signoff/cmut_amp_full/`, its table in `doc/signoff/cmut_amp_full.md` and the datasheet plots `doc/cmut_amp_gain.png` and `doc/cmut_amp_noise.png` (gnuplot) |
 | `make mc` (`signoff sim ... offset --samples 200`, then `bin/germid mc FILE`) | the layout, `benches/cmut_amp_offset.sp` | `build/mc/`, the offset's mean and sigma with 95 % bounds in `build/mc/mc.md` |
 | `make gds` | the leaf arrays and the layout | `build/gds/CELL.gds` for the own layout checks |
+| `make ring-check`, `make wide-metal-check` | `build/gds/*.gds` | the reports of `checks/ring_continuity.py` and `checks/wide_metal.py` in `build/checks/` (`doc/checks.md`) |
+| `signoff run signoff/bootstrap_sh.toml` | bootstrap_sh's netlist and `benches/bootstrap_sh_*`, on the schematic, with the faults | `build/signoff/bootstrap_sh/` |
 | `make predict` (`bin/germid predict cmut_amp [--cases]`) | the sizing, signoff's values and extracted netlist of it, `tests/cases/predict/` | `build/cmut_amp/prediction.csv`, the sizing cases under `build/predict/`, the wiring of each node against its estimate, and each miss |
 | `bin/germid worst FILE LIMITS` | predictions or signoff's `spec/values.csv` | the worst condition of each row and its margin |
 | `bin/germid wiring FILE [NET ...]` | an extracted netlist, RC or C only | the wiring capacitance of each net to everything else, in fF |

@@ -1,9 +1,89 @@
 # bootstrap_sh
 
-bootstrap_sh is not built yet. Its plan is the pseudo-differential bootstrapped sample-and-hold after Abo and Gray, with CB charged between VDD and the held rail VL while CLK is low and placed between the input and the switch gate while CLK is high.
+bootstrap_sh is the pseudo-differential sample-and-hold after the amplifier. Each side is an NMOS source follower MS into a bootstrapped NMOS switch MW after Abo and Gray, which samples onto a MIM hold capacitor CH. The block tracks while CLK is high and holds while it is low, at 40 MS/s.
 
-## Benches
+- **Follower.** MS (drain on VDD, bulk on VSS) shifts the amplifier's output down by one VGS and drives CH through the switch. Its sink MSB is mirrored from IBIAS through the diode MBB.
+- **Boost.** While CLK is low the boost capacitor CB charges between VDD (through the PMOS MC, whose gate is the switch gate G) and the held rail VL (through ML). The switch gate is pulled down to VL through MGD under the cascode MGC, and MU holds the gate X of the PMOS MP at VDD. While CLK is high the kick MK (under the cascode MKC) pulls X down to CB's bottom plate B, MP joins CB's top plate T to G, and MI joins B to the follower's output F. G then sits near F plus (VDD − VL)·CB/(CB + Cp), where Cp is the gate's load. MX keeps X on B while G is high. MC and MP sit in n-wells on T.
+- **Rail.** VL is the NMOS diode MVL fed by MVP, a PMOS mirror of MPR, and decoupled by CVL (13 units). It stays near 0.6 V at DC and rises to about 1 V while clocking, as it takes back each hold's charge of B and G.
+- **Clock.** Two inverters make CLKB and CLKD, which swing from VL to VDD, so that every clocked gate of a device on CB or G goes down to VL, not to VSS (shared design review, O4 and R3).
 
-The stress bench starts from the DC point with CLK low, holds CLK low for 1 µs and then clocks a full-scale input. It prints gate_stress_v, the largest |Vgs|, |Vgd| or |Vds| of any device with a terminal on a boosted node, over both phases and the whole run.
+Every device is built of the leaf fingers, hvn_finger (2/0.6 µm) and hvp_finger (2/0.5 µm), and every capacitor of cmim_unit. There is no ideal element in the block. The benches supply IBIAS, CLK and the inputs.
 
-The same bench holds the block to sampling. At each falling CLK edge it compares the held differential output with the differential input, and where any sample differs by more than 50 mV it prints no gate_stress_v, so that the run fails at that condition. A switch that never turns on lowers the stress, so without this comparison it would pass the row at 3.0 V, ss and −40 °C, where the boost is weakest.
+## Pins
+
+| Pin | Kind | Notes |
+|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V |
+| INP, INN | input | follower gates, the amplifier's outputs, VDD − 0.67 to VDD − 0.44 V at DC; 1 V peak-to-peak differential at full scale |
+| OUTP, OUTN | output | top plates of the hold capacitors |
+| CLK | input | 40 MHz from VSS to VDD, tracks while high |
+| IBIAS | input | 10 µA sunk from the bench into MBB, counted in the supply current |
+
+The first inverter's gates take CLK from VSS to VDD. At VDD = 3.6 V its PMOS MI1P sees a gate-source voltage of 3.6 V while CLK is low, and its NMOS MI1N sees 3.6 V less VL while CLK is high. These exceed the 3.3 V rating of the hv devices (SG13G2 Process Specification, sections 2.4 and 2.5). The same holds for MI2P, whose gate CLKB swings from VL to VDD against a source on VDD, at up to 3.6 V less VL. The stress row counts only the devices on a boosted node (T or G), so it does not see these clock-driver devices.
+
+## Sizing
+
+`germid size bootstrap_sh` (`designs/bootstrap_sh.tcl`, `lib/germid/bootstrap_sh.tcl`) searched 1152 candidates at the 45 conditions of the full grid on 2026-12-25 and chose candidate 577. At each condition germid solves:
+
+- the follower's output at rest and over full scale about the amplifier's lowest, typical and highest output levels, which must stay between 1.25 and 2.10 V;
+- the switch's on-resistance from the tables at the clocked boost, over the follower's output range, and the tracking corner 1/(2π(1/gm + Ron)·CH), which must reach 3 times the 15 MHz band edge;
+- the sink current, which must discharge CH through a fall of 0.17 V within a quarter of the track phase (shared design review, D4);
+- VL at DC from the rail current and while clocking from the charge that each hold returns;
+- CB as boost_ratio times the largest gate load Cp, but never more than keeps the boost of the first edge after a pause (VL at DC, MIM at +10 %) plus the 0.19 V hold step at or under 3.2 V;
+- CH from kT/C, 105 µV differential at 125 °C;
+- the stress, the greatest of the switch's gate-drain drop on the first edge after a pause with MIM at +10 % plus the hold step, VDD − VL in hold (MC gate-source), and the top plate above VDD (MC drain-source);
+- the supply current, from the bias branches, the sinks and each cycle's charge of CB, the switch gates, CH and the clock drivers.
+
+germid refuses a chosen candidate whose predicted stress passes 3.3 V at any condition and names the device, its terminals and the condition. `tests/bootstrap_sh.test` checks the refusal at 10 mV either side of the rating, the boost against a hand calculation, and the predicted boost at tt, 3.3 V, 27 °C against a transient of the netlist (2.03 V predicted while clocking, 2.19 V in mid-track, on 2026-12-25).
+
+| Device | Cell | npar × nser | W/L (µm) |
+|---|---|---|---|
+| MSP, MSN (follower) | hvn_finger | 10 × 1 | 20/0.6 |
+| MSBP, MSBN (sink) | hvn_finger | 12 × 2 | 24/1.2 |
+| MWP, MWN (switch) | hvn_finger | 4 × 1 | 8/0.6 |
+| MCP, MCN | hvp_finger | 8 × 1 | 16/0.5 |
+| MPP, MPN | hvp_finger | 2 × 1 | 4/0.5 |
+| MIP, MIN, MLP, MLN, MGCP, MGCN, MGDP, MGDN | hvn_finger | 2 × 1 | 4/0.6 |
+| MXP, MXN, MKCP, MKCN, MKP, MKN | hvn_finger | 1 × 1 | 2/0.6 |
+| MUP, MUN | hvp_finger | 1 × 1 | 2/0.5 |
+| MBB | hvn_finger | 2 × 2 | 4/1.2 |
+| MBR | hvn_finger | 1 × 2 | 2/1.2 |
+| MPR | hvp_finger | 1 × 4 | 2/2 |
+| MVP | hvp_finger | 2 × 4 | 4/2 |
+| MVL | hvn_finger | 4 × 1 | 8/0.6 |
+| MI1P, MI2P | hvp_finger | 2 × 1 | 4/0.5 |
+| MI1N, MI2N | hvn_finger | 1 × 1 | 2/0.6 |
+| CBP, CBN | cmim_unit | 3 units | 0.45 pF |
+| CHP, CHN | cmim_unit | 7 units | 1.06 pF |
+| CVL | cmim_unit | 13 units | 1.97 pF |
+
+The predicted worst condition of each row, from `germid worst build/bootstrap_sh/predicted.csv signoff/bootstrap_sh_full.limits.toml`:
+
+| Row | Limit | Predicted worst | Condition |
+|---|---|---|---|
+| gate_stress | ≤ 3.3 V | 3.00 V | ff, 3.6 V, 125 °C |
+| cin | ≤ 70 fF | 12.4 fF | ff, 3.0 V, 125 °C |
+| idd | ≤ 300 µA | 255.7 µA | ff, 3.6 V, −40 °C |
+| sfdr (stretch) | ≥ 60 dB | not predicted | |
+
+Across the 45 conditions the clocked boost runs from 1.77 to 2.31 V, the switch's on-resistance up to 987 Ω and the tracking corner down to 57.0 MHz (ss, 3.0 V, 125 °C). The least level room is 10 mV at the bottom (ss, 3.0 V, 27 °C) and 18 mV at the top (ff, 3.6 V, −40 °C), and the least slew room 4.6 %.
+
+## First cut and the clock edges
+
+A hand-written first cut with the same topology was run in an ngspice deck of our own at ff, 3.6 V, 125 °C with MIM at cap_wcs. It reached 3.71 V between G and X on the first rising edge. A long MU (one chain of 8 fingers) coupled the rising CLKD into X and lifted it 0.56 V over VDD, and the kick then pushed charge into the floating CB. We made MU a single finger, gave the rail twice the current and MVL four fingers instead of ten, so that VL at DC rose from 0.49 to 0.60 V. The same deck then measured 3.17 V at that condition, 2.79 V at tt, 3.3 V, 27 °C and 2.43 V at ss, 3.0 V, −40 °C on germid's netlist. Delaying the kick behind two more inverters made it worse (3.43 V) and was not kept.
+
+## Sign-off on the schematic
+
+`signoff/bootstrap_sh.toml` runs the short form on the schematic (`layout = ""`), and CI runs it. The benches and their notes are in `doc/bootstrap_sh_benches.md`. The simulated worst of each row at the six short-form conditions (`taskset -c 5-7 signoff run signoff/bootstrap_sh.toml`, candidate 577, 2026-12-25) and over the full grid's 63 conditions (`signoff run signoff/bootstrap_sh_full.toml --only spec`, same day):
+
+| Row | Limit | Predicted worst | Short form | Full grid |
+|---|---|---|---|---|
+| gate_stress | ≤ 3.3 V | 3.00 V, ff, 3.6 V, 125 °C | 3.219 V, ff, 3.6 V, 125 °C, cap_wcs | 3.219 V, same condition |
+| cin | ≤ 70 fF | 12.4 fF, ff, 3.0 V, 125 °C | 17.27 fF, ss, 3.0 V, 125 °C | 17.62 fF, ff, 3.0 V, 125 °C |
+| idd | ≤ 300 µA | 255.7 µA, ff, 3.6 V, −40 °C | 224.1 µA, ff, 3.6 V, −40 °C, cap_wcs | 224.1 µA, same condition |
+
+- The stress bench's worst is MPP's gate-drain on the first rising edge after CLK was held low for 1 µs, 219 mV above germid's prediction. germid's terms are the switch at turn-on, MC in hold and the top plate above VDD, and they do not model the edge, where X and G part before the kick has pulled X down.
+- germid predicts cin 30 % low at its worst condition. It counts only the follower's Cgd and (1 − gain)·Cgs, and the cause of the rest is not settled.
+- germid predicts idd 14 % high at its worst condition. The cause is not settled.
+
+No row is met after extraction yet, because the layout is not built. The rows stay in `signoff/pending` until it is.

@@ -1,0 +1,100 @@
+# bootstrap_sh benches
+
+The sample-and-hold is held to three binding rows: gate_stress from the stress bench, idd from the supply bench and cin from the input bench. Each deck includes germid's nodeset (`netlists/bootstrap_sh.nodeset`) and the fixture `benches/bootstrap_sh_fixture.inc`, which holds VDD, VSS, the 10 µA IBIAS sink drawn from VDD, and XDUT. The inputs and CLK are driven by each deck.
+
+Every figure below comes from the schematic of candidate 577 (`netlists/bootstrap_sh.spice` from `germid netlist bootstrap_sh`, commit c8a1312), run by signoff 1.6c with ngspice 45.
+
+## Operating point
+
+CH and the inner node of the kick cascode are held by leakage alone while CLK is low. Without help the op reaches its point only through ngspice's transient fallback at tt and at −40 °C, and with the nodeset it fails outright at ff, 3.6 V, −40 °C. The fixture therefore sets `rshunt=1e13`, with which the op converged without the fallback at all 63 conditions of the full grid. The shunt lowers CH's rest level in hold by about 40 mV at 125 °C. At the three 125 °C conditions of the short form, where the op converges without it, the stress figure moved by 0.2 to 0.6 mV.
+
+With reltol 1e-4 the op fell back to the transient op at four of the six short-form conditions even with the shunt, so no deck tightens reltol.
+
+## Stress bench
+
+`benches/bootstrap_sh_stress.sp` starts from the DC point with CLK low, holds it low for 1 µs and then clocks 10 periods of 25 ns (tracking while CLK is high, 0.2 ns edges). The inputs carry full scale about VDD − 0.45 V, 0.25 V peak on each side in antiphase at 10.039 MHz. The phase puts INP at its peak at the first rising edge, where the step from CH's rest level is largest. The transient runs with steps of at most 0.1 ns and trtol 0.1. The deck writes every solver point of 16 node voltages from t = 0 to `stress.txt` and its clock to `clock.txt`.
+
+The post script (`benches/bootstrap_sh_post.tcl stress`, procedures in `lib/germid/sample.tcl`) takes gate_stress_v as the largest |Vgs|, |Vgd| or |Vds| at any point of the run of these devices, on both sides:
+
+| Device | Drain | Gate | Source |
+|---|---|---|---|
+| MC | T | G | VDD |
+| MP | G | X | T |
+| MW (switch) | F | G | OUT |
+| MI | B | G | F |
+| MX | X | G | B |
+| MGC | G | VDD | D |
+
+Before it prints, the script checks every sample. The falling CLK edge is taken where CLK crosses half of VDD. At that instant the switches' differential input FP − FN is compared with the held OUTP − OUTN 2 ns later, after the switch has opened. We take 2 ns because in the short-form run below the held value 1, 2 and 10 ns after the edge agreed within 0.1 mV at every condition, while 0.5 ns after it was still up to 5.9 mV off (ss, 3.0 V, 125 °C), and the extracted netlist will open the switch later still. A difference over 50 mV, a record that is missing, empty, garbled or shorter than the run, or a number of falling edges other than the run's periods, prints no figure and ends the script with an error. The script also prints sample_error_mv, the largest difference, which no row judges.
+
+### Step and count
+
+The peak of the run lies at the first rising edge after the hold, on MP's gate-drain at every short-form condition, and lasts tens of picoseconds. We compared the bench's settings with steps of at most 0.01 ns, both over the hold and four periods, at ff, 3.6 V, 125 °C with cap_wcs.
+
+| Steps | gate_stress_v (V) | From 0.01 ns (mV) | Time, one core (s) |
+|---|---|---|---|
+| at most 0.01 ns, trtol 7 | 3.21874 | reference | 158.7 |
+| at most 0.1 ns, trtol 7 | 3.15295 | −65.8 | 13.1 |
+| at most 0.1 ns, trtol 1 | 3.19221 | −26.5 | 16.1 |
+| at most 0.1 ns, trtol 0.3 | 3.21681 | −1.9 | 16.8 |
+| **at most 0.1 ns, trtol 0.1** | **3.21927** | **+0.5** | **14.5** |
+
+With trtol 0.1 the figure also lay 1.0 mV above the 0.01 ns runs at tt (2.82620 against 2.82519 V) and at ss, 3.0 V, −40 °C (2.46237 against 2.46135 V).
+
+Runs of the same deck with 200 periods at tt, at ss, 3.0 V, −40 °C and at ff, 3.6 V, 125 °C with cap_wcs gave the same gate_stress_v as the 10-period bench. From the third period on, each period's largest voltage settled, and the greatest over periods 2 to 9 lay within 0.1 mV of the greatest over periods 10 to 199. The largest sample difference over 200 edges was at most 0.3 mV above that of the first 10 edges. Ten periods therefore cover the first edge, the settled clocking and the four input phases at which 10.039 MHz is sampled.
+
+## Supply bench
+
+`benches/bootstrap_sh_supply.sp` starts from the DC point, holds CLK low for one period and clocks 12 periods of the same full-scale input about VDD − 0.55 V, the amplifier's typical output level. The post script (`bootstrap_sh_post.tcl supply`) integrates −I(VDD), IBIAS included, by the trapezoid rule over the last 8 whole periods (from 125 to 325 ns) and prints idd_ua. Runs of 100 periods at tt, at ss, 3.0 V, 125 °C and at ff, 3.6 V, −40 °C with cap_wcs settled within the third period. Their average over periods 4 to 11 lay within 0.001 µA of the average over periods 4 to 99.
+
+## Input bench
+
+`benches/bootstrap_sh_input.sp` holds CLK low and both inputs at VDD − 0.55 V, and runs one AC point at 10 MHz with 1 V on INP and then on INN. Each side's capacitance is −Im(I)/(2πf), and cin_ff is the larger of the two.
+
+As a check by hand at tt, ngspice's op values for one follower finger are Cgs 2.40 fF plus 0.81 fF of overlap, Cgd −0.05 fF plus 0.75 fF of overlap, and Cgb 0.33 fF. With the follower's gain of 0.846 at 10 MHz, the ten fingers present 10 × (0.70 + 3.22 × 0.154 + 0.33) = 15.3 fF, against 17.0 fF from the bench. From the kit's oxide of 7.43 nm alone, each finger has 5.6 fF of gate, so the follower's gate totals 56 fF before its gain bootstraps most of it away. The test `sample-cin-ramp` compares the bench with a second simulation, below.
+
+## Results
+
+`taskset -c 5-7 signoff run signoff/bootstrap_sh.toml` on 2026-12-25 met every row on the schematic at all six short-form conditions.
+
+| Condition | gate_stress (V) | Largest sample difference (mV) | cin (fF) | idd (µA) |
+|---|---|---|---|---|
+| tt, 3.3 V, 27 °C | 2.8262 | 6.37 | 17.00 | 201.78 |
+| ss, 3.0 V, −40 °C | 2.4624 | 3.48 | 17.03 | 186.92 |
+| ss, 3.0 V, 125 °C | 2.5082 | 7.71 | 17.27 | 185.52 |
+| ff, 3.6 V, −40 °C, cap_wcs | 3.1584 | 5.70 | 16.88 | 224.12 |
+| ff, 3.6 V, 125 °C, cap_wcs | 3.2193 | 9.22 | 17.05 | 217.62 |
+| ss, 3.6 V, 125 °C, cap_wcs | 3.1192 | 8.92 | 16.70 | 206.04 |
+| Limit | ≤ 3.3 | ≤ 50 (no figure past it) | ≤ 70 | ≤ 300 |
+
+The stress has 81 mV of margin at ff, 3.6 V, 125 °C with cap_wcs. `signoff run signoff/bootstrap_sh_full.toml --only spec` over the full grid's 63 conditions found the same worst stress there, the largest cin at ff, 3.0 V, 125 °C (17.62 fF) and the largest idd at ff, 3.6 V, −40 °C with cap_wcs (224.12 µA). It took 13 min 20 s on three cores.
+
+With the views written (`make netlist`) and the faults planted, `taskset -c 2-7 signoff run signoff/bootstrap_sh.toml` on 2026-12-25 (14:47 UTC, 1 min 42 s) ended SIGNOFF OPEN. rebuilt passed, drc, lvs and pex had nothing to judge without a layout, and the three rows stand open under their pending rows because they are met on the schematic only.
+
+## Run times
+
+Each time is the wall time of `taskset -c 5,6 signoff sim signoff/bootstrap_sh.toml BENCH --schematic --corner tt` with the bench alone, in two repeats. The short form is `signoff run signoff/bootstrap_sh.toml`, once on two cores and twice on three.
+
+| Bench | Analysis | Time (s) |
+|---|---|---|
+| stress | op, transient of 1.25 µs | 17.9, 20.4 |
+| supply | op, transient of 0.325 µs | 8.6, 8.6 |
+| input | op, two AC points | 1.0, 1.1 |
+| short form | 6 conditions of the three benches | 92.6 on cores 5 and 6; 76.3 and 57.4 on cores 5 to 7 |
+
+## Tests
+
+`tests/sample.test` holds the procedures to hand-written records in `tests/cases/sample`: the greatest voltage with unequal values in both orders, samples 49 and 51 mV from their input, a switch that never turns on, the supply average against a hand calculation, and missing, empty, garbled and short records. Two tests run signoff at tt on the schematic. One adds ngspice's own `meas ... max` of every terminal pair to the stress deck and holds gate_stress_v to the largest of them within 0.2 mV. The other drives INP with a 50 mV ramp in 10 ns and holds cin_ff to the ramp's current over its slope within 3 % (17.11 fF against 17.00 fF).
+
+## Faults
+
+| Fault | Patch | Must fail | Result |
+|---|---|---|---|
+| switch_stuck | both switch gates on VL in the netlist | spec gate_stress | the sample check refuses every held sample (293.9 mV from the switches' input at tt) and no figure is printed, which signoff counts as an error and not as a catch; listed as a tool item |
+| boost_oversize | CB doubled in the netlist | spec gate_stress | not caught: 3.2195 V at ff, 3.6 V, 125 °C with cap_wcs against 3.2193 V unpatched, because the greatest stress is MPP's gate-drain on the first rising edge and not the boost; listed with that figure |
+| stress_equation | germid's stress prediction takes the boost as VDD − VL | `tclsh tests/all.tcl -file bootstrap_sh.test` | caught: the sizing just inside 3.3 V (bootstrap-stress-inside) fails |
+
+## Not covered yet
+
+- The sfdr bench and its stretch row.
+- The extracted netlist, on which the peak at the first edge and the 2 ns delay of the sample check must be compared again.
