@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LEAVES := hvn_finger hvp_finger hvn_dummy hvp_dummy ptap_ring ntap_ring cmim_unit
 ARRAYS := hvn_finger_2x2 hvp_finger_2x2 hvn_dummy_2x2 hvp_dummy_2x2 cmim_unit_2x2 ptap_ring_loop ntap_ring_loop
 
-.PHONY: all cells characterise size netlist layout-script layout mag gds views layout-png signoff-leaf signoff-amp signoff-full mc predict test clean
+.PHONY: all cells characterise size netlist layout-script layout mag gds views layout-png signoff-leaf signoff-amp signoff-full signoff-full-sh mc predict test clean
 
 all: netlist layout signoff-leaf signoff-amp
 
@@ -100,10 +100,14 @@ signoff-amp: netlist layout
 # FULL GRID
 # Outside CI, on every core; the table of each run goes to doc/signoff and
 # the datasheet plots to doc (gnuplot).
-signoff-full: netlist layout
+signoff-full: netlist layout signoff-full-sh
 	start=$$(date +%s); signoff run signoff/cmut_amp_full.toml; status=$$?; \
 	tclsh doc/signoff/table.tcl cmut_amp_full $$(( $$(date +%s) - start )) $$(nproc) && \
 	tclsh doc/cmut_amp_plots.tcl build/signoff/cmut_amp_full && exit $$status
+
+signoff-full-sh: netlist
+	start=$$(date +%s); signoff run signoff/bootstrap_sh_full.toml; status=$$?; \
+	tclsh doc/signoff/table.tcl bootstrap_sh_full $$(( $$(date +%s) - start )) $$(nproc) && exit $$status
 
 # MISMATCH
 # The offset bench on the extracted layout with more samples than CI's 40.

@@ -19,7 +19,7 @@ Every device is built of the leaf fingers, hvn_finger (2/0.6 µm) and hvp_finger
 | CLK | input | 40 MHz from VSS to VDD, tracks while high |
 | IBIAS | input | 10 µA sunk from the bench into MBB, counted in the supply current |
 
-The first inverter's gates take CLK from VSS to VDD. At VDD = 3.6 V its PMOS MI1P sees a gate-source voltage of 3.6 V while CLK is low, and its NMOS MI1N sees 3.6 V less VL while CLK is high. These exceed the 3.3 V rating of the hv devices (SG13G2 Process Specification, sections 2.4 and 2.5). The same holds for MI2P, whose gate CLKB swings from VL to VDD against a source on VDD, at up to 3.6 V less VL. The stress row counts only the devices on a boosted node (T or G), so it does not see these clock-driver devices.
+The first inverter's gates take CLK from VSS to VDD. While CLK is low its PMOS MI1P sees the full supply between gate and source, 3.6 V at VDD = 3.6 V, above the 3.3 V rating of the hv devices (SG13G2 Process Specification, sections 2.4 and 2.5). Its NMOS MI1N has its source on VL, so it sees VDD − VL, as do the second inverter's devices, whose gate CLKB swings from VL to VDD. The stress row counts only the devices on a boosted node (T or G), so it does not see MI1P.
 
 ## Sizing
 
