@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGIC_RC)
 LEAVES := hvn_finger hvp_finger hvn_dummy hvp_dummy ptap_ring ntap_ring cmim_unit
 ARRAYS := hvn_finger_2x2 hvp_finger_2x2 hvn_dummy_2x2 hvp_dummy_2x2 cmim_unit_2x2 ptap_ring_loop ntap_ring_loop
 
-.PHONY: all cells characterise size netlist layout-script layout mag gds views layout-png signoff-leaf signoff-amp signoff-full signoff-full-sh mc predict test clean
+.PHONY: all cells characterise size netlist layout-script layout mag gds views layout-png signoff-leaf signoff-amp signoff-full signoff-full-sh sfdr-plot mc predict test clean
 
 all: netlist layout signoff-leaf signoff-amp
 
@@ -108,6 +108,11 @@ signoff-full: netlist layout signoff-full-sh
 signoff-full-sh: netlist
 	start=$$(date +%s); signoff run signoff/bootstrap_sh_full.toml; status=$$?; \
 	tclsh doc/signoff/table.tcl bootstrap_sh_full $$(( $$(date +%s) - start )) $$(nproc) && exit $$status
+
+# The held-sample spectrum at tt from the last short-form run of bootstrap_sh
+sfdr-plot:
+	tclsh doc/bootstrap_sh_plots.tcl build/signoff/bootstrap_sh/spec/sfdr/tt/spectrum.txt \
+	    "signoff run signoff/bootstrap_sh.toml, commit $$(git rev-parse --short HEAD)"
 
 # MISMATCH
 # The offset bench on the extracted layout with more samples than CI's 40.

@@ -9,7 +9,7 @@ if {[catch {
         ::germid::fail bootstrap_sh_post "SIGNOFF_DIR is not set"
     }
     if {[llength $argv] != 1} {
-        ::germid::fail bootstrap_sh_post "usage: bootstrap_sh_post.tcl stress|supply"
+        ::germid::fail bootstrap_sh_post "usage: bootstrap_sh_post.tcl stress|supply|sfdr"
     }
     puts [germid::sample::post $::env(SIGNOFF_DIR) [lindex $argv 0]]
 } message]} {

@@ -166,7 +166,7 @@ test sample-fraction "a run that is not a whole number of periods fails" -body {
 
 test sample-mode "an unknown bench fails" -body {
     germid::sample::post $cases gain
-} -returnCodes error -result "post: unknown bench gain, not stress or supply"
+} -returnCodes error -result "post: unknown bench gain, not stress, supply or sfdr"
 
 # SECOND WAYS
 # One signoff run at tt, 3.3 V, 27 C of the input bench, a ramp deck for

@@ -83,3 +83,98 @@ proc ::germid::dft::hd3 {wave f0} {
     }
     expr {20 * log10([harmonic $wave $f0 3] / $first)}
 }
+
+# SPECTRUM
+# Peak amplitudes of bins 0 to N/2-1 of N samples by the direct DFT sum,
+# coherent and without a window; bin 0 is the mean
+proc ::germid::dft::spectrum {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        ::germid::fail spectrum "$count samples, too few for a spectrum"
+    }
+
+    # COS AND SIN OF 2 PI M / N
+    # The quarter turns are set exactly, because cos and sin of a rounded pi
+    # leave about 1e-16 where a clean tone should give zero.
+    set turn [expr {2 * acos(-1) / $count}]
+    set cosines {}
+    set sines {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend cosines [expr {cos($turn * $index)}]
+        lappend sines [expr {sin($turn * $index)}]
+    }
+    if {$count % 2 == 0} {
+        lset cosines [expr {$count / 2}] -1.0
+        lset sines [expr {$count / 2}] 0.0
+    }
+    if {$count % 4 == 0} {
+        foreach index [list [expr {$count / 4}] [expr {3 * $count / 4}]] sine {1.0 -1.0} {
+            lset cosines $index 0.0
+            lset sines $index $sine
+        }
+    }
+
+    # DFT SUM
+    set amplitudes {}
+    for {set bin 0} {$bin < $count / 2} {incr bin} {
+        set real 0.0
+        set imaginary 0.0
+        set index 0
+        foreach value $values {
+            set real [expr {$real + $value * [lindex $cosines $index]}]
+            set imaginary [expr {$imaginary - $value * [lindex $sines $index]}]
+            incr index $bin
+            if {$index >= $count} {
+                incr index -$count
+            }
+        }
+        lappend amplitudes [expr {($bin ? 2.0 : 1.0) * hypot($real, $imaginary) / $count}]
+    }
+    return $amplitudes
+}
+
+# Spurious-free dynamic range of a coherent record of COUNT samples with its
+# carrier in BIN. Every bin from 1 to COUNT/2-1 but the carrier is a spur,
+# and on a tie the lower bin stands. Returns a dict of sfdr_db, carrier_v,
+# spur_bin, spur_v and the amplitudes of bins 0 to COUNT/2-1.
+proc ::germid::dft::sfdr {wave count bin} {
+    set path [dict get $wave path]
+    set values [dict get $wave values]
+    if {![string is double -strict $count] || $count != floor($count) || $count < 6 || fmod($count, 2) != 0} {
+        ::germid::fail $path "count $count is not an even whole number of at least 6"
+    }
+    set count [expr {int($count)}]
+    if {[llength $values] != $count} {
+        ::germid::fail $path "[llength $values] samples where the run has $count"
+    }
+    set last [expr {$count / 2 - 1}]
+    if {![string is double -strict $bin] || $bin != floor($bin) || $bin < 1 || $bin > $last} {
+        ::germid::fail $path "carrier bin $bin is not a whole number from 1 to $last"
+    }
+    set bin [expr {int($bin)}]
+
+    set amplitudes [spectrum $values]
+    set carrier [lindex $amplitudes $bin]
+    set peak 0.0
+    foreach value $values {
+        set peak [expr {max($peak, abs($value))}]
+    }
+    if {$carrier <= 1e-12 * $peak} {
+        ::germid::fail $path "no carrier in bin $bin"
+    }
+
+    # LARGEST SPUR
+    set spur 0.0
+    set spurBin 0
+    for {set index 1} {$index <= $last} {incr index} {
+        if {$index != $bin && [lindex $amplitudes $index] > $spur} {
+            set spur [lindex $amplitudes $index]
+            set spurBin $index
+        }
+    }
+    if {$spur == 0} {
+        ::germid::fail $path "every bin but the carrier is exactly zero, so the SFDR is unbounded"
+    }
+    dict create sfdr_db [expr {20 * log10($carrier / $spur)}] carrier_v $carrier \
+        spur_bin $spurBin spur_v $spur amplitudes $amplitudes
+}

@@ -251,9 +251,11 @@ proc ::germid::sample::average {record name start stop} {
 }
 
 # AFTER A BOOTSTRAP_SH DECK
-# Each transient deck prints its clock into clock.txt (hold, period and stop,
-# and for the supply the start of the average, settled) and writes its
-# record. Returns the figures as "name = value" lines.
+# Each transient deck prints its clock into clock.txt and writes its record.
+# The stress deck prints hold, period and stop, the supply deck adds the
+# start of the average, settled, and the sfdr deck prints the sample times
+# (period, first, stop), their count and the carrier bin. Returns the
+# figures as "name = value" lines.
 proc ::germid::sample::post {folder mode} {
     set clockPath [file join $folder clock.txt]
     switch -- $mode {
@@ -292,8 +294,42 @@ proc ::germid::sample::post {folder mode} {
             }
             set figures [list idd_ua [expr {$current * 1e6}]]
         }
+        sfdr {
+            set clock [::germid::figures::require [::germid::figures::parse $clockPath] {period first stop count bin} $clockPath]
+            dict with clock {}
+            set path [file join $folder sfdr.txt]
+            set wave [::germid::dft::read_wave $path]
+
+            # SAMPLE GRID
+            set times [dict get $wave times]
+            set slack [expr {abs($stop) * 1e-9}]
+            if {abs([lindex $times 0] - $first) > $slack} {
+                ::germid::fail $path "the record starts at [lindex $times 0] s, not at the first sample at $first s"
+            }
+            if {abs([lindex $times end] - $stop) > $slack} {
+                ::germid::fail $path "the record ends at [lindex $times end] s, not at the last sample at $stop s"
+            }
+            set points [llength $times]
+            set step [expr {([lindex $times end] - [lindex $times 0]) / ($points - 1)}]
+            if {abs($step / $period - 1) > 1e-6} {
+                ::germid::fail $path [format "the record's %d points are %.9g s apart, not the clock period of %.9g s" $points $step $period]
+            }
+            set result [::germid::dft::sfdr $wave $count $bin]
+
+            # SPECTRUM FOR THE PLOT
+            set carrier [dict get $result carrier_v]
+            set channel [open [file join $folder spectrum.txt] w]
+            puts $channel "bin frequency_hz level_dbc"
+            set amplitudes [dict get $result amplitudes]
+            for {set index 1} {$index < [llength $amplitudes]} {incr index} {
+                set level [expr {20 * log10([lindex $amplitudes $index] / $carrier)}]
+                puts $channel [format "%d %.9g %.6g" $index [expr {$index / ($count * $period)}] $level]
+            }
+            close $channel
+            set figures [list sfdr_db [dict get $result sfdr_db] spur_bin [dict get $result spur_bin] carrier_v $carrier]
+        }
         default {
-            ::germid::fail post "unknown bench $mode, not stress or supply"
+            ::germid::fail post "unknown bench $mode, not stress, supply or sfdr"
         }
     }
     set lines {}

@@ -29,6 +29,8 @@ make test     # runs the tests, ending with "N passed, N failed"
 | `make gds` | the leaf arrays and the layout | `build/gds/CELL.gds` for the own layout checks |
 | `make ring-check`, `make wide-metal-check` | `build/gds/*.gds` | the reports of `checks/ring_continuity.py` and `checks/wide_metal.py` in `build/checks/` (`doc/checks.md`) |
 | `signoff run signoff/bootstrap_sh.toml` | bootstrap_sh's netlist and `benches/bootstrap_sh_*`, on the schematic, with the faults | `build/signoff/bootstrap_sh/` |
+| `make signoff-full-sh` (`signoff run signoff/bootstrap_sh_full.toml`) | the same at the full grid of 63 conditions, SFDR at 28, without faults | `build/signoff/bootstrap_sh_full/`, its table in `doc/signoff/bootstrap_sh_full.md` |
+| `make sfdr-plot` | the short form's `spectrum.txt` at tt | `doc/bootstrap_sh_spectrum.png` (gnuplot) |
 | `make predict` (`bin/germid predict cmut_amp [--cases]`) | the sizing, signoff's values and extracted netlist of it, `tests/cases/predict/` | `build/cmut_amp/prediction.csv`, the sizing cases under `build/predict/`, the wiring of each node against its estimate, and each miss |
 | `bin/germid worst FILE LIMITS` | predictions or signoff's `spec/values.csv` | the worst condition of each row and its margin |
 | `bin/germid wiring FILE [NET ...]` | an extracted netlist, RC or C only | the wiring capacitance of each net to everything else, in fF |

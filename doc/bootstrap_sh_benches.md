@@ -53,6 +53,34 @@ Runs of the same deck with 200 periods at tt, at ss, 3.0 V, −40 °C and at ff,
 
 As a check by hand at tt, ngspice's op values for one follower finger are Cgs 2.40 fF plus 0.81 fF of overlap, Cgd −0.05 fF plus 0.75 fF of overlap, and Cgb 0.33 fF. With the follower's gain of 0.846 at 10 MHz, the ten fingers present 10 × (0.70 + 3.22 × 0.154 + 0.33) = 15.3 fF, against 17.0 fF from the bench. From the kit's oxide of 7.43 nm alone, each finger has 5.6 fF of gate, so the follower's gate totals 56 fF before its gain bootstraps most of it away. The test `sample-cin-ramp` compares the bench with a second simulation, below.
 
+## SFDR bench
+
+`benches/bootstrap_sh_sfdr.sp` drives INP and INN through 100 Ω each from sources at VDD − 0.55 V, 0.25 V peak in antiphase (1 V peak-to-peak differential), at 257/1024 of 40 MHz (10.0390625 MHz). CLK starts clocking at t = 0 from the DC point, rising at each multiple of 25 ns and tracking for half the period. After 16 periods the deck takes 1024 held samples, one 20 ns into each period, 7.3 ns after CLK has fallen. `linearize` puts one point at each sample time, and the deck writes OUTP − OUTN there to `sfdr.txt` and its clock (period, first and last sample, count and bin) to `clock.txt`.
+
+The post script (`bootstrap_sh_post.tcl sfdr`) checks that the record holds exactly the 1024 samples at the clock's times and takes the amplitude of bins 0 to 511 by a direct DFT sum with no window, which is exact because the record is coherent. sfdr_db is the carrier in bin 257 over the largest other bin from 1 to 511. The script also prints the spur's bin and the carrier's amplitude, which no row judges, and writes `spectrum.txt` for the plot. Because bin 257 lies near a quarter of the sample rate, the odd harmonics fold back beside the carrier: the third into bin 253 and the fifth into bin 261. At every run so far the largest spur was the third harmonic.
+
+A run of 64 settling periods gave the same figure as 16 to 0.0001 dB at tt (steps of at most 0.1 ns, trtol 7).
+
+### Steps
+
+The third harmonic lies about 70 dB under the 0.43 V carrier, some 130 µV. We ran the deck at tt, 3.3 V, 27 °C with several step settings. Each run had one core, while up to seven other runs shared the machine, so the times compare only roughly.
+
+| Steps | sfdr_db | From 0.05 ns, trtol 0.1 (dB) | Time, one core (s) |
+|---|---|---|---|
+| at most 0.25 ns, trtol 7 | 69.40 | −0.90 | 433 |
+| at most 0.1 ns, trtol 7 | 73.51 | +3.20 | 564 |
+| at most 0.05 ns, trtol 7 | 70.10 | −0.21 | 1080 |
+| at most 0.1 ns, trtol 1 | 70.55 | +0.25 | 592 |
+| at most 0.25 ns, trtol 0.3 | 70.37 | +0.06 | 539 |
+| at most 0.5 ns, trtol 0.1 | 70.28 | −0.03 | 630 |
+| **at most 0.25 ns, trtol 0.1** | **70.28** | **−0.02** | **723** |
+| at most 0.05 ns, trtol 0.1 | 70.31 | reference | 1222 |
+| at most 0.1 ns, trtol 7, reltol 1e-4 | 70.29 | −0.02 | 656 |
+| at most 0.1 ns, trtol 7, reltol 1e-5 | 70.26 | −0.05 | 1131 |
+| at most 0.05 ns, trtol 7, reltol 1e-4 | 70.32 | +0.01 | 1010 |
+
+The default trtol of 7 leaves the figure spread over 4 dB, not converging with the step. With trtol 0.1, or with reltol 1e-4 and below, the runs agree within 0.06 dB. The bench keeps the default reltol, because a tighter one made the op fall back to ngspice's transient op at four of the six short-form conditions of the stress bench, and uses at most 0.25 ns with trtol 0.1.
+
 ## Results
 
 `taskset -c 5-7 signoff run signoff/bootstrap_sh.toml` on 2026-12-25 met every row on the schematic at all six short-form conditions.
@@ -81,10 +109,19 @@ Each time is the wall time of `taskset -c 5,6 signoff sim signoff/bootstrap_sh.t
 | supply | op, transient of 0.325 µs | 8.6, 8.6 |
 | input | op, two AC points | 1.0, 1.1 |
 | short form | 6 conditions of the three benches | 92.6 on cores 5 and 6; 76.3 and 57.4 on cores 5 to 7 |
+| sfdr | op, transient of 26.0 µs, 1024 samples | 706.9 on cores 2 and 3 |
 
 ## Tests
 
 `tests/sample.test` holds the procedures to hand-written records in `tests/cases/sample`: the greatest voltage with unequal values in both orders, samples 49 and 51 mV from their input, a switch that never turns on, the supply average against a hand calculation, and missing, empty, garbled and short records. Two tests run signoff at tt on the schematic. One adds ngspice's own `meas ... max` of every terminal pair to the stress deck and holds gate_stress_v to the largest of them within 0.2 mV. The other drives INP with a 50 mV ramp in 10 ns and holds cin_ff to the ramp's current over its slope within 3 % (17.11 fF against 17.00 fF).
+
+`tests/sfdr.test` holds the SFDR to records written by `tests/cases/sfdr/records.tcl`:
+
+- a carrier of 0.5 V in bin 257 with a spur 60 dB down in bin 253 and 0.1 V of DC gives 60.000 dB, and the same samples through ngspice's `fft` with a rectangular window give the same figure within 0.1 dB and the same spur bin (both 60.000 dB);
+- spurs 60 and 70 dB down in bins 1 and 511, in both orders, and a tie, where the lower bin stands;
+- records of 1023 samples, garbled or missing records, a clock without the bin, and sample times 1.1 parts in 10^6 off the period or 1.1 parts in 10^9 off the first or last sample fail, while 0.9 parts pass.
+
+Two more tests stand in for the sink_starved fault, which signoff cannot judge (Faults, below). They run the sfdr deck itself with a record of 64 samples and the tone in bin 17 (10.625 MHz) at tt. The netlist gave 70.79 dB and a copy with the patch 29.00 dB, both with the third harmonic largest, and the tests hold them at or over and under 60 dB. Both take 90 s together on two cores.
 
 ## Faults
 
@@ -93,8 +130,8 @@ Each time is the wall time of `taskset -c 5,6 signoff sim signoff/bootstrap_sh.t
 | switch_stuck | both switch gates on VL in the netlist | spec gate_stress | the sample check refuses every held sample (293.9 mV from the switches' input at tt) and no figure is printed, which signoff counts as an error and not as a catch; listed as a tool item |
 | boost_oversize | CB doubled in the netlist | spec gate_stress | not caught: 3.2195 V at ff, 3.6 V, 125 °C with cap_wcs against 3.2193 V unpatched, because the greatest stress is MPP's gate-drain on the first rising edge and not the boost; listed with that figure |
 | stress_equation | germid's stress prediction takes the boost as VDD − VL | `tclsh tests/all.tcl -file bootstrap_sh.test` | caught: the sizing just inside 3.3 V (bootstrap-stress-inside) fails |
+| sink_starved | 3 of the 12 chains of each follower sink kept in the netlist, a quarter of the current | spec sfdr | signoff runs the row alone and reports that the check judged nothing, because a stretch row is printed as a note and never judged; listed as a tool item. The full bench at tt gave 30.62 dB with the patch, the third harmonic largest (`signoff sim` on a patched copy), and `tests/sfdr.test` (sfdr-sink-starved) stands in |
 
 ## Not covered yet
 
-- The sfdr bench and its stretch row.
 - The extracted netlist, on which the peak at the first edge and the 2 ns delay of the sample check must be compared again.
