@@ -2,7 +2,7 @@
 
 germid sizes analog front ends on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). It characterises the devices with ngspice, sizes a block from its design equations, writes the netlist and a Magic Tcl script that tiles our hand-drawn leaf cells into the layout, and hands the block to sign-off. We prove it on a CMUT front-end amplifier (cmut_amp) and the bootstrapped sample-and-hold after it (bootstrap_sh).
 
-So far the leaf cells (`cells/README.md`), the device tables, the sizing, netlist, layout, benches and sign-off of cmut_amp (`doc/cmut_amp.md`), the sizing, netlist, benches and schematic sign-off of bootstrap_sh (`doc/bootstrap_sh.md`) and the own layout checks (`doc/checks.md`) are built. The open items stand in `signoff/pending`.
+So far the leaf cells (`cells/README.md`), the device tables, the sizing, netlist, layout, benches and sign-off of cmut_amp (`doc/cmut_amp.md`), the sizing, netlist, benches (with the SFDR bench) and schematic sign-off of bootstrap_sh (`doc/bootstrap_sh.md`) and the own layout checks (`doc/checks.md`) are built. The open items stand in `signoff/pending`.
 
 ## Set-up and use
 
@@ -49,10 +49,10 @@ A table counts as current only when it is whole: 31525 rows, the last at n_ser 1
 Most of the specification is still open, so a good run does not end in SIGNOFF PASS yet:
 
 - `make` ends with `SIGNOFF OPEN` and exit 0 for the leaf cells and for the short form of cmut_amp: every item that fails stands on `signoff/pending`. `make signoff-full` ends the same way for the full grid.
-- `make test` ends with a line like `441 passed, 3 failed` and exit 0: each failure is a listed miss, a `germid:test:NAME` row of `signoff/pending`.
+- `make test` ends with a line like `593 passed, 3 failed` and exit 0: each failure is a listed miss, a `germid:test:NAME` row of `signoff/pending`.
 - `.ci/run` installs the Debian packages it uses, runs both, prints the pending list and ends with the test line.
 
-Only a last line of SIGNOFF PASS is signed off. On two cores (`taskset -c 0,1`, a clean clone of commit 1b17d82 with an empty HOME on 2026-12-25) the whole `.ci/run` took 21 min 3 s, with 441 tests passed and 3 listed misses. `doc/ci.md` gives the time of each part beside the budget.
+Only a last line of SIGNOFF PASS is signed off. On two cores (`taskset -c 0,1`, a clean clone of commit 781c2e6 with an empty HOME on 2026-12-25, other jobs on the other six cores) the whole `.ci/run` took 50 min 17 s, with 593 tests passed and 3 listed misses. `doc/ci.md` gives the time of each part beside the budget.
 
 ### Releases
 

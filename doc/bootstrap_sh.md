@@ -94,12 +94,12 @@ The sfdr bench (`doc/bootstrap_sh_benches.md`, SFDR bench) takes 1024 held sampl
 
 | Condition | SFDR (dB) | Largest spur | Carrier, differential (V peak) | Run |
 |---|---|---|---|---|
-| tt, 3.3 V, 27 °C | 70.28 | bin 253, the third harmonic | 0.4265 | `taskset -c 2,3 signoff sim signoff/bootstrap_sh.toml sfdr --schematic --corner tt`, 2026-12-25, and the short form in CI |
+| tt, 3.3 V, 27 °C | 70.28 | bin 253, the third harmonic | 0.4265 | `taskset -c 2,3 signoff sim signoff/bootstrap_sh.toml sfdr --schematic --corner tt`, 2026-12-25, and the short form in `.ci/run` on commit 781c2e6 |
 | ss, 3.0 V, 125 °C | 72.42 | bin 253 | 0.4087 | `signoff sim signoff/bootstrap_sh_full.toml sfdr --schematic --corner ss --at vdd=3.0 --at temp=125`, 2026-12-25 |
 | ff, 3.6 V, −40 °C | 71.74 | bin 253 | 0.4358 | the same with `--corner ff --at vdd=3.6 --at temp=-40`, 2026-12-25 |
 
 ![Held-sample spectrum at tt](bootstrap_sh_spectrum.png)
 
-The plot is drawn by `make sfdr-plot` (`doc/bootstrap_sh_plots.tcl`, gnuplot) from the short form's `spectrum.txt` at tt. The odd harmonics fold back beside the carrier, because bin 257 lies near a quarter of the sample rate.
+The plot is drawn by `make sfdr-plot` (`doc/bootstrap_sh_plots.tcl`, gnuplot) from the short form's `spectrum.txt` at tt, here that of `.ci/run` on commit 781c2e6. The bins away from the carrier lie near −130 dBc. With steps of at most 0.1 ns and trtol 7 the same bins lay under −160 dBc, so we take that floor for the error of the solver's steps, not for the circuit. The odd harmonics fold back beside the carrier, because bin 257 lies near a quarter of the sample rate.
 
 The follower's sink is sized for slewing as the shared design review (D4) asks. It must discharge CH with its 30 fF of wiring estimate, 1.09 pF, through the largest fall of one side in one hold, 0.17 V, within a quarter of the track phase, 3.125 ns. That needs 59.4 µA. The sink's twelve chains mirror 60 µA from the two chains of MBB at 10 µA, and germid's tables give 62.1 µA at ss, 3.0 V, 125 °C, where the room is least (4.6 %). SFDR stays above 70 dB at both ends, so the sink was not resized. With the sink cut to a quarter (the sink_starved fault) the slew takes the whole track phase, and the fault's SFDR is given in the bench notes.

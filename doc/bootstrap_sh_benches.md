@@ -109,6 +109,7 @@ Each time is the wall time of `taskset -c 5,6 signoff sim signoff/bootstrap_sh.t
 | supply | op, transient of 0.325 µs | 8.6, 8.6 |
 | input | op, two AC points | 1.0, 1.1 |
 | short form | 6 conditions of the three benches | 92.6 on cores 5 and 6; 76.3 and 57.4 on cores 5 to 7 |
+| short form with sfdr and the faults | the above, one sfdr run at tt, four faults | 1030 in `.ci/run` on commit 781c2e6, cores 0 and 1, with other jobs on the rest (`doc/ci.md`) |
 | sfdr | op, transient of 26.0 µs, 1024 samples | 706.9 on cores 2 and 3 |
 
 ## Tests
