@@ -43,11 +43,23 @@ proc ::germid::figures::require {figures names where} {
     return $result
 }
 
+# A finite number of a record's field, or a failure at WHERE
+proc ::germid::figures::number {where field} {
+    set pattern {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
+    if {[regexp -nocase {^[-+]?(nan|inf)} $field]
+            || ([regexp $pattern $field] && abs(double($field)) == Inf)} {
+        ::germid::fail $where "not a finite number: $field"
+    }
+    if {![regexp $pattern $field]} {
+        ::germid::fail $where "not a number: $field"
+    }
+    expr {double($field)}
+}
+
 # A wrdata file of one vector with wr_singlescale and wr_vecnames set: the
 # header "SCALE NAME", then one "scale value" line a point, the scale rising.
 # Lines starting with "#" are skipped.
 proc ::germid::figures::read_record {path {scale time}} {
-    set number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
     if {![file readable $path]} {
         ::germid::fail $path "no such wave"
     }
@@ -78,14 +90,7 @@ proc ::germid::figures::read_record {path {scale time}} {
         }
         set point {}
         foreach field $fields {
-            if {[regexp -nocase {^[-+]?(nan|inf)} $field]
-                    || ([regexp $number $field] && abs(double($field)) == Inf)} {
-                ::germid::fail $path:$line "not a finite number: $field"
-            }
-            if {![regexp $number $field]} {
-                ::germid::fail $path:$line "not a number: $field"
-            }
-            lappend point [expr {double($field)}]
+            lappend point [number $path:$line $field]
         }
         lassign $point time value
         if {[llength $times] && $time <= [lindex $times end]} {

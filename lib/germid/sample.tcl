@@ -22,7 +22,6 @@ namespace eval ::germid::sample {
 # the header "time NAME ...", then one line a point, time rising. Every name
 # in NAMES must be a column. Lines starting with "#" are skipped.
 proc ::germid::sample::read_table {path names} {
-    set number {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$}
     if {![file readable $path]} {
         ::germid::fail $path "no such record"
     }
@@ -52,14 +51,7 @@ proc ::germid::sample::read_table {path names} {
         }
         set row {}
         foreach field $fields {
-            if {[regexp -nocase {^[-+]?(nan|inf)} $field]
-                    || ([regexp $number $field] && abs(double($field)) == Inf)} {
-                ::germid::fail $path:$line "not a finite number: $field"
-            }
-            if {![regexp $number $field]} {
-                ::germid::fail $path:$line "not a number: $field"
-            }
-            lappend row [expr {double($field)}]
+            lappend row [::germid::figures::number $path:$line $field]
         }
         if {[llength $rows] && [lindex $row 0] <= [lindex $rows end 0]} {
             ::germid::fail $path:$line "time [lindex $row 0] s is not after [lindex $rows end 0] s"
