@@ -98,6 +98,8 @@ The sfdr bench (`doc/bootstrap_sh_benches.md`, SFDR bench) takes 1024 held sampl
 | ss, 3.0 V, 125 °C | 72.42 | bin 253 | 0.4087 | `signoff sim signoff/bootstrap_sh_full.toml sfdr --schematic --corner ss --at vdd=3.0 --at temp=125`, 2026-12-25 |
 | ff, 3.6 V, −40 °C | 71.74 | bin 253 | 0.4358 | the same with `--corner ff --at vdd=3.6 --at temp=-40`, 2026-12-25 |
 
+`make signoff-full-sh` on commit 781c2e6 ran the row at its 28 full-grid conditions (every corner at 3.0 and 3.6 V, −40 and 125 °C) in 75.5 minutes on six cores (`doc/signoff/bootstrap_sh_full.md`). The least SFDR was 63.25 dB at sf, 3.0 V, −40 °C, and the greatest 89.78 dB. The four conditions under 66 dB are all at 3.0 V and −40 °C (sf 63.25, ss 64.56, tt 65.24, ff 65.43 dB), where the boost is least, and the third harmonic was the largest spur there.
+
 ![Held-sample spectrum at tt](bootstrap_sh_spectrum.png)
 
 The plot is drawn by `make sfdr-plot` (`doc/bootstrap_sh_plots.tcl`, gnuplot) from the short form's `spectrum.txt` at tt, here that of `.ci/run` on commit 781c2e6. The bins away from the carrier lie near −130 dBc. With steps of at most 0.1 ns and trtol 7 the same bins lay under −160 dBc, so we take that floor for the error of the solver's steps, not for the circuit. The odd harmonics fold back beside the carrier, because bin 257 lies near a quarter of the sample rate.
