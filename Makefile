@@ -17,7 +17,7 @@ size: characterise
 	bin/germid size cmut_amp
 	bin/germid size bootstrap_sh
 
-# Fresh views go to build/cmut_amp/views, where signoff holds the committed
+# Fresh views go to build/BLOCK/views, where signoff holds the committed
 # ones equal to them; `make views` copies them over the committed ones.
 netlist: size
 	bin/germid netlist cmut_amp --out build/cmut_amp/views
@@ -25,25 +25,31 @@ netlist: size
 
 layout-script: size
 	bin/germid layout cmut_amp --out build/cmut_amp/views
+	bin/germid layout bootstrap_sh --out build/bootstrap_sh/views
 
 layout: layout-script mag
 
-# Magic tiles the leaf cells by the committed script
+# Magic tiles the leaf cells by the committed scripts
 mag: cells
-	mkdir -p build/cmut_amp
+	mkdir -p build/cmut_amp build/bootstrap_sh
 	$(MAGIC) layout/cmut_amp.tcl > build/cmut_amp/magic.out
 	test -s build/cmut_amp/cmut_amp.mag
+	$(MAGIC) layout/bootstrap_sh.tcl > build/bootstrap_sh/magic.out
+	test -s build/bootstrap_sh/bootstrap_sh.mag
 
-# LAYOUT PICTURE
+# LAYOUT PICTURES
 layout-png: mag
-	printf '%s\n' 'drc off' 'addpath cells' 'load build/cmut_amp/cmut_amp -silent' \
-		'gds write build/cmut_amp/cmut_amp.gds' 'quit -noprompt' | $(MAGIC) > build/cmut_amp/gds.out 2>&1
-	test -s build/cmut_amp/cmut_amp.gds
-	$(PYTHON_EXE) doc/layout_png.py build/cmut_amp/cmut_amp.gds doc/cmut_amp_layout.png
+	for block in cmut_amp bootstrap_sh; do \
+		printf '%s\n' 'drc off' 'addpath cells' "load build/$$block/$$block -silent" \
+			"gds write build/$$block/$$block.gds" 'quit -noprompt' | $(MAGIC) > build/$$block/gds.out 2>&1 && \
+		test -s build/$$block/$$block.gds && \
+		$(PYTHON_EXE) doc/layout_png.py build/$$block/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # GDS OF EVERY LAYOUT
-# Magic writes each leaf array and cmut_amp for the own layout checks
-GDS_CELLS := $(ARRAYS) cmut_amp
+# Magic writes each leaf array and each block for the own layout checks
+BLOCKS := cmut_amp bootstrap_sh
+GDS_CELLS := $(ARRAYS) $(BLOCKS)
 
 gds: cells mag
 	mkdir -p build/gds
@@ -51,12 +57,13 @@ gds: cells mag
 		printf '%s\n' 'drc off' 'addpath cells' "load cells/$$cell -silent" "gds write build/gds/$$cell.gds" 'quit -noprompt' \
 			| $(MAGIC) > build/gds/$$cell.out 2>&1 && test -s build/gds/$$cell.gds || exit 1; \
 	done
-	printf '%s\n' 'drc off' 'addpath cells' 'load build/cmut_amp/cmut_amp -silent' \
-		'gds write build/gds/cmut_amp.gds' 'quit -noprompt' | $(MAGIC) > build/gds/cmut_amp.out 2>&1
-	test -s build/gds/cmut_amp.gds
+	for block in $(BLOCKS); do \
+		printf '%s\n' 'drc off' 'addpath cells' "load build/$$block/$$block -silent" "gds write build/gds/$$block.gds" 'quit -noprompt' \
+			| $(MAGIC) > build/gds/$$block.out 2>&1 && test -s build/gds/$$block.gds || exit 1; \
+	done
 
 # RING CONTINUITY
-# The transistor arrays are ringed only where cmut_amp places them
+# The transistor arrays are ringed only where the blocks place them
 RING_ARRAYS := hvn_finger_2x2 hvp_finger_2x2 hvn_dummy_2x2 hvp_dummy_2x2
 
 .PHONY: ring-check
@@ -79,6 +86,7 @@ views: netlist layout-script
 	cp build/cmut_amp/views/cmut_amp.spice build/cmut_amp/views/cmut_amp.nodeset build/cmut_amp/views/cmut_amp.ic netlists/
 	cp build/cmut_amp/views/cmut_amp.tcl layout/
 	cp build/bootstrap_sh/views/bootstrap_sh.spice build/bootstrap_sh/views/bootstrap_sh.nodeset build/bootstrap_sh/views/bootstrap_sh.ic netlists/
+	cp build/bootstrap_sh/views/bootstrap_sh.tcl layout/
 
 # LEAF CELLS
 cells: $(LEAVES:%=cells/%.mag) $(ARRAYS:%=cells/%.mag)
@@ -105,7 +113,7 @@ signoff-full: netlist layout signoff-full-sh
 	tclsh doc/signoff/table.tcl cmut_amp_full $$(( $$(date +%s) - start )) $$(nproc) && \
 	tclsh doc/cmut_amp_plots.tcl build/signoff/cmut_amp_full && exit $$status
 
-signoff-full-sh: netlist
+signoff-full-sh: netlist layout
 	start=$$(date +%s); signoff run signoff/bootstrap_sh_full.toml; status=$$?; \
 	tclsh doc/signoff/table.tcl bootstrap_sh_full $$(( $$(date +%s) - start )) $$(nproc) && exit $$status
 

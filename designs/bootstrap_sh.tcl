@@ -96,3 +96,39 @@ set capacitors {
     CHP {cell cmim_unit units ch_units top OUTP bottom VSS}
     CHN {cell cmim_unit units ch_units top OUTN bottom VSS}
 }
+
+# FLOORPLAN
+# The P side left of the channel and its mirror, the N side, right of it.
+# Each side stacks CH, then CB with both plates' buses on its upper side, then
+# the groups that carry the boosted nodes T, G, B and X, nearest CB first; the
+# follower and its sink stand above them. Below the sides, CVL lies under the
+# P side and the shared bias, rail and clock groups under the N side. The
+# boosted lines take the channel's outer places, nearest their groups, and
+# germid refuses a layout that gives one of them more wire than the length
+# below (um). VSS is the first shared line, because CVL's bus reaches it from
+# the left at the height of the shared groups' tracks.
+set floorplan {
+    base {
+        mim {CVL rows 4}
+        column {
+            {chains {MBB MBR MVL} rows 1}
+            {chains {MI1N MI2N} rows 1}
+            {chains {MPR MVP} rows 1}
+            {chains {MI1P MI2P} rows 1}
+        }
+    }
+    side {
+        mim {{CHP rows 2} {CBP rows 1 rise 1}}
+        column {
+            {chains {MCP MPP} rows 1}
+            {chains {MWP MIP MXP} rows 1}
+            {chains {MLP MGDP MKP MGCP MKCP} rows 2}
+            {chains {MUP} rows 1}
+            {chains {MSP} rows 1}
+            {chains {MSBP} rows 2}
+        }
+        channel {TP GP BP XP KP DP OUTP FP INP}
+    }
+    centre {VSS IBIAS PR VL VDD CLK CLKB CLKD}
+    boosted {nets {TP GP BP XP} length 160}
+}

@@ -410,3 +410,223 @@ test layout-groups-aligned "the guard rings of the column start at several edges
     }
     list [llength [lsort -unique -integer [dict values $edges]]] [expr {[llength [lsort -unique -integer [dict values $starts]]] > 3}]
 } -result {1 1}
+
+# MIRRORED SIDES
+set shSizing [germid::netlist::read_sizing [file join $root tests fixtures bootstrap_sh_sizing.tcl] bootstrap_sh]
+set shDesign [germid::size::design $root bootstrap_sh]
+
+# P names of the floorplan's side, each with its N counterpart
+proc sidePairs {design} {
+    set side [dict get $design floorplan side]
+    set names {}
+    foreach group [dict get $side column] {
+        lappend names {*}[germid::layout::group_names $group]
+    }
+    foreach item [dict get $side mim] {
+        lappend names [lindex $item 0]
+    }
+    set pairs {}
+    foreach name $names {
+        lappend pairs $name [germid::layout::counterpart $name]
+    }
+    return $pairs
+}
+
+# Fingers and units of each P device that stand off the mirror of its N
+# counterpart by more than one grid step. The axis lies halfway between the
+# left edge of the P side and the right edge of the N side, each cell taken
+# at its pitch.
+proc mirrorProblems {text design} {
+    set pairs [sidePairs $design]
+    set places {}
+    foreach line [split $text \n] {
+        if {[regexp {^place (\S+) (-?\d+\.\d+) (-?\d+\.\d+) ([A-Z0-9]+)_\d+(?:_\d+)?$} $line -> cell x y device]} {
+            set width [expr {round([lindex [leafPitch $cell] 0] * 1000)}]
+            dict lappend places $device [list $cell [expr {round($x * 1000)}] [expr {round($y * 1000)}] $width]
+        }
+    }
+    set left ""
+    set right ""
+    dict for {first second} $pairs {
+        foreach device [list $first $second] {
+            if {![dict exists $places $device]} {
+                return [list "no places of $device"]
+            }
+        }
+        foreach place [dict get $places $first] {
+            set x [lindex $place 1]
+            if {$left eq "" || $x < $left} {set left $x}
+        }
+        foreach place [dict get $places $second] {
+            lassign $place cell x y width
+            if {$right eq "" || $x + $width > $right} {set right [expr {$x + $width}]}
+        }
+    }
+    set sum [expr {$left + $right}]
+    set problems {}
+    dict for {first second} $pairs {
+        set mirrored {}
+        foreach place [dict get $places $first] {
+            lassign $place cell x y width
+            lappend mirrored [list $cell [expr {$sum - $x - $width}] $y]
+        }
+        set own {}
+        foreach place [dict get $places $second] {
+            lappend own [lrange $place 0 2]
+        }
+        set mirrored [lsort -integer -index 1 [lsort -integer -index 2 $mirrored]]
+        set own [lsort -integer -index 1 [lsort -integer -index 2 $own]]
+        if {[llength $mirrored] != [llength $own]} {
+            lappend problems "$second has [llength $own] places, $first [llength $mirrored]"
+            continue
+        }
+        foreach want $mirrored have $own {
+            lassign $want cell x y
+            lassign $have other u v
+            if {$cell ne $other || abs($x - $u) > 5 || abs($y - $v) > 5} {
+                lappend problems [format "%s %s at %.3f %.3f um, not at %.3f %.3f um as the mirror of %s" \
+                    $second $other [expr {$u / 1000.0}] [expr {$v / 1000.0}] [expr {$x / 1000.0}] [expr {$y / 1000.0}] $first]
+            }
+        }
+    }
+    return $problems
+}
+
+# The committed script with one finger of MWN moved right
+proc movedSwitch {nanometres} {
+    global root
+    set text [readFile [file join $root layout bootstrap_sh.tcl]]
+    if {![regexp -line {^place hvn_finger (\S+) (\S+) MWN_1_1$} $text line x y]} {
+        error "no MWN_1_1 in the script"
+    }
+    set moved [format "place hvn_finger %.3f %s MWN_1_1" [expr {$x + $nanometres / 1000.0}] $y]
+    return [string map [list $line $moved] $text]
+}
+
+test layout-mirror "the committed bootstrap_sh script places the N side as the mirror of the P side" -body {
+    mirrorProblems [readFile [file join $root layout bootstrap_sh.tcl]] $shDesign
+} -result {}
+
+test layout-mirror-step "a switch finger one grid step off its mirror place passes" -body {
+    mirrorProblems [movedSwitch 5] $shDesign
+} -result {}
+
+test layout-mirror-two-steps "a switch finger two grid steps off its mirror place is caught" -body {
+    llength [mirrorProblems [movedSwitch 10] $shDesign]
+} -result 1
+
+test layout-mirror-missing "a script without the N switch is caught" -body {
+    mirrorProblems [regsub -all -line {^place \S+ \S+ \S+ MWN_\d+_\d+$} [readFile [file join $root layout bootstrap_sh.tcl]] ""] $shDesign
+} -result {{no places of MWN}}
+
+test layout-sh-script "germid layout writes a generated bootstrap_sh script with npar * nser fingers of every device" -body {
+    germid::layout::build $shSizing $shDesign $leaves
+    set text [germid::layout::script $shSizing]
+    list [expr {[regexp {^# Generated by germid layout bootstrap_sh .*; do not edit$} [lindex [split $text \n] 0]] ? "generated" : "not generated"}] \
+        [fingerCounts $text $shSizing] [expr {$text eq [readFile [file join $root layout bootstrap_sh.tcl]]}]
+} -result {generated {} 1}
+
+# BOOSTED NETS
+proc longestBoosted {} {
+    set longest ""
+    dict for {net length} $::germid::layout::boosted {
+        if {$longest eq "" || $length > [lindex $longest 1]} {
+            set longest [list $net $length]
+        }
+    }
+    return $longest
+}
+
+proc boostedLimit {design microns} {
+    set plan [dict get $design floorplan]
+    dict set plan boosted length $microns
+    dict set design floorplan $plan
+    return $design
+}
+
+test layout-boosted-over "a boosted net 5 nm over the floorplan's limit fails, naming the net and its length" -body {
+    germid::layout::build $shSizing $shDesign $leaves
+    lassign [longestBoosted] net length
+    set limit [format %.3f [expr {($length - 5) / 1000.0}]]
+    set message [buildError $shSizing [boostedLimit $shDesign $limit]]
+    expr {$message eq "[dict get $shDesign path]: boosted net $net is [germid::layout::um $length] um long, over the $limit um that the floorplan allows" ? "named" : $message}
+} -result named
+
+test layout-boosted-at "a boosted net exactly at the floorplan's limit passes" -body {
+    germid::layout::build $shSizing $shDesign $leaves
+    lassign [longestBoosted] net length
+    buildError $shSizing [boostedLimit $shDesign [germid::layout::um $length]]
+} -result "no error"
+
+test layout-boosted-both "every boosted net of both sides is measured" -body {
+    germid::layout::build $shSizing $shDesign $leaves
+    lsort [dict keys $::germid::layout::boosted]
+} -result {BN BP GN GP TN TP XN XP}
+
+# MIRROR CHECKS OF THE FLOORPLAN
+test layout-counterpart "an N counterpart needs a P name" -body {
+    list [germid::layout::counterpart MKCP] [catch {germid::layout::counterpart VDD} message] $message
+} -result {MKCN 1 {floorplan: VDD has no N counterpart, as it does not end in P}}
+
+test layout-mirror-wiring "an N device not wired as the mirror of its P device fails" -body {
+    set sizing $shSizing
+    dict set sizing devices MSN s FP
+    buildError $sizing $shDesign
+} -match glob -result {*: MSN has its s on FP, not on FN as the mirror of MSP}
+
+test layout-crossings-apart "Metal3 of two nets 210 nm apart passes" -body {
+    germid::layout::crossings {{A 0 0 1000 220} {B 500 430 1500 650}}
+} -result {}
+
+test layout-crossings-close "Metal3 of two nets 205 nm apart fails in either order" -body {
+    list [catch {germid::layout::crossings {{A 0 0 1000 220} {B 500 425 1500 645}}} one] $one \
+        [catch {germid::layout::crossings {{B 500 425 1500 645} {A 0 0 1000 220}}} two] $two
+} -result {1 {floorplan: Metal3 of A and B meet at 0.500 0.425 um} 1 {floorplan: Metal3 of B and A meet at 0.500 0.425 um}}
+
+test layout-crossings-same "Metal3 of one net may overlap itself" -body {
+    germid::layout::crossings {{A 0 0 1000 220} {A 500 100 1500 320}}
+} -result {}
+
+test layout-mirror-row "a mirrored row reverses its chains and dummies but keeps each chain's own order" -body {
+    set row [list [dict create cell hvn_dummy] \
+        [dict create name A_1_1 bridge 1] [dict create name A_1_2 bridge 0] \
+        [dict create name B_1_1 bridge 0] [dict create cell hvn_dummy name end]]
+    set names {}
+    foreach slot [germid::layout::mirror_row $row] {
+        lappend names [expr {[dict exists $slot name] ? [dict get $slot name] : "D"}]
+    }
+    set names
+} -result {end B_1_1 A_1_1 A_1_2 D}
+
+# Seven units in columns of two: four columns, one dummy at the top of an
+# outer column, the left one unflipped and the right one flipped
+foreach {flip column} {0 1 1 4} {
+    test layout-mim-single-$flip "one capacitor fills its columns and a flip of $flip leaves column $column short" -body {
+        set sizing [dict create capacitors [dict create C1 {cell cmim_unit units 7 top TA bottom BA}]]
+        germid::layout::clear
+        germid::layout::mim $sizing $leaves {C1} 2 0 0 left $flip
+        set named 0
+        set short {}
+        foreach item $::germid::layout::uses {
+            lassign $item cell x y name
+            if {$name ne ""} {
+                incr named
+            } elseif {$x > 0 && $x < 5 * 11800 && $y == 2 * 11800} {
+                lappend short [expr {$x / 11800}]
+            }
+        }
+        list $named $short
+    } -result [list 7 $column]
+}
+
+test layout-mirror-capacitor "an N capacitor not wired as the mirror of its P capacitor fails" -body {
+    set sizing $shSizing
+    dict set sizing capacitors CBN top TP
+    buildError $sizing $shDesign
+} -match glob -result {*: CBN has top TP, not TN as the mirror of CBP}
+
+test layout-boosted-absent "a mirrored floorplan without its boosted limit fails" -body {
+    set design $shDesign
+    dict set design floorplan [dict remove [dict get $design floorplan] boosted]
+    buildError $shSizing $design
+} -match glob -result {*: the floorplan has no boosted}

@@ -15,6 +15,7 @@ namespace eval ::germid::layout {
     variable uses {}
     variable shapes {}
     variable labels {}
+    variable boosted {}           ;# wire length of each boosted net, nm
 }
 
 proc ::germid::layout::nm {microns} {
@@ -361,11 +362,13 @@ proc ::germid::layout::row_tracks {row bulk} {
 }
 
 # ONE ROW
-# Returns each net's track: {track y, leftmost via x}
-proc ::germid::layout::row {leaves cell bulk slots width x0 y0} {
+# Returns each net's track: {track y, via x farthest from the channel}, the
+# leftmost via unless far is max. A mirrored row takes its tracks from the
+# unmirrored order, so that both sides put each net on the same track.
+proc ::germid::layout::row {leaves cell bulk slots width x0 y0 {far min} {unmirrored ""}} {
     variable tracks
     variable bridge_y
-    set map [row_tracks $slots $bulk]
+    set map [row_tracks [expr {[llength $unmirrored] ? $unmirrored : $slots}] $bulk]
     set pins [dict get $leaves $cell pins]
     set gate [dict get $pins G]
     set gate_x [expr {([lindex $gate 1] + [lindex $gate 3]) / 2}]
@@ -418,7 +421,7 @@ proc ::germid::layout::row {leaves cell bulk slots width x0 y0} {
     set result {}
     foreach {net centre} $reach {
         set y [expr {$y0 + [dict get $tracks [dict get $map $net]]}]
-        if {![dict exists $result $net] || $centre < [lindex [dict get $result $net] 1]} {
+        if {![dict exists $result $net] || ($far eq "min" ? $centre < [lindex [dict get $result $net] 1] : $centre > [lindex [dict get $result $net] 1])} {
             dict set result $net [list $y $centre]
         }
     }
@@ -442,9 +445,30 @@ proc ::germid::layout::ring_size {leaves spec} {
     return [list [expr {int(ceil(double($across) / $step)) + 2}] [expr {int(ceil(double($up) / $step)) + 2}] $step]
 }
 
+# Slots of a row in mirrored order; a chain keeps its own order, so that its
+# bridges still run rightwards
+proc ::germid::layout::mirror_row {row} {
+    set units {}
+    set unit {}
+    foreach slot $row {
+        lappend unit $slot
+        if {![dict exists $slot bridge] || ![dict get $slot bridge]} {
+            lappend units $unit
+            set unit {}
+        }
+    }
+    set result {}
+    foreach unit [lreverse $units] {
+        lappend result {*}$unit
+    }
+    return $result
+}
+
 # ONE GROUP IN ITS GUARD RING
-# Returns the track requests {net y x} and the ring's outer box
-proc ::germid::layout::group {leaves spec x0 y0} {
+# Returns the track requests {net y x} and the ring's outer box. A mirrored
+# group has its channel on the left: its rows stand against the right side of
+# the ring in mirrored order, and its tracks and ring tie leave leftwards.
+proc ::germid::layout::group {leaves spec x0 y0 {mirror 0}} {
     variable ring_gap
     set cell [dict get $spec cell]
     set bulk [dict get $spec bulk]
@@ -479,25 +503,35 @@ proc ::germid::layout::group {leaves spec x0 y0} {
     set requests {}
     set y $rows_y
     foreach row $rows {
-        lassign [row $leaves $cell $bulk $row $width $rows_x $y] reach end
+        set start $rows_x
+        set far min
+        set unmirrored ""
+        if {$mirror} {
+            set unmirrored $row
+            set row [mirror_row $row]
+            set start [expr {$x1 - $step - $ring_gap - [llength $row] * $width}]
+            set far max
+        }
+        lassign [row $leaves $cell $bulk $row $width $start $y $far $unmirrored] reach end
         dict for {net place} $reach {
             lappend requests [list $net {*}$place]
         }
-        rect m1 [expr {$x0 + $step - 50}] $y $rows_x [expr {$y + 300}]
+        rect m1 [expr {$x0 + $step - 50}] $y $start [expr {$y + 300}]
         rect m1 $end $y [expr {$x1 - $step + 50}] [expr {$y + 300}]
         set y [expr {$y + $height}]
     }
 
     # ring tie on the bottom row
     set tie_y [expr {$y0 + $step / 2}]
-    set first [expr {$x1 - 5 * $step}]
-    rect m2 $first [expr {$tie_y - 220}] [expr {$x1 - $step}] [expr {$tie_y + 220}]
+    set first [expr {$mirror ? $x0 + $step : $x1 - 5 * $step}]
+    rect m2 $first [expr {$tie_y - 220}] [expr {$first + 4 * $step}] [expr {$tie_y + 220}]
     for {set column 0} {$column < 4} {incr column} {
         set centre [expr {$first + $column * $step + $step / 2}]
         cut via1 $centre $tie_y 200
         cut via2 $centre $tie_y 200
     }
-    lappend requests [list $bulk $tie_y [expr {$first + $step / 2}] 400]
+    set via [expr {$mirror ? $first + 3 * $step + $step / 2 : $first + $step / 2}]
+    lappend requests [list $bulk $tie_y $via 400]
     return [list $requests [list $x0 $y0 $x1 $y1]]
 }
 
@@ -517,7 +551,10 @@ proc ::germid::layout::column_pattern {columns} {
     return $pattern
 }
 
-proc ::germid::layout::mim {sizing leaves names rows x0 y0 side} {
+# One capacitor alone fills every column; its top plates leave upwards and
+# its bottom plates downwards, or upwards too with rise. A flipped array
+# holds its short columns where the mirror of the unflipped one does.
+proc ::germid::layout::mim {sizing leaves names rows x0 y0 side {flip 0} {rise 0}} {
     lassign [dict get [leaf $leaves cmim_unit mim] pitch] step
     set units {}
     foreach name $names {
@@ -530,6 +567,9 @@ proc ::germid::layout::mim {sizing leaves names rows x0 y0 side} {
     }
     lassign $names first second
     lassign $units count other
+    if {[llength $names] == 1} {
+        set other $count
+    }
     if {$count != $other} {
         ::germid::fail floorplan "$first and $second have $count and $other units; interleaved columns need equal counts"
     }
@@ -537,13 +577,16 @@ proc ::germid::layout::mim {sizing leaves names rows x0 y0 side} {
         ::germid::fail floorplan "$count units of $first cannot fill columns of $rows rows"
     }
     set perCapacitor [expr {($count + $rows - 1) / $rows}]
-    set columns [expr {2 * $perCapacitor}]
+    set columns [expr {[llength $names] * $perCapacitor}]
     set pattern [column_pattern $columns]
+    if {[llength $names] == 1} {
+        set pattern [lrepeat $columns A]
+    }
 
     # units short of full columns, one a column from the outer columns of
     # each capacitor inwards, left as dummies at the top
     set short [lrepeat [expr {$columns + 1}] 0]
-    foreach letter {A B} {
+    foreach letter [lsort -unique $pattern] {
         set own [lsearch -all -exact $pattern $letter]
         set order {}
         while {[llength $own]} {
@@ -557,6 +600,9 @@ proc ::germid::layout::mim {sizing leaves names rows x0 y0 side} {
             set column [expr {[lindex $order [expr {$index % [llength $order]}]] + 1}]
             lset short $column [expr {[lindex $short $column] + 1}]
         }
+    }
+    if {$flip} {
+        set short [list 0 {*}[lreverse [lrange $short 1 end]]]
     }
 
     set top_y [expr {$y0 + ($rows + 2) * $step}]
@@ -609,7 +655,10 @@ proc ::germid::layout::mim {sizing leaves names rows x0 y0 side} {
         }
         set low [expr {$y0 + $step + 5900}]
         set high [expr {$y0 + $filled * $step + 5900}]
-        if {$which == 0} {
+        if {$which == 0 && $rise} {
+            set bottom [list up $above_m3]
+            set top [list up $above_tm1]
+        } elseif {$which == 0} {
             set bottom [list down $below_m3]
             set top [list up $above_tm1]
         } else {
@@ -689,6 +738,9 @@ proc ::germid::layout::build {sizing design leaves} {
         ::germid::fail [dict get $design path] "no floorplan"
     }
     set plan [dict get $design floorplan]
+    if {[dict exists $plan side]} {
+        return [build_mirrored $sizing $design $leaves]
+    }
     foreach key {column below right channel} {
         if {![dict exists $plan $key]} {
             ::germid::fail [dict get $design path] "the floorplan has no $key"
@@ -819,6 +871,347 @@ proc ::germid::layout::build {sizing design leaves} {
         }
         if {!$found} {
             ::germid::fail [dict get $design path] "port $net is on no channel line or bus"
+        }
+    }
+}
+
+# MIRRORED BLOCK
+# Two sides, mirror images about the channel between them. The floorplan
+# gives the P side; each device, capacitor and side net of the N side is the
+# P name with its last P turned into N. Below both sides lies the base, a
+# shared array under the P side and a column of shared groups under the N side.
+proc ::germid::layout::counterpart {name} {
+    if {![regsub {P$} $name N mirrored]} {
+        ::germid::fail floorplan "$name has no N counterpart, as it does not end in P"
+    }
+    return $mirrored
+}
+
+proc ::germid::layout::mirror_group {group} {
+    switch -- [lindex $group 0] {
+        pair {
+            set mirrored [lreplace $group 1 2 [counterpart [lindex $group 1]] [counterpart [lindex $group 2]]]
+        }
+        chains {
+            set names {}
+            foreach name [lindex $group 1] {
+                lappend names [counterpart $name]
+            }
+            set mirrored [lreplace $group 1 1 $names]
+        }
+        default {
+            ::germid::fail floorplan "unknown group kind [lindex $group 0]"
+        }
+    }
+    return $mirrored
+}
+
+proc ::germid::layout::group_names {group} {
+    switch -- [lindex $group 0] {
+        pair {return [lrange $group 1 2]}
+        chains {return [lsort -unique [lindex $group 1]]}
+    }
+    return {}
+}
+
+proc ::germid::layout::mim_width {sizing leaves name rows} {
+    lassign [dict get [leaf $leaves cmim_unit mim] pitch] step
+    if {![dict exists $sizing capacitors $name]} {
+        ::germid::fail floorplan "no capacitor $name in the sizing"
+    }
+    set units [dict get $sizing capacitors $name units]
+    return [expr {(($units + $rows - 1) / $rows + 2) * $step}]
+}
+
+# Horizontal Metal3 of different nets closer than M3.b
+proc ::germid::layout::crossings {wires} {
+    set count [llength $wires]
+    for {set first 0} {$first < $count} {incr first} {
+        lassign [lindex $wires $first] net x0 y0 x1 y1
+        for {set second [expr {$first + 1}]} {$second < $count} {incr second} {
+            lassign [lindex $wires $second] other u0 v0 u1 v1
+            if {$net eq $other} continue
+            if {$u0 < $x1 + 210 && $x0 < $u1 + 210 && $v0 < $y1 + 210 && $y0 < $v1 + 210} {
+                ::germid::fail floorplan "Metal3 of $net and $other meet at [um [expr {max($x0, $u0)}]] [um [expr {max($y0, $v0)}]] um"
+            }
+        }
+    }
+}
+
+proc ::germid::layout::build_mirrored {sizing design leaves} {
+    variable group_gap
+    variable channel_gap
+    variable line_width
+    variable line_default
+    variable line_space
+    variable labels
+    variable boosted {}
+    set path [dict get $design path]
+    set plan [dict get $design floorplan]
+    foreach key {base side centre boosted} {
+        if {![dict exists $plan $key]} {
+            ::germid::fail $path "the floorplan has no $key"
+        }
+    }
+    set side [dict get $plan side]
+    foreach key {mim column channel} {
+        if {![dict exists $side $key]} {
+            ::germid::fail $path "the floorplan's side has no $key"
+        }
+    }
+    set side_nets [dict get $side channel]
+
+    # every device and capacitor placed exactly once, each N device wired
+    # as the mirror of its P device
+    set placed {}
+    foreach group [dict get $side column] {
+        foreach name [group_names $group] {
+            set mirrored [counterpart $name]
+            lappend placed $name $mirrored
+            set one [device $sizing $name]
+            set two [device $sizing $mirrored]
+            foreach key {cell npar nser} {
+                if {[dict get $one $key] ne [dict get $two $key]} {
+                    ::germid::fail $path "$mirrored has $key [dict get $two $key], not [dict get $one $key] as $name"
+                }
+            }
+            foreach key {d g s b} {
+                set net [dict get $one $key]
+                set wanted [expr {$net in $side_nets ? [counterpart $net] : $net}]
+                if {[dict get $two $key] ne $wanted} {
+                    ::germid::fail $path "$mirrored has its $key on [dict get $two $key], not on $wanted as the mirror of $name"
+                }
+            }
+        }
+    }
+    set base [dict get $plan base]
+    foreach key {mim column} {
+        if {![dict exists $base $key]} {
+            ::germid::fail $path "the floorplan's base has no $key"
+        }
+    }
+    foreach group [dict get $base column] {
+        lappend placed {*}[group_names $group]
+    }
+    foreach item [dict get $side mim] {
+        set name [lindex $item 0]
+        set mirrored [counterpart $name]
+        lappend placed $name $mirrored
+        foreach capacitor [list $name $mirrored] {
+            if {![dict exists $sizing capacitors $capacitor]} {
+                ::germid::fail $path "no capacitor $capacitor in the sizing"
+            }
+        }
+        set one [dict get $sizing capacitors $name]
+        set two [dict get $sizing capacitors $mirrored]
+        foreach key {cell units top bottom} {
+            set value [dict get $one $key]
+            if {$key in {top bottom} && $value in $side_nets} {
+                set value [counterpart $value]
+            }
+            if {[dict get $two $key] ne $value} {
+                ::germid::fail $path "$mirrored has $key [dict get $two $key], not $value as the mirror of $name"
+            }
+        }
+    }
+    lappend placed [lindex [dict get $base mim] 0]
+    foreach name [concat [dict keys [dict get $sizing devices]] [dict keys [dict get $sizing capacitors]]] {
+        set times [llength [lsearch -all -exact $placed $name]]
+        if {$times != 1} {
+            ::germid::fail $path "the floorplan places $name $times times"
+        }
+    }
+
+    # levels of the two columns, bottom first: {P spec, N spec}
+    set levels {}
+    foreach group [dict get $side column] {
+        lappend levels [list [group_rows $sizing $leaves $group] [group_rows $sizing $leaves [mirror_group $group]]]
+    }
+    set shared {}
+    foreach group [dict get $base column] {
+        lappend shared [group_rows $sizing $leaves $group]
+    }
+
+    # the P column's right edge, clear of everything on its left
+    set column_right 0
+    foreach level $levels {
+        lassign [ring_size $leaves [lindex $level 0]] columns levels_up step
+        set column_right [expr {max($column_right, $columns * $step)}]
+    }
+    set mims [list [dict get $base mim] {*}[dict get $side mim]]
+    foreach item $mims {
+        set options [lrange $item 1 end]
+        set width [mim_width $sizing $leaves [lindex $item 0] [dict get $options rows]]
+        set column_right [expr {max($column_right, $width)}]
+    }
+
+    # channel lines, the N half the mirror of the P half
+    set lines {}
+    set x [expr {$column_right + $channel_gap}]
+    set order [concat $side_nets [dict get $plan centre]]
+    foreach net [lreverse $side_nets] {
+        lappend order [counterpart $net]
+    }
+    foreach net $order {
+        if {[dict exists $lines $net]} {
+            ::germid::fail $path "channel line $net given twice"
+        }
+        set width [expr {[dict exists $line_width $net] ? [dict get $line_width $net] : $line_default}]
+        dict set lines $net [list $x [expr {$x + $width}]]
+        set x [expr {$x + $width + $line_space}]
+    }
+    set channel_right [expr {$x - $line_space}]
+    set right_column [expr {$channel_right + $channel_gap}]
+    set sum [expr {$column_right + $right_column}]
+
+    # base: its array under the P side, its groups under the N side. An
+    # array's box reaches 5 um under its y0, where its lower buses run.
+    set buses {}
+    set requests {}
+    set y 6000
+    set name [lindex [dict get $base mim] 0]
+    set rows [dict get [lrange [dict get $base mim] 1 end] rows]
+    set width [mim_width $sizing $leaves $name $rows]
+    lassign [mim $sizing $leaves [list $name] $rows [expr {$column_right - $width}] $y right] found box
+    lappend buses {*}$found
+    set top [lindex $box 3]
+    set y [lindex $box 1]
+    foreach spec $shared {
+        lassign [group $leaves $spec $right_column $y 1] found box
+        foreach request $found {
+            lappend requests [list right {*}$request]
+        }
+        set top [expr {max($top, [lindex $box 3])}]
+        set y [expr {[lindex $box 3] + $group_gap}]
+    }
+    set y [expr {$top + $group_gap + 5000}]
+    foreach item [dict get $side mim] {
+        set name [lindex $item 0]
+        set options [lrange $item 1 end]
+        set rows [dict get $options rows]
+        set rise [expr {[dict exists $options rise] ? [dict get $options rise] : 0}]
+        set width [mim_width $sizing $leaves $name $rows]
+        lassign [mim $sizing $leaves [list $name] $rows [expr {$column_right - $width}] $y right 0 $rise] found box
+        lappend buses {*}$found
+        lassign [mim $sizing $leaves [list [counterpart $name]] $rows [expr {$sum - $column_right}] $y left 1 $rise] found
+        lappend buses {*}$found
+        set y [expr {[lindex $box 3] + $group_gap + 5000}]
+    }
+    set y [expr {$y - 5000}]
+
+    # columns, each N group the mirror of its P group
+    foreach level $levels {
+        lassign $level left right
+        lassign [ring_size $leaves $left] columns levels_up step
+        lassign [group $leaves $left [expr {$column_right - $columns * $step}] $y] found
+        foreach request $found {
+            lappend requests [list left {*}$request]
+        }
+        lassign [group $leaves $right $right_column $y 1] found box
+        foreach request $found {
+            lappend requests [list right {*}$request]
+        }
+        set y [expr {[lindex $box 3] + $group_gap}]
+    }
+
+    # tracks into the channel
+    set spans {}
+    set wires {}
+    foreach request $requests {
+        lassign $request way net y start size
+        if {$size eq ""} {set size 220}
+        if {![dict exists $lines $net]} {
+            ::germid::fail $path "net $net has no channel line"
+        }
+        lassign [dict get $lines $net] left right
+        set half [expr {$size / 2}]
+        if {$way eq "left"} {
+            set wire [list $net [expr {$start - 200}] [expr {$y - $half}] $right [expr {$y + $half}]]
+        } else {
+            set wire [list $net $left [expr {$y - $half}] [expr {$start + 200}] [expr {$y + $half}]]
+        }
+        rect m3 {*}[lrange $wire 1 end]
+        lappend wires $wire
+        cut via3 [expr {($left + $right) / 2}] $y 200
+        dict lappend spans $net $y
+    }
+
+    # capacitor buses to the channel
+    set ports [dict get $sizing ports]
+    set length {}
+    foreach bus $buses {
+        lassign $bus net layer y left right
+        if {![dict exists $lines $net]} {
+            ::germid::fail $path "net $net of a capacitor array has no channel line"
+        }
+        lassign [dict get $lines $net] line_left line_right
+        set centre [expr {($line_left + $line_right) / 2}]
+        switch -- $layer {
+            m3 {
+                set wire [list $net [expr {min($line_left, $left)}] [expr {$y - 250}] [expr {max($line_right, $right)}] [expr {$y + 250}]]
+                rect m3 {*}[lrange $wire 1 end]
+                lappend wires $wire
+                cut via3 $centre $y 200
+            }
+            m3tie {
+                set wire [list $net [expr {min($centre - 250, $left - 300)}] [expr {$y - 300}] [expr {max($line_right, $left + 300)}] [expr {$y + 300}]]
+                rect m3 {*}[lrange $wire 1 end]
+                lappend wires $wire
+                cut via3 $centre $y 200
+            }
+            m6 {
+                set x0 [expr {min($centre - 1000, $left)}]
+                set x1 [expr {max($centre + 1000, $right)}]
+                rect m6 $x0 [expr {$y - 1000}] $x1 [expr {$y + 1000}]
+                cut via5 $centre $y 620
+                cut via4 $centre $y 200
+                lappend length $net [expr {$x1 - $x0}]
+            }
+        }
+        dict lappend spans $net $y
+    }
+    crossings $wires
+
+    # lines and their labels
+    dict for {net span} $lines {
+        lassign $span left right
+        if {![dict exists $spans $net]} {
+            ::germid::fail $path "channel line $net has no connection"
+        }
+        set low [expr {[tcl::mathfunc::min {*}[dict get $spans $net]] - 1000}]
+        set high [expr {[tcl::mathfunc::max {*}[dict get $spans $net]] + 1000}]
+        rect m4 $left $low $right $high
+        label $net m4 $left [expr {$high - 1000}] $right $high [expr {$net in $ports}]
+        lappend length $net [expr {$high - $low}]
+    }
+    foreach net $ports {
+        set found 0
+        foreach item $labels {
+            if {[lindex $item 0] eq $net} {set found 1}
+        }
+        if {!$found} {
+            ::germid::fail $path "port $net is on no channel line or bus"
+        }
+    }
+
+    # boosted nets: every track, bus and line of the net
+    foreach wire $wires {
+        lassign $wire net x0 y0 x1
+        lappend length $net [expr {$x1 - $x0}]
+    }
+    set limit [nm [dict get $plan boosted length]]
+    foreach name [dict get $plan boosted nets] {
+        foreach net [list $name [counterpart $name]] {
+            set total 0
+            foreach {which part} $length {
+                if {$which eq $net} {
+                    incr total $part
+                }
+            }
+            dict set boosted $net $total
+            if {$total > $limit} {
+                ::germid::fail $path "boosted net $net is [um $total] um long, over the [um $limit] um that the floorplan allows"
+            }
         }
     }
 }

@@ -1,6 +1,6 @@
 # Leaf cells
 
-Every germid layout is tiled from the seven leaf cells below. Each cell is drawn by a hand-written Magic Tcl script (`CELL.tcl`) of explicit boxes on the kit's Magic layers, and `make cells` runs the script to write `CELL.mag`. The schematics (`CELL.spice`) are written apart from the layouts. No kit PCell or Magic device generator is used. The arrays that prove the tiling are written by `arrays.tcl` at the pitches in `pitch.tcl`. `germid layout` reads the same pitches and the pin shapes in `pins.tcl` to tile the amplifier.
+Every germid layout is tiled from the seven leaf cells below. Each cell is drawn by a hand-written Magic Tcl script (`CELL.tcl`) of explicit boxes on the kit's Magic layers, and `make cells` runs the script to write `CELL.mag`. The schematics (`CELL.spice`) are written apart from the layouts. No kit PCell or Magic device generator is used. The arrays that prove the tiling are written by `arrays.tcl` at the pitches in `pitch.tcl`. `germid layout` reads the same pitches and the pin shapes in `pins.tcl` to tile the blocks.
 
 | Cell | Contents | Ports | Size (µm) |
 |---|---|---|---|

@@ -86,7 +86,7 @@ A hand-written first cut with the same topology was run in an ngspice deck of ou
 - germid predicts cin 30 % low at its worst condition. It counts only the follower's Cgd and (1 − gain)·Cgs, and the cause of the rest is not settled.
 - germid predicts idd 14 % high at its worst condition. The cause is not settled.
 
-No row is met after extraction yet, because the layout is not built. The rows stay in `signoff/pending` until it is.
+No row has been run after extraction yet. The layout is built (Layout, below), and the rows stay in `signoff/pending` until the short form has been run on it.
 
 ## SFDR
 
@@ -105,3 +105,73 @@ The sfdr bench (`doc/bootstrap_sh_benches.md`, SFDR bench) takes 1024 held sampl
 The plot is drawn by `make sfdr-plot` (`doc/bootstrap_sh_plots.tcl`, gnuplot) from the short form's `spectrum.txt` at tt, here that of `.ci/run` on commit 781c2e6. The bins away from the carrier lie near −130 dBc. With steps of at most 0.1 ns and trtol 7 the same bins lay under −160 dBc, so we take that floor for the error of the solver's steps, not for the circuit. The odd harmonics fold back beside the carrier, because bin 257 lies near a quarter of the sample rate.
 
 The follower's sink is sized for slewing as the shared design review (D4) asks. It must discharge CH with its 30 fF of wiring estimate, 1.09 pF, through the largest fall of one side in one hold, 0.17 V, within a quarter of the track phase, 3.125 ns. That needs 59.4 µA. The sink's twelve chains mirror 60 µA from the two chains of MBB at 10 µA, and germid's tables give 62.1 µA at ss, 3.0 V, 125 °C, where the room is least (4.6 %). SFDR stays above 70 dB at both ends, so the sink was not resized. With the sink cut to a quarter (the sink_starved fault) the slew takes the whole track phase, and the fault's SFDR is given in the bench notes.
+
+## Layout
+
+![bootstrap_sh layout](bootstrap_sh_layout.png)
+
+`germid layout bootstrap_sh` writes `layout/bootstrap_sh.tcl` from the sizing and the floorplan in `designs/bootstrap_sh.tcl`, and `make layout` has Magic run it to tile the leaf cells into `build/bootstrap_sh/bootstrap_sh.mag`. The rows, tracks, rings and MIM arrays are those of cmut_amp (the cmut_amp notes, Layout). signoff gives the area of candidate 577 as 50,675 µm² (192.0 × 263.9 µm). The picture is drawn by `make layout-png`.
+
+The two sides are mirror images about a channel of vertical Metal4 lines between them. The floorplan names the P side only, and the N side takes each device, capacitor and side net with its last P turned into N. germid refuses the floorplan if an N device or capacitor differs from its P counterpart in cell, size or wiring. An N group is the P group reflected: its rows stand against the ring's right side in reversed order, its tracks and ring tie leave to the left, and each net keeps the track that it has on the P side, so that the tracks of the shared nets meet only on their own lines. The leaf cells are not flipped, so a chain keeps its order and the two fingers of an MSB chain change places within the chain's mirrored slot. `tests/layout.test` holds every finger and unit of the committed script to its mirror place within one 5 nm grid step.
+
+| Level, bottom up | P side | Rows | Ring and well |
+|---|---|---|---|
+| CH | CHP | 4 columns of 2 units, one dummy unit at the top of an outer column | dummies on VSS |
+| CB | CBP | 3 columns of 1 unit, both buses above | dummies on VSS |
+| charge and boost | MCP, MPP | 1 row of 10 | n+, well on TP |
+| switch | MWP, MIP, MXP | 1 row of 7, gates all on GP | p+ on VSS |
+| pull-down and kick | MLP, MGDP; MKP, MGCP, MKCP | 2 rows of 4 | p+ on VSS |
+| gate hold | MUP | 1 row of 1 | n+, well on VDD |
+| follower | MSP | 1 row of 10 | p+ on VSS |
+| sink | MSBP | 2 rows of 6 chains of 2 | p+ on VSS |
+
+The base under both sides holds CVL (4 columns of 4 units, 3 dummy units) under the P side and the shared groups under the N side, bottom up: MBB, MBR and MVL in one row of 10, MI1N and MI2N, MPR and MVP in one row of 12, and MI1P and MI2P. Their rings are p+ on VSS and n+ with the well on VDD.
+
+- **Wells on T.** MC and MP sit in one well on TP (TN), whose n+ ring ties to the TP line and carries no VDD. The nearest VDD well is MU's, with two groups of NMOS between them, and the wells of the two sides lie on either side of the channel.
+- **Channel.** The P half runs TP GP BP XP KP DP OUTP FP INP from the P column inwards, the shared lines VSS IBIAS PR VL VDD CLK CLKB CLKD lie in the middle, and the N half is the mirror of the P half. The boosted lines stand next to their groups. VSS comes first among the shared lines, because CVL's bottom-plate bus reaches it from the left at the height of the shared groups' tracks, which come from the right.
+- **Boosted nets.** CB lies right under the groups that carry T, G, B and X, with both of its buses on its upper side, and the groups are ordered so that T is met first. germid sums every Metal3 track and bus, TopMetal1 bus and Metal4 line of TP, GP, BP and XP and of their N counterparts, and refuses the layout if one passes the floorplan's 160 µm. BP is the longest, because its bus crosses the whole CB array.
+- **Crossings.** germid refuses two Metal3 tracks or buses of different nets closer than 0.21 µm (M3.b), which is how a shared net's track from one column could meet another net's from the other.
+- **Pins.** Every pin and every other net with a channel line is labelled on its Metal4 line, which covers every net that the stress bench probes (FP, FN, GP, GN, TP, TN, BP, BN, XP, XN, DP, DN and VL). `signoff extract` of the layout keeps all thirteen names.
+
+| Net | P side (µm) | N side (µm) |
+|---|---|---|
+| T | 71.550 | 71.550 |
+| G | 87.345 | 88.325 |
+| B | 148.755 | 149.735 |
+| X | 97.620 | 100.460 |
+
+The two sides differ by up to 2.84 µm, because the fingers are not flipped, so the farthest via of a track stands at a different place in its finger.
+
+### Sign-off of the layout
+
+`taskset -c 6,7 signoff run signoff/bootstrap_sh.toml --only drc,lvs` (signoff 1.6c, 2026-12-25) passed both. The kit's deck found no violation in 10 s, LVS matched 181 devices and 8 ports in 2 s, and the run took 10.5 s on the two cores.
+
+signoff's C-only extraction of the same layout (`signoff run signoff/bootstrap_sh.toml --only pex`, 653.6 fF of wiring in all), read with `germid wiring`, puts more on the switch gates and hold plates than the sizing assumed. The sizing has not been repeated with these figures.
+
+| Net | Sizing estimate | Extracted, P and N |
+|---|---|---|
+| GP, GN | 20 fF | 28.33, 28.51 fF |
+| OUTP, OUTN | 30 fF | 50.42, 50.31 fF |
+| TP, TN | | 31.33, 30.90 fF |
+| BP, BN | | 48.22, 48.76 fF |
+| XP, XN | | 23.46, 24.45 fF |
+
+The short form then ran on that C-only extraction (`taskset -c 6,7 signoff run signoff/bootstrap_sh.toml --only pex,spec`, 2026-12-25) and met every row. The run is not a sign-off: the configuration keeps signoff's default C extraction, where germid architecture (Verification, Short form and full grid) asks for RC, and the rows still stand in `signoff/pending`, which that run reported as rows to remove.
+
+| Row | Limit | Schematic, short form | C extraction, short form |
+|---|---|---|---|
+| gate_stress | ≤ 3.3 V | 3.219 V, ff, 3.6 V, 125 °C, cap_wcs | 3.111 V, same condition |
+| cin | ≤ 70 fF | 17.27 fF, ss, 3.0 V, 125 °C | 19.03 fF, same condition |
+| idd | ≤ 300 µA | 224.1 µA, ff, 3.6 V, −40 °C, cap_wcs | 256.0 µA, same condition |
+| sfdr (stretch) | ≥ 60 dB | 70.28 dB, tt | 78.45 dB, tt |
+
+A lower stress is what the larger gate load does to the boost, and a higher supply current what the extracted wiring does to each cycle's charge, but neither change has been analysed further. The spec check took 1008 s on the two cores, 842 s of it the SFDR transient at tt, each stress run 32 to 46 s and each supply run 13 to 18 s.
+
+Each layout fault was planted by signoff in a copy of the project, with the drc, lvs and faults checks of a scratch configuration holding only these two faults (2026-12-25):
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| pitch_bootstrap_sh | germid layout places the fingers of the switch groups at 1.485 µm | drc, 16 Act.b violations |
+| labels_swapped | OUTP and OUTN labels exchanged in the committed script | lvs, FP and FN wired differently |
+
+`make ring-check` found 16 closed rings around 188 transistors and no gap, and `make wide-metal-check` no violation in the block (2026-12-25).

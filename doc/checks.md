@@ -2,7 +2,7 @@
 
 ## Ring continuity
 
-Every transistor group of cmut_amp sits in a closed ring of tap segments (ptap_ring and ntap_ring, 0.68 µm square) joined on Metal1. A ring with a gap still connects through the rows' rails, so extraction and LVS cannot see it. `make ring-check` runs `checks/ring_continuity.py` with $PYTHON_EXE on every GDS that `make gds` writes, prints the report and keeps it in `build/checks/ring_continuity.txt`. It exits with 0 only if every layout passes, and CI runs it as its own timed part.
+Every transistor group of cmut_amp and bootstrap_sh sits in a closed ring of tap segments (ptap_ring and ntap_ring, 0.68 µm square) joined on Metal1. A ring with a gap still connects through the rows' rails, so extraction and LVS cannot see it. `make ring-check` runs `checks/ring_continuity.py` with $PYTHON_EXE on every GDS that `make gds` writes, prints the report and keeps it in `build/checks/ring_continuity.txt`. It exits with 0 only if every layout passes, and CI runs it as its own timed part.
 
 We recognise a ring as follows:
 
@@ -12,7 +12,7 @@ We recognise a ring as follows:
 - Two segments that meet only at a corner point do not conduct, so each piece is judged 1 nm inside its edge.
 - A transistor is a Gate region (Activ under GatPoly), and it must lie in the hole of a closed ring.
 
-The transistor arrays (hvn_finger_2x2, hvp_finger_2x2, hvn_dummy_2x2, hvp_dummy_2x2) are ringed only where cmut_amp places them. They are given with `--array`, so their transistors are counted but not failed, while any ring they hold is still checked.
+The transistor arrays (hvn_finger_2x2, hvp_finger_2x2, hvn_dummy_2x2, hvp_dummy_2x2) are ringed only where the blocks place them. They are given with `--array`, so their transistors are counted but not failed, while any ring they hold is still checked.
 
 The check knows the layers that our layouts draw: Activ, GatPoly, pSD, NWell, ThickGateOx, Cont, Via1 to Via4, TopVia1, TopVia2, MIM, Vmim, and each metal with its pin (datatype 2) and text (datatype 25) layers. Any other layer fails the layout and is named, because a layer such as nSD or SalBlock could change what a tap is.
 
@@ -37,6 +37,8 @@ On the tree of commit 58eaa9a with this check added (`make ring-check`, 2026-12-
 | ntap_ring_loop | 1 n+ closed | none | pass |
 | cmim_unit_2x2 | none | none | pass |
 | hvn_finger_2x2, hvp_finger_2x2, hvn_dummy_2x2, hvp_dummy_2x2 | none | 4 each, leaf arrays | pass |
+
+With the first layout of bootstrap_sh added (`make ring-check` on the working tree, 2026-12-25) bootstrap_sh passed with 16 closed rings (10 p+, 6 n+) around 188 transistors, every one inside a closed ring, and every other layout passed as before.
 
 The fault `ring_gap` leaves out the middle segment of the bottom side of the input pair's ring. With it the check reports `gap in p+ ring at 23.800 106.920 to 24.480 107.600 um` and the pair's 86 transistors outside a closed ring.
 
@@ -72,5 +74,7 @@ Each file then gets a count, and the last line sums them. The exit status is 0 w
 ### Results
 
 On the GDS of `make gds` in the working tree of commit 58eaa9a (2026-12-25) the check found no violation in any of the eight files. A run with the limit raised to 0.601 µm found 4 gaps in cmim_unit_2x2 and 349 in cmut_amp, every one between 11.2 µm plates at exactly 0.600 µm over 11.2 µm, so the MIM pitch holds M5.f with no margin.
+
+With the first layout of bootstrap_sh added (`make wide-metal-check` on the working tree, 2026-12-25) the check found no violation in any of the nine files.
 
 The faults pitch_cmim_unit_x and pitch_cmim_unit_y move the unit plates to 0.595 µm. The check then finds two M5.f gaps in cmim_unit_2x2 for each, at x = 11.797 µm in x and at y = 11.797 µm in y, and `make wide-metal-check` fails. Both are listed in `signoff/leaf_cells.toml`.
