@@ -2,7 +2,7 @@
 
 germid sizes analog front ends on the 3.3 V devices of IHP SG13G2 (sg13_hv_nmos, sg13_hv_pmos and cap_cmim). It characterises the devices with ngspice, sizes a block from its design equations, writes the netlist and a Magic Tcl script that tiles our hand-drawn leaf cells into the layout, and hands the block to sign-off. We prove it on a CMUT front-end amplifier (cmut_amp) and the bootstrapped sample-and-hold after it (bootstrap_sh).
 
-So far the leaf cells (`cells/README.md`), the device tables, the sizing, netlist, layout, benches and sign-off of cmut_amp (`doc/cmut_amp.md`), the sizing, netlist, benches (with the SFDR bench) and schematic sign-off of bootstrap_sh (`doc/bootstrap_sh.md`) and the own layout checks (`doc/checks.md`) are built. The open items stand in `signoff/pending`.
+So far the leaf cells (`cells/README.md`), the device tables, the sizing, netlist, layout, benches and sign-off of cmut_amp (`doc/cmut_amp.md`), the sizing, netlist, benches (with the SFDR bench), layout and short-form sign-off on the C extraction of bootstrap_sh (`doc/bootstrap_sh.md`) and the own layout checks (`doc/checks.md`) are built. The open items stand in `signoff/pending`.
 
 ## Set-up and use
 
@@ -20,15 +20,15 @@ make test     # runs the tests, ending with "N passed, N failed"
 | `make characterise` (`bin/germid characterise [-j JOBS] [DEVICE/CORNER_TEMP ...]`) | the kit's models | `build/tables/DEVICE/CORNER_TEMP.csv` |
 | `make size` (`bin/germid size [-j JOBS] BLOCK`, for cmut_amp and bootstrap_sh) | the tables, `designs/BLOCK.tcl`, `signoff/BLOCK_full.limits.toml` (all 45 conditions) | `build/BLOCK/sizing.tcl`, `predicted.csv` |
 | `make netlist` (`bin/germid netlist BLOCK [--out FOLDER]`, for both blocks) | the sizing | `build/BLOCK/views/BLOCK.spice`, `.nodeset`, `.ic` (`netlists/` without `--out`) |
-| `make layout` (`bin/germid layout cmut_amp [--out FOLDER]`, then Magic) | the sizing, the floorplan in `designs/cmut_amp.tcl`, `cells/` | `build/cmut_amp/views/cmut_amp.tcl` (`layout/` without `--out`), and `build/cmut_amp/cmut_amp.mag` from the committed `layout/cmut_amp.tcl` |
-| `make views` | the fresh views | the committed `netlists/cmut_amp.*` and `layout/cmut_amp.tcl` |
+| `make layout` (`bin/germid layout BLOCK [--out FOLDER]`, then Magic, for both blocks) | the sizing, the floorplan in `designs/BLOCK.tcl`, `cells/` | `build/BLOCK/views/BLOCK.tcl` (`layout/` without `--out`), and `build/BLOCK/BLOCK.mag` from the committed `layout/BLOCK.tcl` |
+| `make views` | the fresh views | the committed `netlists/BLOCK.*` and `layout/BLOCK.tcl` of both blocks |
 | `make layout-png` | the layout | `doc/cmut_amp_layout.png`, through `$PYTHON_EXE doc/layout_png.py` |
 | `make signoff-amp` (`signoff run signoff/cmut_amp.toml`) | the netlist, its nodeset, the layout, `benches/cmut_amp_*`, at the six conditions of the short form, with the faults | `build/signoff/cmut_amp/` |
 | `make signoff-full` (`signoff run signoff/cmut_amp_full.toml`, all cores) | the same at the full grid of 45 conditions, without faults | `build/signoff/cmut_amp_full/`, its table in `doc/signoff/cmut_amp_full.md` and the datasheet plots `doc/cmut_amp_gain.png` and `doc/cmut_amp_noise.png` (gnuplot) |
 | `make mc` (`signoff sim ... offset --samples 200`, then `bin/germid mc FILE`) | the layout, `benches/cmut_amp_offset.sp` | `build/mc/`, the offset's mean and sigma with 95 % bounds in `build/mc/mc.md` |
 | `make gds` | the leaf arrays and the layout | `build/gds/CELL.gds` for the own layout checks |
 | `make ring-check`, `make wide-metal-check` | `build/gds/*.gds` | the reports of `checks/ring_continuity.py` and `checks/wide_metal.py` in `build/checks/` (`doc/checks.md`) |
-| `signoff run signoff/bootstrap_sh.toml` | bootstrap_sh's netlist and `benches/bootstrap_sh_*`, on the schematic, with the faults | `build/signoff/bootstrap_sh/` |
+| `signoff run signoff/bootstrap_sh.toml` | bootstrap_sh's netlist, layout and `benches/bootstrap_sh_*`, on the C extraction, with the faults | `build/signoff/bootstrap_sh/` |
 | `make signoff-full-sh` (`signoff run signoff/bootstrap_sh_full.toml`) | the same at the full grid of 63 conditions, SFDR at 28, without faults | `build/signoff/bootstrap_sh_full/`, its table in `doc/signoff/bootstrap_sh_full.md` |
 | `make sfdr-plot` | the short form's `spectrum.txt` at tt | `doc/bootstrap_sh_spectrum.png` (gnuplot) |
 | `make predict` (`bin/germid predict cmut_amp [--cases]`) | the sizing, signoff's values and extracted netlist of it, `tests/cases/predict/` | `build/cmut_amp/prediction.csv`, the sizing cases under `build/predict/`, the wiring of each node against its estimate, and each miss |
@@ -40,7 +40,7 @@ The tables span VGS from 0 to 3.6 V (25 mV steps to 1.2 V, 50 mV above), VDS at 
 
 A table counts as current only when it is whole: 31525 rows, the last at n_ser 16, VGS 3.6 V, VDS 3.6 V, VSB 2.4 V. `characterise` builds again any table that is not, and `size` stops on one with its path and the step to rerun. An interrupt (Ctrl-C, or SIGTERM to germid) stops make and every ngspice job under it, keeps each whole table and leaves no part file; the next `characterise` builds the rest.
 
-`germid size` scores the candidates in as many worker processes as `nproc` gives, or JOBS; the chosen candidate does not depend on the count. The committed netlist and layout script are generated views: signoff's rebuilt check holds them equal to the fresh ones in `build/cmut_amp/views`, and `make views` commits a new sizing's views.
+`germid size` scores the candidates in as many worker processes as `nproc` gives, or JOBS; the chosen candidate does not depend on the count. The committed netlist and layout script are generated views: signoff's rebuilt check holds them equal to the fresh ones in `build/BLOCK/views`, and `make views` commits a new sizing's views.
 
 `doc/germid.md` says how to add a block.
 

@@ -86,7 +86,7 @@ A hand-written first cut with the same topology was run in an ngspice deck of ou
 - germid predicts cin 30 % low at its worst condition. It counts only the follower's Cgd and (1 − gain)·Cgs, and the cause of the rest is not settled.
 - germid predicts idd 14 % high at its worst condition. The cause is not settled.
 
-No row has been run after extraction yet. The layout is built (Layout, below), and the rows stay in `signoff/pending` until the short form has been run on it.
+The short form on the C extraction of the layout meets every row (Layout, below), so its rows left `signoff/pending`. The full grid's rows stay there until it has run on the extraction.
 
 ## SFDR
 
@@ -156,7 +156,7 @@ signoff's C-only extraction of the same layout (`signoff run signoff/bootstrap_s
 | BP, BN | | 48.22, 48.76 fF |
 | XP, XN | | 23.46, 24.45 fF |
 
-The short form then ran on that C-only extraction (`taskset -c 6,7 signoff run signoff/bootstrap_sh.toml --only pex,spec`, 2026-12-25) and met every row. The run is not a sign-off: the configuration keeps signoff's default C extraction, where germid architecture (Verification, Short form and full grid) asks for RC, and the rows still stand in `signoff/pending`, which that run reported as rows to remove.
+The short form then ran on that C-only extraction (`taskset -c 6,7 signoff run signoff/bootstrap_sh.toml --only pex,spec`, 2026-12-25) and met every row. The configuration keeps signoff's default C extraction, where germid architecture (Verification, Short form and full grid) asks for RC, which is the next step. The three rows left `signoff/pending` after this run, which reported them met.
 
 | Row | Limit | Schematic, short form | C extraction, short form |
 |---|---|---|---|
