@@ -49,10 +49,10 @@ A table counts as current only when it is whole: 31525 rows, the last at n_ser 1
 Most of the specification is still open, so a good run does not end in SIGNOFF PASS yet:
 
 - `make` ends with `SIGNOFF OPEN` and exit 0 for the leaf cells and for the short form of cmut_amp: every item that fails stands on `signoff/pending`. `make signoff-full` ends the same way for the full grid.
-- `make test` ends with a line like `593 passed, 3 failed` and exit 0: each failure is a listed miss, a `germid:test:NAME` row of `signoff/pending`.
+- `make test` ends with a line like `611 passed, 3 failed` and exit 0: each failure is a listed miss, a `germid:test:NAME` row of `signoff/pending`.
 - `.ci/run` installs the Debian packages it uses, runs both, prints the pending list and ends with the test line.
 
-Only a last line of SIGNOFF PASS is signed off. On two cores (`taskset -c 0,1`, a clean clone of commit 781c2e6 with an empty HOME on 2026-12-25, other jobs on the other six cores) the whole `.ci/run` took 50 min 17 s, with 593 tests passed and 3 listed misses. `doc/ci.md` gives the time of each part beside the budget.
+Only a last line of SIGNOFF PASS is signed off. On two cores (`taskset -c 0,1`, a clean clone of commit 43cfc81 with an empty HOME on 2026-12-25, other jobs on the other six cores) the whole `.ci/run` took 47 min 49 s, with 611 tests passed and 3 listed misses. `doc/ci.md` gives the time of each part beside the budget.
 
 ### Releases
 

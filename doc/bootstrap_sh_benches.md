@@ -133,6 +133,8 @@ Two more tests stand in for the sink_starved fault, which signoff cannot judge (
 | stress_equation | germid's stress prediction takes the boost as VDD − VL | `tclsh tests/all.tcl -file bootstrap_sh.test` | caught: the sizing just inside 3.3 V (bootstrap-stress-inside) fails |
 | sink_starved | 3 of the 12 chains of each follower sink kept in the netlist, a quarter of the current | spec sfdr | signoff runs the row alone and reports that the check judged nothing, because a stretch row is printed as a note and never judged; listed as a tool item. The full bench at tt gave 30.62 dB with the patch, the third harmonic largest (`signoff sim` on a patched copy), and `tests/sfdr.test` (sfdr-sink-starved) stands in |
 
+With the layout in the short form (CI of commit 43cfc81, 2026-12-25) the spec runs on the C extraction, which the netlist patches of switch_stuck and boost_oversize do not reach. boost_oversize then left gate_stress at 3.1108 V at ff, 3.6 V, 125 °C with cap_wcs, with and without the patch. Under switch_stuck every stress run ended with ngspice's ".nodeset syntax error" on v(xdut.mpr_1_1), where the clean run converged, and we have not found why. Both patches need the same change in the layout script, as cmut_amp's input_pair has, and stand in `signoff/pending` until then. sink_starved is judged by nothing in signoff either way.
+
 ## Not covered yet
 
 - The extracted netlist, on which the peak at the first edge and the 2 ns delay of the sample check must be compared again.
