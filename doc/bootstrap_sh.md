@@ -86,7 +86,7 @@ A hand-written first cut with the same topology was run in an ngspice deck of ou
 - germid predicts cin 30 % low at its worst condition. It counts only the follower's Cgd and (1 − gain)·Cgs, and the cause of the rest is not settled.
 - germid predicts idd 14 % high at its worst condition. The cause is not settled.
 
-The short form on the C extraction of the layout meets every row (Layout, below), so its rows left `signoff/pending`. The full grid's rows stay there until it has run on the extraction.
+The short form on the C extraction of the layout meets every row (Layout, below), so its rows left `signoff/pending`, and so did the full grid's after its run on the extraction (SFDR, below).
 
 ## SFDR
 
