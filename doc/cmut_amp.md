@@ -20,7 +20,7 @@ INP and INN must never carry the CMUT bias. CIN is a MIM capacitor whose breakdo
 
 ## Performance
 
-The figures below are those of the RC extraction of candidate 171 over the full grid's 45 conditions (every corner at 3.0, 3.3 and 3.6 V and at −40, 27 and 125 °C, 100 fF on each output). Each is `germid worst build/signoff/cmut_amp_full/spec/values.csv signoff/cmut_amp_full.limits.toml` on the run of `make signoff-full` on commit 58eaa9a (`doc/signoff/cmut_amp_full.md`), which ended SIGNOFF PASS. The start-up row runs at the 20 conditions of 3.0 and 3.6 V and −40 and 125 °C, and the offset is the 200-sample study below.
+The figures below are those of the RC extraction of candidate 171 over the full grid's 45 conditions (every corner at 3.0, 3.3 and 3.6 V and at −40, 27 and 125 °C, 100 fF on each output). Each is `germid worst build/signoff/cmut_amp_full/spec/values.csv signoff/cmut_amp_full.limits.toml` on the run of `make signoff-full` on commit 58eaa9a, which ended SIGNOFF PASS. The same grid run again on commit 24728f5 (`doc/signoff/cmut_amp_full.md`, with the plots below), after the layout writer took bootstrap_sh, gave the same worst figures and ended SIGNOFF PASS. The start-up row runs at the 20 conditions of 3.0 and 3.6 V and −40 and 125 °C, and the offset is the 200-sample study below.
 
 | Row | Limit | Worst after extraction | Condition | Margin |
 |---|---|---|---|---|
