@@ -100,7 +100,7 @@ The sfdr bench (`doc/bootstrap_sh_benches.md`, SFDR bench) takes 1024 held sampl
 
 `make signoff-full-sh` on commit 781c2e6 ran the row at its 28 full-grid conditions (every corner at 3.0 and 3.6 V, −40 and 125 °C) in 75.5 minutes on six cores (`doc/signoff/bootstrap_sh_full.md`). The least SFDR was 63.25 dB at sf, 3.0 V, −40 °C, and the greatest 89.78 dB. The four conditions under 66 dB are all at 3.0 V and −40 °C (sf 63.25, ss 64.56, tt 65.24, ff 65.43 dB), where the boost is least, and the third harmonic was the largest spur there.
 
-On the C extraction of the layout, `make signoff-full-sh` on commit 43cfc81 (75.3 minutes on six cores) met gate_stress (3.111 V, ff, 3.6 V, 125 °C, cap_wcs), cin (19.33 fF, ff, 3.0 V, 125 °C, cap_wcs) and idd (256.01 µA, ff, 3.6 V, −40 °C, cap_wcs) at all 63 conditions. The SFDR fell to 58.40 dB at ss, 3.0 V, 125 °C with cap_wcs, under the 60 dB row, and to 60.47 dB at ss, 3.6 V, 125 °C with cap_wcs. It reached 76.14 dB at best, and the third harmonic was the largest spur at every condition. The hot conditions with MIM at its worst case lost the most. By hand, CH's 7 units at cap_wcs with the 50 fF of extracted wiring on OUTP need 66.2 µA for the slew of D4, over the 62.1 µA that germid gives the sink there. No run has confirmed that cause yet, and the miss stands in `signoff/pending`. The table is `doc/signoff/bootstrap_sh_full.md`. Its run ended SIGNOFF FAIL only because three rows of `signoff/pending` still named the gate_stress, cin and idd rows that it met, and those rows were then removed.
+On the C extraction of the layout, `make signoff-full-sh` on commit 43cfc81 (75.3 minutes on six cores) met gate_stress (3.111 V, ff, 3.6 V, 125 °C, cap_wcs), cin (19.33 fF, ff, 3.0 V, 125 °C, cap_wcs) and idd (256.01 µA, ff, 3.6 V, −40 °C, cap_wcs) at all 63 conditions. The SFDR fell to 58.40 dB at ss, 3.0 V, 125 °C with cap_wcs, under the 60 dB row, and to 60.47 dB at ss, 3.6 V, 125 °C with cap_wcs. It reached 76.14 dB at best, and the third harmonic was the largest spur at every condition. The hot conditions with MIM at its worst case lost the most. CH's 7 units at cap_wcs (1.167 pF) and the 50 fF of extracted wiring on OUTP need 1.217 pF × 0.17 V / 3.125 ns = 66.2 µA for the slew of D4, over the 62.1 µA that germid gives the sink there. No run has confirmed that cause yet, and the miss stands in `signoff/pending`. The table is `doc/signoff/bootstrap_sh_full.md`. Its run ended SIGNOFF FAIL only because three rows of `signoff/pending` still named the gate_stress, cin and idd rows that it met, and those rows were then removed.
 
 ![Held-sample spectrum at tt](bootstrap_sh_spectrum.png)
 
