@@ -144,8 +144,8 @@ Three cases were filed against the plan after the findings above, and a further 
    * - 1. cmut_amp cannot drive the sample-and-hold
      - An output resistance of about 22 kΩ into 1 pF of CH puts a pole near 6 MHz, so only 38 % of a step settles in the 12.5 ns track phase.
        The output common mode also sits only Vdsat3 plus 0.1 to 0.2 V below VDD, while bootstrap_sh expects its inputs at VDD/2.
-     - holds, still open.
-       ``tests/channel.test`` gives a 13.9 ns time constant into 1.1 pF and a 2.75 V common mode at tt, 3.3 V, 27 °C. No buffer is designed yet, and the test is a listed miss.
+     - holds for the amplifier alone, answered by bootstrap_sh's input followers.
+       They take the amplifier's outputs at its own level, each with at most the cin row's 70 fF. ``tests/channel.test`` still loads CH directly and stays a listed miss.
    * - 2. A sample-and-hold that never turns on still passes
      - At 3.0 V, ss, −40 °C a switch that never turns on passes gate_stress, because the stress is lower without boost, and passes sfdr, which runs only at tt, 3.3 V, 27 °C.
        The case proposes that the stress bench compares each held sample with the input at the falling CLK edge and prints no gate_stress_v when any sample is more than 50 mV off.

@@ -19,7 +19,7 @@ Every device is built of the leaf fingers, hvn_finger (2/0.6 µm) and hvp_finger
 | CLK | input | 40 MHz from VSS to VDD, tracks while high |
 | IBIAS | input | 10 µA sunk from the bench into MBB, counted in the supply current |
 
-The first inverter's gates take CLK from VSS to VDD. While CLK is low its PMOS MI1P sees the full supply between gate and source, 3.6 V at VDD = 3.6 V, above the 3.3 V rating of the hv devices (SG13G2 Process Specification, sections 2.4 and 2.5). Its NMOS MI1N has its source on VL, so it sees VDD − VL, as do the second inverter's devices, whose gate CLKB swings from VL to VDD. The stress row counts only the devices on a boosted node (T or G), so it does not see MI1P.
+The first inverter's gates take CLK from VSS to VDD. While CLK is low its PMOS MI1P sees the full supply between gate and source, 3.6 V at VDD = 3.6 V, above the 3.3 V rating of the hv devices (SG13G2 Process Specification, sections 2.4 and 2.5). Its NMOS MI1N has its source on VL, so it sees VDD − VL between gate and source. While CLK is low, CLKB is at VDD, so MI1N has the full supply between gate and drain, 3.6 V at VDD = 3.6 V, as MI1P has between gate and source. The second inverter's devices, whose gate CLKB swings from VL to VDD, see VDD − VL. The stress row counts only the devices on a boosted node (T or G), so it sees neither MI1P nor MI1N.
 
 ## Sizing
 
@@ -106,7 +106,7 @@ On the C extraction of the layout, `make signoff-full-sh` on commit 43cfc81 (75.
 
 The plot is drawn by `make sfdr-plot` (`doc/bootstrap_sh_plots.tcl`, gnuplot) from the short form's `spectrum.txt` at tt, here that of `.ci/run` on commit 781c2e6. The bins away from the carrier lie near −130 dBc. With steps of at most 0.1 ns and trtol 7 the same bins lay under −160 dBc, so we take that floor for the error of the solver's steps, not for the circuit. The odd harmonics fold back beside the carrier, because bin 257 lies near a quarter of the sample rate.
 
-The follower's sink is sized for slewing as the shared design review (D4) asks. It must discharge CH with its 30 fF of wiring estimate, 1.09 pF, through the largest fall of one side in one hold, 0.17 V, within a quarter of the track phase, 3.125 ns. That needs 59.4 µA. The sink's twelve chains mirror 60 µA from the two chains of MBB at 10 µA, and germid's tables give 62.1 µA at ss, 3.0 V, 125 °C, where the room is least (4.6 %). SFDR stays above 70 dB at both ends, so the sink was not resized. With the sink cut to a quarter (the sink_starved fault) the slew takes the whole track phase, and the fault's SFDR is given in the bench notes.
+The follower's sink is sized for slewing as the shared design review (D4) asks. It must discharge CH with its 30 fF of wiring estimate, 1.09 pF, through the largest fall of one side in one hold, 0.17 V, within a quarter of the track phase, 3.125 ns. That needs 59.4 µA. The sink's twelve chains mirror 60 µA from the two chains of MBB at 10 µA, and germid's tables give 62.1 µA at ss, 3.0 V, 125 °C, where the room is least (4.6 %). On the schematic, SFDR stays above 70 dB at both ends, so the sink was not resized. With the sink cut to a quarter (the sink_starved fault) the slew takes the whole track phase, and the fault's SFDR is given in the bench notes.
 
 ## Layout
 

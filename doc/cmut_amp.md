@@ -56,7 +56,7 @@ The upper bound of sigma is a quarter of the 15 mV limit, and the mean cannot be
 
 ### Start-up and overload
 
-After a 10 µs ramp of VDD from 0 V the output common mode comes within 20 mV of its DC value 9.9 to 16.4 µs from the start of the ramp, the latest at ss, 3.0 V, −40 °C (`doc/cmut_amp_startup.md`). An overload that lifts an input gate is pulled back by that gate's sink alone, because the feedback diode turns off. germid predicts 9.1 nA for the sink at ss, 3.0 V, −40 °C, the least of the 45 conditions, on 13.1 pF (CIN and the gate's own 1.3 pF), so a 0.1 V excursion takes about 145 µs to recover. No bench measures the overload recovery yet.
+After a 10 µs ramp of VDD from 0 V, with the 10 µA of IBIAS present from the start of the ramp, the output common mode comes within 20 mV of its DC value 9.9 to 16.4 µs from the start of the ramp, the latest at ss, 3.0 V, −40 °C (`doc/cmut_amp_startup.md`). An overload that lifts an input gate is pulled back by that gate's sink alone, because the feedback diode turns off. germid predicts 9.1 nA for the sink at ss, 3.0 V, −40 °C, the least of the 45 conditions, on 13.1 pF (CIN and the gate's own 1.3 pF), so a 0.1 V excursion takes about 145 µs to recover. No bench measures the overload recovery yet.
 
 ## Sizing
 
@@ -455,4 +455,4 @@ Before any of these corrections, on candidate 555 (`bin/germid predict cmut_amp`
 
 ## Driving the sample-and-hold
 
-The amplifier cannot drive bootstrap_sh directly. `tests/channel.test` loads each output with 1.1 pF (CH and its wiring) at tt, 3.3 V, 27 °C and finds, on candidate 171, a time constant of 15.0 ns where 2.7 ns settles a step to 1 % in the 12.5 ns track phase, at a common mode of 2.78 V where bootstrap_sh takes 1.25 to 2.05 V (candidate 963 gave 14.9 ns and 2.74 V). A level-shifting buffer between the blocks, with its own supply budget, is not designed yet, and the case stands in `signoff/pending` as a failing test.
+bootstrap_sh takes the amplifier's outputs directly on the gates of its input followers, at the amplifier's own output level, and loads each output with at most the 70 fF of its cin row (19.33 fF at worst in its full grid on the layout's C extraction, commit 43cfc81). The channel that joins the two blocks is not built yet (`signoff/pending`).

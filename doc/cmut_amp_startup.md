@@ -1,6 +1,6 @@
 # cmut_amp start-up bench
 
-The startup bench holds the settle row. After a 10 µs ramp of VDD from 0 V, without nodesets, the output common mode (v(outp) + v(outn)) / 2 must come within 20 mV of its DC value no later than 200 µs from the start of the ramp. The row runs at 3.0 and 3.6 V and at −40 and 125 °C at every corner, which makes 20 conditions.
+The startup bench holds the settle row. After a 10 µs ramp of VDD from 0 V, without nodesets and with the 10 µA of IBIAS present from the start of the ramp, the output common mode (v(outp) + v(outn)) / 2 must come within 20 mV of its DC value no later than 200 µs from the start of the ramp. The row runs at 3.0 and 3.6 V and at −40 and 125 °C at every corner, which makes 20 conditions.
 
 `benches/cmut_amp_startup.sp` uses the fixture of the other cmut_amp decks. VDD is `dc {vdd} pwl(0 0 10u {vdd})` and VIN stays at 0 V. The deck runs two analyses:
 
