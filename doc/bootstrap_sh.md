@@ -19,7 +19,7 @@ Every device is built of the leaf fingers, hvn_finger (2/0.6 µm) and hvp_finger
 | CLK | input | 40 MHz from VSS to VDD, tracks while high |
 | IBIAS | input | 10 µA sunk from the bench into MBB, counted in the supply current |
 
-The first inverter's gates take CLK from VSS to VDD. While CLK is low its PMOS MI1P sees the full supply between gate and source, 3.6 V at VDD = 3.6 V, above the 3.3 V rating of the hv devices (SG13G2 Process Specification, sections 2.4 and 2.5). Its NMOS MI1N has its source on VL, so it sees VDD − VL between gate and source. While CLK is low, CLKB is at VDD, so MI1N has the full supply between gate and drain, 3.6 V at VDD = 3.6 V, as MI1P has between gate and source. The second inverter's devices, whose gate CLKB swings from VL to VDD, see VDD − VL. The stress row counts only the devices on a boosted node (T or G), so it sees neither MI1P nor MI1N.
+The first inverter's gates take CLK from VSS to VDD. While CLK is low its PMOS MI1P sees the full supply between gate and source, 3.6 V at VDD = 3.6 V, above the 3.3 V rating of the hv devices (SG13G2 Process Specification, sections 2.4 and 2.5). Its NMOS MI1N has its source on VL, so it sees VDD − VL between gate and source. While CLK is low, CLKB is at VDD, so MI1N has the full supply between gate and drain. The second inverter's devices, whose gate CLKB swings from VL to VDD, see VDD − VL. The stress row counts only the devices on a boosted node (T or G), so it sees neither MI1P nor MI1N.
 
 ## Sizing
 

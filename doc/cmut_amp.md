@@ -56,7 +56,7 @@ The upper bound of sigma is a quarter of the 15 mV limit, and the mean cannot be
 
 ### Start-up and overload
 
-After a 10 µs ramp of VDD from 0 V, with the 10 µA of IBIAS present from the start of the ramp, the output common mode comes within 20 mV of its DC value 9.9 to 16.4 µs from the start of the ramp, the latest at ss, 3.0 V, −40 °C (`doc/cmut_amp_startup.md`). An overload that lifts an input gate is pulled back by that gate's sink alone, because the feedback diode turns off. germid predicts 9.1 nA for the sink at ss, 3.0 V, −40 °C, the least of the 45 conditions, on 13.1 pF (CIN and the gate's own 1.3 pF), so a 0.1 V excursion takes about 145 µs to recover. No bench measures the overload recovery yet.
+After a 10 µs ramp of VDD from 0 V, with the 10 µA of IBIAS present from the start of the ramp, the output common mode comes within 20 mV of its DC value 9.9 to 16.4 µs from the start of the ramp, the latest at ss, 3.0 V, −40 °C (the full grid on commit 24728f5, `doc/signoff/cmut_amp_full.md`). An overload that lifts an input gate is pulled back by that gate's sink alone, because the feedback diode turns off. germid predicts 9.1 nA for the sink at ss, 3.0 V, −40 °C, the least of the 45 conditions, on 13.1 pF (CIN and the gate's own 1.3 pF), so a 0.1 V excursion takes about 145 µs to recover. No bench measures the overload recovery yet.
 
 ## Sizing
 
